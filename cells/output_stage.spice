@@ -7,16 +7,27 @@ XMi1p enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 XMi2n enh enb vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMi2p enh enb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 
-* level shift into the pMOS mirror, 75 nA
-XM8 n7 n2 s8 vss sg13_lv_nmos w=1u l=10u          $ V_GS near 0.21 V, so n2 leaves M5 and M6 in saturation
-XM7 n7 n7 vdd vdd sg13_lv_pmos w=2u l=0.5u        $ short, to keep the n7 pole far above GBW
+* level shift into the pMOS mirror, 30 nA
+XM8 n7 n2 s8 vss sg13_lv_nmos w=1u l=10u          $ V_GS near 0.2 V, so n2 leaves M5 and M6 in saturation
+XM7 n7 n7 vdd vdd sg13_lv_pmos w=2u l=0.5u        $ pMOS unit; short, to keep the n7 pole far above GBW
 
-* output pair, 300 nA quiescent
-XM9A out n7 vdd vdd sg13_lv_pmos w=2u l=0.5u      $ 4 x M7
+* Quiescent current
+* Every branch is a count of equal units, so the ratios hold at every corner. M10 is four units
+* of M6 rather than one wide device, because the 1 um M6 has the narrow-channel threshold: one
+* 5 um M10 carried 7.6 times M6's current, not 5 times. M9 balances M10 in the loop, and eight
+* M9 units leave M7 and M8 an eighth of it.
+XM9A out n7 vdd vdd sg13_lv_pmos w=2u l=0.5u      $ 8 x M7, 240 nA
 XM9B out n7 vdd vdd sg13_lv_pmos w=2u l=0.5u
 XM9C out n7 vdd vdd sg13_lv_pmos w=2u l=0.5u
 XM9D out n7 vdd vdd sg13_lv_pmos w=2u l=0.5u
-XM10 out n1 s10 vss sg13_lv_nmos w=5u l=6.25u      $ feedforward, 5 x M6: 300 nA at the V_GS that M6 sets on n1
+XM9E out n7 vdd vdd sg13_lv_pmos w=2u l=0.5u
+XM9F out n7 vdd vdd sg13_lv_pmos w=2u l=0.5u
+XM9G out n7 vdd vdd sg13_lv_pmos w=2u l=0.5u
+XM9H out n7 vdd vdd sg13_lv_pmos w=2u l=0.5u
+XM10A out n1 s10 vss sg13_lv_nmos w=1u l=6.25u    $ feedforward, 4 x M6 at the V_GS that M6 sets on n1
+XM10B out n1 s10 vss sg13_lv_nmos w=1u l=6.25u
+XM10C out n1 s10 vss sg13_lv_nmos w=1u l=6.25u
+XM10D out n1 s10 vss sg13_lv_nmos w=1u l=6.25u
 
 * power-down
 XMs8 s8 en vss vss sg13_lv_nmos w=1u l=0.13u
@@ -24,7 +35,7 @@ XMs10 s10 en vss vss sg13_lv_nmos w=2u l=0.13u    $ wider, it carries the slewin
 XMpark out enh vdd vdd sg13_lv_pmos w=1u l=0.13u  $ parks vout, the inn wells, at vdd while asleep
 
 * wire loads. vbp is not used here.
-Xw1 n7 vss cparasitic c=4f
+Xw1 n7 vss cparasitic c=6f
 Xw2 out vss cparasitic c=8f
 Xw3 s8 vss cparasitic c=1f
 Xw4 s10 vss cparasitic c=2f

@@ -25,7 +25,7 @@ XSd hn trackd hn mid sg13_lv_pmos w=7u l=0.5u
 
 * hold capacitor and the mid well
 XCH hn vss cap_cmim w=36.5u l=36.5u                $ 2.0 pF
-XDmid mid vss ddnwpsub w=43u l=2.5u               $ S1, S2, S3 and the dummy in one row
+Xw6 mid vss cparasitic c=48.5f                    $ mid well junction, 43 x 2.5 um at 0.34 V, one row
 
 * wire loads
 Xw1 hn vss cparasitic c=6f
