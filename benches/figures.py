@@ -437,6 +437,50 @@ def bulk(folder):
     }
 
 
+def noise(path):
+    """Output noise of the follower in hold from a .noise sweep, with the kT/C of C_H.
+
+    Every noise figure is an estimate from .noise (no periodic noise analysis in ngspice), and
+    the names say so. The band is the sweep's own, from its first to its last frequency.
+    """
+    w = Waves(path, scale="frequency")
+    f = w.scale
+    if f.size < 2 or f[0] <= 0 or np.any(np.diff(f) <= 0):
+        raise FigureError("frequency is not positive and increasing")
+    density = w.real("onoise_spectrum")
+    if np.any(density < 0):
+        raise FigureError("onoise_spectrum is negative somewhere in the sweep")
+    capacitance = w.real("hold_cap")
+    if np.any(capacitance <= 0) or np.ptp(capacitance) > 1e-9 * capacitance.max():
+        raise FigureError("hold_cap is not one positive value")
+    hold_cap = float(capacitance[0])
+
+    text = os.environ.get("SIGNOFF_TEMP")
+    if text is None:
+        raise FigureError("SIGNOFF_TEMP is not set")
+    try:
+        kelvin = float(text) + 273.15
+    except ValueError:
+        raise FigureError(f"SIGNOFF_TEMP={text!r} is not a number") from None
+    if not math.isfinite(kelvin) or kelvin <= 0:
+        raise FigureError(f"SIGNOFF_TEMP={text!r} is not a temperature")
+
+    # Trapezoids in log frequency, which suit a log sweep of power-law spectra.
+    log_f = np.log(f)
+    integrand = density ** 2 * f
+    output = math.sqrt(float(np.sum(0.5 * (integrand[1:] + integrand[:-1]) * np.diff(log_f))))
+    sampled = math.sqrt(BOLTZMANN * kelvin / hold_cap)
+
+    return {
+        "band_low_hz": float(f[0]),
+        "band_high_hz": float(f[-1]),
+        "hold_cap_pf": hold_cap * 1e12,
+        "out_noise_est_3sigma_mv": 3 * output * 1e3,
+        "ktc_noise_3sigma_mv": 3 * sampled * 1e3,
+        "total_noise_est_3sigma_mv": 3 * math.hypot(output, sampled) * 1e3,
+    }
+
+
 BENCHES = {
     "openloop": openloop,
     "supply": supply,
@@ -444,6 +488,7 @@ BENCHES = {
     "hold": hold,
     "droop": droop,
     "bulk": bulk,
+    "noise": noise,
 }
 
 
