@@ -307,12 +307,20 @@ def supply(path):
             f"needs at least 10 us")
     sleep = mean(t, current, sleep_start, t[-1], "sleep")
     forward = largest(t, [vdd - hn, vdd - vout], off, t[-1], "sleep")
-
-    return {
+    figures = {
         "awake_nw": awake * 1e9,
         "sleep_na": sleep * 1e9,
         "sleep_forward_mv": forward * 1e3,
     }
+
+    # branch currents of the block-built copy, in the same awake window
+    branches = {name: mean(t, w.real(f"i_{name}"), off - 40e-6, off, name)
+                for name in ("bias", "input", "second", "output", "m7_m8", "sampler")}
+    branches["m9_m10"] = branches["output"] - branches["m7_m8"]
+    del branches["output"]
+    for name, current in branches.items():
+        figures[f"{name}_na"] = current * 1e9
+    return figures
 
 
 def cycle(path):

@@ -162,6 +162,8 @@ def openloop_case(ol=OL, probe=None):
 
 
 SUPPLY_FALL = 200e-6
+SUPPLY_BRANCHES = {"bias": 20e-9, "input": 80e-9, "second": 60e-9, "output": 300e-9,
+                   "m7_m8": 35e-9, "sampler": 0.1e-9}
 
 
 def supply_case(hn_peak=0.12, vout_peak=0.08):
@@ -180,6 +182,11 @@ def supply_case(hn_peak=0.12, vout_peak=0.08):
     hn = pwl(t, (0, 0.46), (fall, 0.46), (270e-6, 0.5 - hn_peak), (300e-6, 0.495))
     vectors = {"v(vdd)": vdd, "idd": idd, "iib": iib,
                "v(en)": logic(t, 10e-6, fall), "hn": hn, "v(vout)": vout}
+    # branch currents: the awake values from 159 us, ten times higher before
+    for name, current in SUPPLY_BRANCHES.items():
+        vectors[f"i_{name}"] = pwl(t, (0, 10 * current), (159e-6 - 1e-9, 10 * current),
+                                   (159e-6, current), (fall, current),
+                                   (fall + 1e-9, 0.01 * current), (300e-6, 0.01 * current))
     return {"supply.dat": ("time", t, vectors)}
 
 
@@ -441,7 +448,8 @@ def test_tian_probe_miswired_fails(tmp_path, wrong):
 def test_supply_windows(tmp_path):
     write_case(tmp_path, supply_case())
     got = figures("supply", tmp_path)
-    assert set(got) == {"awake_nw", "sleep_na", "sleep_forward_mv"}
+    assert set(got) == {"awake_nw", "sleep_na", "sleep_forward_mv", "bias_na", "input_na",
+                        "second_na", "m7_m8_na", "m9_m10_na", "sampler_na"}
     assert got["awake_nw"] == pytest.approx(0.5 * 700, rel=1e-4)
     assert got["sleep_na"] == pytest.approx(0.4, rel=1e-4)
     assert got["sleep_forward_mv"] == pytest.approx(120, abs=1e-3)
@@ -451,6 +459,24 @@ def test_supply_windows(tmp_path):
 def test_supply_forward_takes_larger(tmp_path, hn_peak, vout_peak):
     write_case(tmp_path, supply_case(hn_peak, vout_peak))
     assert figures("supply", tmp_path)["sleep_forward_mv"] == pytest.approx(120, abs=1e-3)
+
+
+def test_supply_branches(tmp_path):
+    write_case(tmp_path, supply_case())
+    got = figures("supply", tmp_path)
+    assert got["bias_na"] == pytest.approx(20, rel=1e-4)
+    assert got["input_na"] == pytest.approx(80, rel=1e-4)
+    assert got["second_na"] == pytest.approx(60, rel=1e-4)
+    assert got["m7_m8_na"] == pytest.approx(35, rel=1e-4)
+    assert got["m9_m10_na"] == pytest.approx(265, rel=1e-4)
+    assert got["sampler_na"] == pytest.approx(0.1, rel=1e-4)
+
+
+def test_supply_refuses_missing_branch(tmp_path):
+    files = supply_case()
+    del files["supply.dat"][2]["i_m7_m8"]
+    write_case(tmp_path, files)
+    assert "i_m7_m8" in refuses("supply", tmp_path)
 
 
 def test_supply_refuses_short_sleep(tmp_path):

@@ -1,0 +1,24 @@
+* abide-hold built from its blocks, a sense source in each block's supply
+* This copy stays the schematic of every block, also where the OTA is simulated from its layout.
+.include ../cells/bias.spice
+.include ../cells/input_stage.spice
+.include ../cells/second_stage.spice
+.include ../cells/output_stage.spice
+.include ../cells/sampler.spice
+
+.subckt branches vdd vss ibias vin en track hold vout
+Vibias ibias ibias_s 0
+Vbias vdd vdd_bias 0
+Vinput vdd vdd_input 0
+Vsecond vdd vdd_second 0
+Voutput vdd vdd_output 0
+Vsampler vdd vdd_sampler 0
+
+Xbias vdd_bias vss ibias_s en vbn vbp bias
+Xin vdd_input vss hn vout vbn vbp en n1 input_stage
+Xsecond vdd_second vss n1 vbp en n2 second_stage
+Xout vdd_output vss n1 n2 vbp en vout output_stage
+XCC1 n1 vout cap_cmim w=22u l=22u
+XCC2 n1 n2 cap_cmim w=8.5u l=8.5u
+Xsampler vdd_sampler vss vin hn vout track hold sampler
+.ends branches
