@@ -1,0 +1,130 @@
+#!/usr/bin/env python3
+"""Held-error statistics of the mismatch runs that make mc leaves in its run folder."""
+
+import argparse
+import math
+import re
+import statistics
+import sys
+from pathlib import Path
+
+FIGURE = "error_mv"
+SAMPLE_FOLDER = re.compile(r"(?P<corner>\w+?)_vin_(?P<vin>[0-9.]+)_sample_(?P<sample>\d+)")
+FIGURE_LINE = re.compile(rf"^{FIGURE} = (\S+)\s*$", re.MULTILINE)
+
+
+class SampleError(Exception):
+    pass
+
+
+def plan(text):
+    """corner:samples as given on the command line."""
+    corner, _, count = text.partition(":")
+    if not re.fullmatch(r"\w+", corner) or not count.isdigit() or int(count) < 2:
+        raise argparse.ArgumentTypeError(f"{text!r} is not CORNER:SAMPLES with 2 or more samples")
+    return corner, int(count)
+
+
+def inputs(text):
+    try:
+        values = [float(word) for word in text.split(",")]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a list of voltages") from None
+    if not values or len(set(values)) != len(values):
+        raise argparse.ArgumentTypeError(f"{text!r} is empty or repeats a voltage")
+    return values
+
+
+def read_sample(folder):
+    log = folder / "post.log"
+    if not log.is_file():
+        raise SampleError(f"{log}: no such file")
+    found = FIGURE_LINE.findall(log.read_text(errors="replace"))
+    if len(found) != 1:
+        raise SampleError(f"{log}: {FIGURE} is printed {len(found)} times, expected once")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise SampleError(f"{log}: {FIGURE} = {found[0]} does not parse") from None
+    if not math.isfinite(value):
+        raise SampleError(f"{log}: {FIGURE} is not finite")
+    return value
+
+
+def read_corner(runs, corner, count, voltages):
+    """{vin: [error_mv of samples 1 to count]} of one corner's run."""
+    bench = runs / corner / "spec" / "hold"
+    if not bench.is_dir():
+        raise SampleError(f"{bench}: no such folder")
+
+    # Every sample folder must belong to the plan, so a stale or extra draw is never averaged in.
+    seen = {}
+    for folder in bench.iterdir():
+        match = SAMPLE_FOLDER.fullmatch(folder.name)
+        if not match:
+            continue
+        if match["corner"] != corner:
+            raise SampleError(f"{folder}: sample of corner {match['corner']} in the run of {corner}")
+        vin, sample = float(match["vin"]), int(match["sample"])
+        if vin not in voltages or not 1 <= sample <= count:
+            raise SampleError(f"{folder}: not one of {count} samples at vin {voltages}")
+        seen[vin, sample] = folder
+
+    errors = {}
+    for vin in voltages:
+        missing = [sample for sample in range(1, count + 1) if (vin, sample) not in seen]
+        if missing:
+            raise SampleError(
+                f"{bench}: {len(missing)} of {count} samples at vin {vin:g} V are missing "
+                f"(first: sample {missing[0]})")
+        errors[vin] = [read_sample(seen[vin, sample]) for sample in range(1, count + 1)]
+    return errors
+
+
+def summarise(values):
+    mean = statistics.fmean(values)
+    sigma = statistics.stdev(values)
+    return {"count": len(values), "mean": mean, "sigma": sigma, "bound": abs(mean) + 3 * sigma}
+
+
+def table(rows):
+    lines = ["| Corner | vin (V) | Samples | Mean (mV) | Sigma (mV) | abs(mean) + 3 sigma (mV) |",
+             "|---|---|---|---|---|---|"]
+    for corner, vin, figures in rows:
+        lines.append(f"| {corner} | {vin:.2f} | {figures['count']} | {figures['mean']:.3f} | "
+                     f"{figures['sigma']:.3f} | {figures['bound']:.3f} |")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("runs", type=Path, help="folder that holds one signoff sim run a corner")
+    parser.add_argument("summary", type=Path, help="markdown table to write")
+    parser.add_argument("plans", nargs="+", type=plan, metavar="CORNER:SAMPLES")
+    parser.add_argument("--vin", type=inputs, required=True, help="input voltages, with commas between them")
+    args = parser.parse_args(argv[1:])
+
+    corners = [corner for corner, _ in args.plans]
+    if len(set(corners)) != len(corners):
+        print("mc.py: a corner is given twice", file=sys.stderr)
+        return 2
+
+    rows = []
+    try:
+        for corner, count in args.plans:
+            for vin, values in read_corner(args.runs, corner, count, args.vin).items():
+                rows.append((corner, vin, summarise(values)))
+    except SampleError as error:
+        print(f"mc.py: {error}", file=sys.stderr)
+        return 1
+
+    text = table(rows)
+    args.summary.parent.mkdir(parents=True, exist_ok=True)
+    args.summary.write_text(f"Held error ({FIGURE} of the hold bench) over mismatch samples, "
+                            f"from the runs in {args.runs}.\n\n" + text)
+    print(text, end="")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
