@@ -35,3 +35,47 @@ check: test signoff
 
 clean:
 	rm -rf build
+
+# Mismatch and crossing runs, outside CI
+# Each signoff sim below runs on its own, with at most three ngspice runs at a time.
+SIM_CORES ?= 3
+
+MC_DIR := build/mc
+MC_VIN := 0.3,0.38
+MC_PLANS := tt:200 slow:30 fast:30
+
+CROSSINGS_CONFIG := benches/crossings.toml
+CROSSINGS_DIR := build/crossings
+CROSSING_CORNERS := ss_cold_high ff_hot_low sf fs tt_wcs tt_bcs
+
+.PHONY: mc crossings
+
+mc: rtl
+	@rm -rf $(MC_DIR) && mkdir -p $(MC_DIR)
+	@status=0; \
+	for plan in $(MC_PLANS); do \
+		corner=$${plan%%:*}; samples=$${plan##*:}; \
+		echo "hold at $$corner, $$samples samples"; \
+		$(SIGNOFF) sim $(CONFIG) hold --corner $$corner --samples $$samples --at vin=$(MC_VIN) \
+			-j $(SIM_CORES) --out $(MC_DIR)/$$corner > $(MC_DIR)/$$corner.log 2>&1 || status=1; \
+		cat $(MC_DIR)/$$corner.log; \
+	done; \
+	$(PYTHON) benches/mc.py $(MC_DIR) $(MC_DIR)/summary.md --vin $(MC_VIN) $(MC_PLANS) || status=1; \
+	exit $$status
+
+# The supply rows keep their own input (0.34 V), so supply and openloop run apart from cycle.
+crossings: rtl
+	@rm -rf $(CROSSINGS_DIR) && mkdir -p $(CROSSINGS_DIR)
+	@status=0; \
+	for corner in $(CROSSING_CORNERS); do \
+		echo "openloop and supply at $$corner"; \
+		$(SIGNOFF) sim $(CROSSINGS_CONFIG) openloop supply --corner $$corner --samples 0 -j $(SIM_CORES) \
+			--out $(CROSSINGS_DIR)/$$corner/openloop_supply > $(CROSSINGS_DIR)/$$corner.openloop_supply.log 2>&1 || status=1; \
+		cat $(CROSSINGS_DIR)/$$corner.openloop_supply.log; \
+		echo "cycle at $$corner"; \
+		$(SIGNOFF) sim $(CROSSINGS_CONFIG) cycle --corner $$corner --samples 0 --at vin=0.3,0.38 -j $(SIM_CORES) \
+			--out $(CROSSINGS_DIR)/$$corner/cycle > $(CROSSINGS_DIR)/$$corner.cycle.log 2>&1 || status=1; \
+		cat $(CROSSINGS_DIR)/$$corner.cycle.log; \
+	done; \
+	[ $$status -eq 0 ] || echo "crossings: a run failed or a row was missed; see $(CROSSINGS_DIR)/*.log"; \
+	exit $$status
