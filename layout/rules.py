@@ -1,0 +1,134 @@
+"""Two of the SG13G2 rules measured on a drawn layout (LU.b, wide-metal spacing), and n-well junction capacitance."""
+
+import math
+from pathlib import Path
+
+import klayout.db as db
+
+ACTIV, PSD, NWELL = (1, 0), (14, 0), (31, 0)
+TIE_REACH = 20.0  # LU.b
+
+# wide-metal spacing: rule, layer, width exceeded, parallel run exceeded, least space (um)
+WIDE_RULES = [
+    ("M1.e", (8, 0), 0.3, 1.0, 0.22), ("M1.f", (8, 0), 10.0, 10.0, 0.6),
+    *[(f"M{n}.e", layer, 0.39, 1.0, 0.24) for n, layer in ((2, (10, 0)), (3, (30, 0)), (4, (50, 0)), (5, (67, 0)))],
+    *[(f"M{n}.f", layer, 10.0, 10.0, 0.6) for n, layer in ((2, (10, 0)), (3, (30, 0)), (4, (50, 0)), (5, (67, 0)))],
+    ("TM2.bR", (134, 0), 5.0, 50.0, 5.0),
+]
+
+# ddnwpsub (diodes.lib) at xd = 0: area, sidewall and corner terms as (C0, grading, built-in volts)
+WELL_AREA = (70.13e-18, 0.3874, 0.3357)  # F/um2
+WELL_SIDE = (471.3008e-18, 0.2842892, 0.6372219)  # F/um
+WELL_CORNER = (389.8354e-18 * 14.4, 0.3029153, 0.51)  # F, one per well
+
+
+class LayoutError(Exception):
+    pass
+
+
+def read(path):
+    """The layout and its one top cell; a missing or unreadable file raises LayoutError."""
+    path = Path(path)
+    if not path.is_file():
+        raise LayoutError(f"{path}: no such file")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise LayoutError(f"{path}: not a readable layout ({error})") from None
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise LayoutError(f"{path}: {len(tops)} top cells, expected one")
+    return layout, tops[0]
+
+
+def shapes(layout, cell, layer):
+    index = layout.find_layer(*layer)
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def farthest_from_ties(layout, cell):
+    """Largest distance (um, to 0.05) from N+ outside an n-well to a substrate tie, and the N+ beyond TIE_REACH.
+
+    Ties are grown with the octagons that the kit's deck uses, so a figure is exact along edges and
+    a little generous at corners. No N+ gives 0; N+ with no tie gives infinity.
+    """
+    activ, psd, nwell = (shapes(layout, cell, layer) for layer in (ACTIV, PSD, NWELL))
+    nplus = activ - psd - nwell
+    ties = (activ & psd) - nwell
+    if nplus.is_empty():
+        return 0.0, db.Region()
+    if ties.is_empty():
+        return math.inf, nplus
+
+    def beyond(reach):
+        return nplus - ties.sized(round(reach / layout.dbu))
+
+    low, high = 0.0, TIE_REACH
+    while not beyond(high).is_empty():
+        low, high = high, high * 2
+    while high - low > 0.05:
+        middle = (low + high) / 2
+        low, high = (low, middle) if beyond(middle).is_empty() else (middle, high)
+    return high, beyond(TIE_REACH)
+
+
+def wide_spacing(layout, cell):
+    """For each wide-metal rule: (rule, closest space in um beside a wide line over a long run or None, violations)."""
+    found = []
+    for rule, layer, width, run, space in WIDE_RULES:
+        metal = shapes(layout, cell, layer)
+        half = round(width / 2 / layout.dbu)
+        wide = metal.sized(-half).sized(half) & metal
+        if wide.is_empty():
+            found.append((rule, None, 0))
+            continue
+        reach = round((space + 1.0) / layout.dbu)
+        # Unshielded, because a wide part is its own neighbour in `metal` and would hide the space.
+        pairs = metal.separation_check(wide, reach, min_projection=round(run / layout.dbu) + 1, shielded=False)
+        spaces = [pair.distance() * layout.dbu for pair in pairs.each()]
+        closest = min(spaces) if spaces else None
+        found.append((rule, closest, sum(1 for value in spaces if value < space - 1e-9)))
+    return found
+
+
+def check(layout, cell):
+    """Rows of (rule, figure, limit, met) for LU.b and every wide-metal rule."""
+    reach, beyond = farthest_from_ties(layout, cell)
+    rows = [("LU.b", f"N+ to substrate tie at most {reach:.2f} um", f"{TIE_REACH:g} um", beyond.is_empty())]
+    limits = {rule: (width, run, space) for rule, _, width, run, space in WIDE_RULES}
+    for rule, closest, violations in wide_spacing(layout, cell):
+        width, run, space = limits[rule]
+        figure = f"nothing within {space + 1:g} um" if closest is None else f"closest {closest:.3f} um, {violations} below"
+        rows.append((rule, f"{figure} (width > {width:g}, run > {run:g})", f"{space:g} um", violations == 0))
+    return rows
+
+
+def well_junction_farads(area, perimeter, volts):
+    """Junction capacitance of one n-well to the substrate (area um2, perimeter um, reverse bias volts)."""
+
+    def graded(zero_bias, grading, built_in):
+        return zero_bias / (1 + volts / built_in) ** grading
+
+    return area * graded(*WELL_AREA) + perimeter * graded(*WELL_SIDE) + graded(*WELL_CORNER)
+
+
+def main(argv):
+    """Check a GDS file: print the rows, and return 1 if a rule fails or the file can't be read."""
+    try:
+        layout, cell = read(argv[1])
+    except (IndexError, LayoutError) as error:
+        print(f"rules: {error or 'usage: rules.py LAYOUT.gds'}")
+        return 1
+    rows = check(layout, cell)
+    for rule, figure, limit, met in rows:
+        print(f"{rule:<8} {figure:<50} limit {limit:<10} {'met' if met else 'FAILED'}")
+    return 0 if all(met for *_, met in rows) else 1
+
+
+if __name__ == "__main__":
+    import sys
+
+    sys.exit(main(sys.argv))
