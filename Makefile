@@ -79,3 +79,15 @@ crossings: rtl
 	done; \
 	[ $$status -eq 0 ] || echo "crossings: a run failed or a row was missed; see $(CROSSINGS_DIR)/*.log"; \
 	exit $$status
+
+# OTA core layout and its sign-off
+PYTHON_EXE ?= python3
+
+.PHONY: gds core
+
+gds:
+	@mkdir -p build/layout
+	$(PYTHON_EXE) layout/ota.py build/layout/ota.gds
+
+core: gds
+	$(SIGNOFF) run signoff/ota.toml
