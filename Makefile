@@ -3,30 +3,60 @@
 IVERILOG ?= iverilog
 PYTHON ?= python3
 SIGNOFF ?= signoff
+PYTHON_EXE ?= python3
 CONFIG := signoff/abide_hold.toml
+CORE_CONFIG := signoff/ota.toml
 
 RTL_DIR := build/rtl
 SEQUENCER := $(RTL_DIR)/abide_hold_sequencer.vvp
+CORE_GDS := build/layout/ota.gds
 
-.PHONY: all rtl typ test signoff check clean
+.PHONY: all rtl gds views typ corners core test signoff check clean
 
-all: rtl
+all: views
+
+# what every simulation needs: the sequencer image and the drawn OTA
+views: rtl gds
 
 rtl: $(SEQUENCER)
+
+gds: $(CORE_GDS)
 
 # Icarus image loaded by d_cosim
 $(SEQUENCER): rtl/abide_hold_sequencer.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -s abide_hold_sequencer -o $@ $<
 
+# OTA core layout, drawn by script
+$(CORE_GDS): layout/ota.py layout/rules.py
+	@mkdir -p $(@D)
+	$(PYTHON_EXE) layout/ota.py $@
+
 # whole circuit at typical, sequencer acting
-typ: rtl
+typ: views
 	$(SIGNOFF) sim $(CONFIG) hold --corner tt --samples 0
+
+# every bench at the three corners, nominal devices
+CORNERS := tt slow fast
+BENCHES := openloop bulk supply cycle hold droop noise
+
+corners: views
+	@mkdir -p build/corners
+	for corner in $(CORNERS); do \
+		$(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner $$corner --samples 0 \
+			--out build/corners/$$corner > build/corners/$$corner.log; \
+		status=$$?; cat build/corners/$$corner.log; [ $$status -eq 0 ] || exit $$status; \
+	done
 
 test: rtl
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff: rtl
+# drawn core alone: DRC, LVS, extraction, phase margin
+core: gds
+	$(SIGNOFF) run $(CORE_CONFIG)
+
+signoff: views
+	$(SIGNOFF) run $(CORE_CONFIG)
 	$(SIGNOFF) run $(CONFIG)
 
 check: test signoff
@@ -50,7 +80,7 @@ CROSSING_CORNERS := ss_cold_high ff_hot_low sf fs tt_wcs tt_bcs
 
 .PHONY: mc crossings
 
-mc: rtl
+mc: views
 	@rm -rf $(MC_DIR) && mkdir -p $(MC_DIR)
 	@status=0; \
 	for plan in $(MC_PLANS); do \
@@ -64,7 +94,7 @@ mc: rtl
 	exit $$status
 
 # The supply rows keep their own input (0.34 V), so supply and openloop run apart from cycle.
-crossings: rtl
+crossings: views
 	@rm -rf $(CROSSINGS_DIR) && mkdir -p $(CROSSINGS_DIR)
 	@status=0; \
 	for corner in $(CROSSING_CORNERS); do \
@@ -79,15 +109,3 @@ crossings: rtl
 	done; \
 	[ $$status -eq 0 ] || echo "crossings: a run failed or a row was missed; see $(CROSSINGS_DIR)/*.log"; \
 	exit $$status
-
-# OTA core layout and its sign-off
-PYTHON_EXE ?= python3
-
-.PHONY: gds core
-
-gds:
-	@mkdir -p build/layout
-	$(PYTHON_EXE) layout/ota.py build/layout/ota.gds
-
-core: gds
-	$(SIGNOFF) run signoff/ota.toml

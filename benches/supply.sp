@@ -34,9 +34,11 @@ Rs2 vs vin2 1meg
 Xbranches vdd2 0 legout2 vin2 en2 track2 hold vout2 branches
 CL2 vout2 0 10p
 
+* Start hints for the sleep state
 * The input stage's source node is held only by off devices while asleep, and the operating
-* point is found only from a start near vss.
-.nodeset v(xdut.xota.xin.ns)=0
+* point is found only from a start near vss. The floating hold node settles near 0.43 V at tt.
+* The source node's name is the extracted OTA's flat one, which signoff does not map here.
+.nodeset v(xdut.xota.xin_ns)=0 v(xdut.hn)=0.43
 
 .tran 0.1u 320u
 .control

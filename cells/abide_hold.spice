@@ -5,4 +5,10 @@
 .subckt abide_hold vdd vss ibias vin en track hold vout
 Xota vdd vss ibias en hn vout vout ota
 Xsampler vdd vss vin hn vout track hold sampler
+
+* Signal wells of the drawn OTA
+* The kit's extraction gives no well capacitance, so each signal well's junction to the substrate
+* is carried here. Values from layout/ota.py, the kit's ddnwpsub model at 0.34 V.
+Xwell_inp hn vss cparasitic c=20.2f               $ MR2's well, 41.2 um2, 31.6 um
+Xwell_inn vout vss cparasitic c=44.4f             $ M2A and M2B wells, 2 x 57.9 um2, 2 x 34.3 um
 .ends abide_hold

@@ -17,11 +17,4 @@ XM12 vbp vbn s12 vss sg13_lv_nmos w=2u l=50u      $ 1:1 with M11, 10 nA
 XMs12 s12 en vss vss sg13_lv_nmos w=1u l=0.13u    $ power-down switch
 XM13 vbp vbp vdd vdd sg13_lv_pmos w=4u l=5u       $ pMOS unit, 10 nA at V_SG near 0.27 V
 XMoff2 vbp enh vdd vdd sg13_lv_pmos w=0.5u l=0.13u  $ vbp to vdd while asleep
-
-* wire loads
-Xw1 vbn vss cparasitic c=8f
-Xw2 vbp vss cparasitic c=8f
-Xw3 s12 vss cparasitic c=1f
-Xw4 enb vss cparasitic c=2f
-Xw5 enh vss cparasitic c=2f
 .ends bias

@@ -31,18 +31,4 @@ XM4B n1 nd ns vss sg13_lv_nmos w=2u l=50u
 
 * power-down switch
 XMs ns en vss vss sg13_lv_nmos w=1u l=0.13u       $ 80 nA at 1.2 V drive, a few mV at ss
-
-* well junctions, not in the MOS model
-* Each n-well's junction to the substrate is carried as its capacitance, from the kit's ddnwpsub
-* model (area, side and corner terms) at the well's own voltage. The vdd wells are left out.
-Xw6 inp vss cparasitic c=20.5f                    $ MR2's well, 4.2 x 11.5 um at 0.34 V
-Xw7 inn vss cparasitic c=22.4f                    $ M2A's well, 5.5 x 11.5 um at 0.34 V
-Xw8 inn vss cparasitic c=22.4f                    $ M2B's well
-
-* wire loads
-Xw1 n1 vss cparasitic c=6f
-Xw2 nd vss cparasitic c=4f
-Xw3 vg1 vss cparasitic c=4f
-Xw4 vg2 vss cparasitic c=4f
-Xw5 ns vss cparasitic c=4f
 .ends input_stage

@@ -33,12 +33,4 @@ XM10D out n1 s10 vss sg13_lv_nmos w=1u l=6.25u
 XMs8 s8 en vss vss sg13_lv_nmos w=1u l=0.13u
 XMs10 s10 en vss vss sg13_lv_nmos w=2u l=0.13u    $ wider, it carries the slewing current
 XMpark out enh vdd vdd sg13_lv_pmos w=1u l=0.13u  $ parks vout, the inn wells, at vdd while asleep
-
-* wire loads. vbp is not used here.
-Xw1 n7 vss cparasitic c=6f
-Xw2 out vss cparasitic c=8f
-Xw3 s8 vss cparasitic c=1f
-Xw4 s10 vss cparasitic c=2f
-Xw5 enb vss cparasitic c=2f
-Xw6 enh vss cparasitic c=2f
 .ends output_stage

@@ -17,8 +17,4 @@ XM6 n2 n1 ns vss sg13_lv_nmos w=1u l=6.25u
 
 * power-down switch
 XMs ns en vss vss sg13_lv_nmos w=1u l=0.13u
-
-* wire loads
-Xw1 n2 vss cparasitic c=5f
-Xw2 ns vss cparasitic c=2f
 .ends second_stage
