@@ -40,13 +40,17 @@ typ: views
 CORNERS := tt slow fast
 BENCHES := openloop bulk supply cycle hold droop noise
 
+# A missed row, stretch rows too, makes the target fail after every corner has run.
 corners: views
 	@mkdir -p build/corners
+	@status=0; \
 	for corner in $(CORNERS); do \
 		$(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner $$corner --samples 0 \
-			--out build/corners/$$corner > build/corners/$$corner.log; \
-		status=$$?; cat build/corners/$$corner.log; [ $$status -eq 0 ] || exit $$status; \
-	done
+			--out build/corners/$$corner > build/corners/$$corner.log 2>&1 || status=1; \
+		cat build/corners/$$corner.log; \
+	done; \
+	[ $$status -eq 0 ] || echo "corners: a run failed or a row was missed; see build/corners/*.log"; \
+	exit $$status
 
 test: rtl
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests

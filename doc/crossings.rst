@@ -57,17 +57,16 @@ The benches are openloop (bias and the three OTA stages), cycle (sampler and the
 with its sequencer) and supply (awake and asleep). ``make crossings`` runs ``signoff sim`` on
 ``benches/crossings.toml``, which includes ``signoff/abide_hold.toml`` and adds the six corners,
 so every row keeps the limit of the sign-off configuration. Each corner is its own ``signoff sim``
-call, because rows over corners of different supply make the tool read every cell's schematic,
-and its reader does not know ``cparasitic``. Mismatch rows are left out (``--samples 0``). The
+call with its own log. Mismatch rows are left out (``--samples 0``). The
 openloop and supply decks run at their own input of 0.34 V, with the gain margin also at 0.30
 and 0.38 V, and cycle runs at 0.30 and 0.38 V.
 
 Results
 -------
 
-Every figure below comes from one run of ``make crossings`` on 2026-12-25 at commit 7e76b66, on
-the schematic netlists (hand-written cells with the kit's junction areas and estimated wire loads,
-nothing extracted). Rows marked "specification" carry the specification's limit, the others are
+Every figure below comes from one run of ``make crossings`` on 2026-12-25 at commit edea336,
+with the OTA extracted from its drawn layout and the sampler from its schematic (the kit's junction
+areas and estimated wire loads). Rows marked "specification" carry the specification's limit, the others are
 the project's own rows. A miss is in bold.
 
 .. list-table::
@@ -87,114 +86,114 @@ the project's own rows. A miss is in bold.
      - at least 70
      - specification
      - 88.6
-     - 75.5
+     - 75.7
      - 86.3
-     - 86.0
      - 86.2
-     - 86.2
+     - 86.3
+     - 86.3
    * - phase_margin (deg)
      - at least 45
      - specification
-     - 79.3
-     - 68.5
-     - 75.2
-     - 75.5
-     - 78.3
-     - 71.4
+     - 78.0
+     - 66.0
+     - 73.4
+     - 73.9
+     - 77.0
+     - 69.1
    * - gbw (kHz)
      - at least 25
      - specification
-     - 31.2
-     - 34.0
-     - 33.2
-     - 32.7
-     - 30.4
-     - 36.0
+     - 30.7
+     - 33.4
+     - 32.6
+     - 32.1
+     - 29.9
+     - 35.4
    * - wake_time (us), vin 0.30 V
      - at most 120
      - specification
-     - 76.3
-     - 85.6
-     - 56.4
-     - 56.5
-     - 58.5
-     - 55.6
+     - 76.5
+     - 85.9
+     - 59.3
+     - 58.7
+     - 61.6
+     - 59.0
    * - wake_time (us), vin 0.38 V
      - at most 120
      - specification
-     - 63.5
-     - 88.0
-     - 83.9
-     - 53.8
-     - 55.3
-     - 52.2
+     - 69.6
+     - 88.2
+     - 84.0
+     - 55.6
+     - 58.6
+     - 55.0
    * - awake_power (nW)
      - at most 400
      - specification
-     - 224.4
-     - 224.1
-     - 227.4
-     - 227.6
-     - 227.9
-     - 227.9
+     - 224.5
+     - 224.2
+     - 227.5
+     - 227.7
+     - 228.0
+     - 228.0
    * - sleep_current (nA)
      - at most 1
      - specification
-     - 0.120
-     - **7.58 missed**
-     - 0.390
-     - 0.453
-     - 0.347
-     - 0.340
+     - 0.134
+     - **7.575 missed**
+     - 0.403
+     - 0.467
+     - 0.361
+     - 0.352
    * - dc_gain_typ (dB), stretch
      - at least 80
      - specification
      - 88.6
-     - **75.5 missed**
+     - **75.7 missed**
      - 86.3
-     - 86.0
      - 86.2
-     - 86.2
+     - 86.3
+     - 86.3
    * - gain_margin (dB), vin 0.30 V
      - at least 6
      - project
-     - 10.40
-     - 8.39
-     - 9.54
-     - 9.76
-     - 10.29
-     - 8.91
+     - 9.45
+     - 7.45
+     - 8.56
+     - 8.78
+     - 9.35
+     - 7.89
    * - gain_margin (dB), vin 0.34 V
      - at least 6
      - project
-     - 10.62
-     - 8.67
-     - 9.78
-     - 9.99
-     - 10.53
-     - 9.14
+     - 9.68
+     - 7.74
+     - 8.81
+     - 9.01
+     - 9.60
+     - 8.13
    * - gain_margin (dB), vin 0.38 V
      - at least 6
      - project
-     - 10.84
-     - 9.01
-     - 10.02
-     - 10.22
-     - 10.77
-     - 9.38
+     - 9.90
+     - 8.11
+     - 9.06
+     - 9.25
+     - 9.85
+     - 8.38
    * - low_end_flat (dB)
      - at most 0.5
      - project
-     - 0.047
+     - 0.048
      - 0.003
-     - 0.028
-     - 0.028
-     - 0.031
+     - 0.029
+     - 0.029
+     - 0.032
      - 0.026
    * - track_residue (mV), vin 0.30 V
      - within 1.5
      - project
-     - -0.113
+     - -0.114
      - -0.073
      - -0.036
      - -0.015
@@ -208,7 +207,7 @@ the project's own rows. A miss is in bold.
      - -0.076
      - -0.033
      - -0.047
-     - -0.055
+     - -0.054
    * - ready_time (us), vin 0.30 and 0.38 V
      - at most 120
      - project
@@ -221,29 +220,29 @@ the project's own rows. A miss is in bold.
    * - ready_after_settle (us), vin 0.30 V
      - at least 0
      - project
-     - 23.7
-     - 14.4
-     - 43.6
-     - 43.5
-     - 41.5
-     - 44.4
+     - 23.5
+     - 14.1
+     - 40.7
+     - 41.3
+     - 38.4
+     - 41.0
    * - ready_after_settle (us), vin 0.38 V
      - at least 0
      - project
-     - 36.5
-     - 12.0
-     - 16.1
-     - 46.2
-     - 44.7
-     - 47.8
+     - 30.4
+     - 11.8
+     - 16.0
+     - 44.4
+     - 41.4
+     - 45.0
    * - sleep_forward_bias (mV)
      - at most 230
      - project
-     - 184.9
-     - 132.7
-     - 159.4
+     - 185.0
+     - 133.1
      - 159.6
-     - 159.6
+     - 159.7
+     - 159.7
      - 159.5
 
 Misses
@@ -252,25 +251,24 @@ Misses
 Two rows are missed, both at ff_hot_low and both outside the conditions at which the
 specification sets them.
 
-The power-down current is 7.58 nA against 1 nA. The specification sets that limit at the typical
+The power-down current is 7.57 nA against 1 nA. The specification sets that limit at the typical
 corner and 27 C only, and the miss is not particular to the crossing. The same supply bench at the
-locked fast corner (``signoff sim signoff/abide_hold.toml supply --corner fast --samples 0``, same
-commit, schematic) gives 7.86 nA.
+locked fast corner (``make corners``, same netlists) gives 7.85 nA.
 
 The stretch row ``dc_gain_typ`` asks 80 dB at the typical corner. It is printed here because the
-crossing run judges every row of its benches at the crossing, and ff_hot_low gives 75.5 dB. The
+crossing run judges every row of its benches at the crossing, and ff_hot_low gives 75.7 dB. The
 binding ``dc_gain`` row (70 dB) is met there.
 
 Other findings
 --------------
 
-At ff_hot_low the open-loop gain falls to 69.5 dB with the output at 0.38 V (openloop bench, gain
+At ff_hot_low the open-loop gain falls to 69.6 dB with the output at 0.38 V (openloop bench, gain
 margin run at vin 0.38 V). The ``dc_gain`` row is defined with the output at 0.34 V, where it is
-75.5 dB, so this is no miss, but it is the smallest margin of the run.
+75.7 dB, so this is no miss, but it is the smallest margin of the run.
 
 At ss_cold_high the sleep operating point of the cycle and supply decks falls back to a transient
 one ("Transient op started" in their logs), as it does at the locked slow corner (listed in
 ``signoff/pending``). The figures of those runs are still read from the waveforms.
 
-The tightest timing is at ff_hot_low, with a wake time of 88.0 us and ready rising 12.0 us after
-the output has settled (vin 0.38 V).
+The tightest timing is at ff_hot_low, with a wake time of 88.2 us and ready rising 11.8 us after
+the output has settled (vin 0.38 V). The smallest gain margin is 7.5 dB, also at ff_hot_low.

@@ -96,3 +96,53 @@ Each failure met while the schematic was brought up, with its cause and its fix.
     and M1A/B 9.6 um wide, 2.4 times MR2 and M2, which lifts vg1 to vg2 at mid-range. The held
     error is now 0.65 to 1.0 mV at tt, 1.9 to 2.3 mV at slow and fast, and 12.9 mV over 30
     samples. Gain, GBW and phase margin moved by less than 1 dB, 1 kHz and 1.5 degrees.
+
+15. Output stage at 1.5 times its quiescent current
+    The output stage drew 460 nA in M9/M10 at tt where 300 nA was meant, and the whole circuit
+    369 nW. M10 was one 5 um device against the 1 um M6 that sets n1, and the narrow M6 has the
+    higher narrow-channel threshold, so M10 carried 7.6 times M6's current, not 5 times. The drain
+    voltages (n2 at 0.27 V, vout at 0.34 V) account for only about 5 %. Fix: every ratio in the
+    output stage is a count of equal units. M10 is four 1 um / 6.25 um units of M6 and M9 eight
+    units of M7, so M9/M10 carry 262 nA and M7/M8 33 nA, and the whole circuit draws 228 nW at tt
+    (supply bench, schematic). Phase margin, gain margin and GBW moved by less than 2 degrees,
+    1 dB and 1 kHz.
+
+16. No operating point with two sleeping copies
+    The supply bench also builds the circuit from its blocks, with a sense source in each block's
+    supply, to print the branch currents. With both copies asleep at the start, ngspice found no
+    operating point and fell back to a transient one, and the sleep current read 0.368 nA instead
+    of 0.343 nA. Each copy alone converged. Fix: the copy starts awake and tracking, and holds from
+    100 us like the circuit, so the two agree in the awake window.
+
+17. Ideal elements in a drawn block
+    signoff's LVS refused the OTA because its schematic held the estimated wire loads
+    (``cparasitic``), which it counts as ideal elements that can't be drawn. Fix: the drawn blocks
+    lose their wire loads, since the extraction gives the wiring. The well junctions of inp and inn,
+    which the kit's extraction does not give, moved to ``abide_hold.spice``.
+
+18. PCell labels read as nets
+    The kit's PCells write names such as "well" and "sub!" as text on drawn layers, and the
+    extraction read them as nets, which split and merged nets against the schematic. Fix:
+    ``layout/ota.py`` clears every text on drawn layers after flattening and keeps only the port
+    labels.
+
+19. Sleep operating point lost on the extracted OTA
+    Once the OTA was simulated from its layout, the supply bench at tt, 17 of its 30 mismatch
+    samples, and the cycle and hold benches at tt with vin = 0.30 V fell back to a transient
+    operating point. The start hint named the schematic's node ``xin.ns``, and signoff maps inner
+    names in ``v()`` but not in ``.nodeset``, so the hint was dropped. Fix: the hint names the
+    extracted OTA's flat node ``xin_ns``, the supply bench hints the floating hold node (0.43 V at
+    tt), and the Newton limit ``itl1`` is 3000 in place of 100 (one sample still needed more than
+    1000). Every tt and fast run of the sign-off now converges. At slow the cycle and hold benches
+    still fall back. ``rshunt`` (1e14 and 1e15 ohm) and ``gminsteps`` were tried on the schematic,
+    and ``itl1`` up to 10000 and a smaller ``gmin`` on the extracted OTA. This is the fourth attempt
+    at failure 13, and it stays in ``signoff/pending``.
+
+20. Output noise twice its share
+    The noise bench (an estimate from .noise, 1 Hz to 10 MHz) gives 1.8 to 2.2 mV at 3 sigma over
+    the corners against the 1 mV share of the held-error budget. Most of it is a flat floor of
+    about 2.5 uV per root hertz up to 30 kHz from the input stage and bias, because the bulk-driven
+    pair's transconductance is eta (0.2) times a gate's, and the replicas MR1 and MR2 add their own
+    noise at the pair's gates. Halving it would need about four times the input-stage current.
+    Not fixed: the held error's reserve covers it (README, held-error budget), and the stretch row
+    ``noise_share`` prints it.

@@ -25,113 +25,242 @@ A SystemVerilog sequencer on the PMU's 100 kHz clock runs the conversion.
  ibias 10 nA --> bias mirror --> vbn, vbp
 ```
 
-| Block | File | Role |
-|---|---|---|
-| Bias mirror | `cells/bias.spice` | sinks I_B = 10 nA, gives vbn and vbp, opens the ibias path while asleep |
-| Input stage | `cells/input_stage.spice` | non-tailed bulk-driven pMOS pair with nMOS mirror, 15 nA a side |
-| Second stage | `cells/second_stage.spice` | common-source M6 with M5 load, 60 nA |
-| Output stage | `cells/output_stage.spice` | class AB M7 to M10, 300 nA quiescent, vout parked at vdd asleep |
-| Sampler | `cells/sampler.spice` | T-switch S1, S2, S3 with wells on mid, dummy on hn, C_H |
-| OTA | `cells/ota.spice` | the four OTA blocks with C_C1 = 0.72 pF and C_C2 = 0.11 pF |
-| IP | `cells/abide_hold.spice` | OTA as a follower with the sampler |
-| Sequencer | `rtl/abide_hold_sequencer.sv` | IDLE, TRACK (8 cycles), GAP (1), SETTLE (1), READY |
-
 The ports are `abide_hold vdd vss ibias vin en track hold vout`. The OTA is a unity-gain follower
 in every state, so the inn wells of M2A/B are vout. The hold node hn is the n-well of the replica
-MR2, which sets the M2 gates; so hn sees no gate leakage and only that well's junctions.
+MR2, which sets the M2 gates, so hn sees no gate leakage and only that well's junctions.
 
 ## Results
 
-Every figure below comes from the schematic (hand-written netlists with the kit's junction areas,
-its ddnwpsub well diodes and cparasitic wire loads); nothing has been drawn or extracted yet. Runs:
-**sign-off** is `signoff run signoff/abide_hold.toml` (typical corner, 30-sample mismatch run for
-the held error); **corners** is `tests/test_corners.py`, which runs `signoff sim` of the openloop,
-bulk, cycle and hold benches at tt, slow and fast; **droop** is `tests/test_droop.py`. The worst
-value over the corners and inputs is given.
+The OTA is simulated from its drawn and extracted layout (`build/layout/ota.gds`, extracted by
+signoff with Magic) in every bench. The sampler is still its schematic, with the kit's junction
+areas and estimated wire loads, and `abide_hold.spice` adds the junction capacitance of the two
+signal wells of the drawn OTA, which the kit's extraction does not give. So rows from the openloop
+and bulk benches are on the extracted core alone, and every other row is on the extracted OTA
+with the schematic sampler.
 
-| Row | Limit | Figure | Where | Run |
-|---|---|---|---|---|
-| awake_power | at most 400 nW | 369.3 nW | tt, vin 0.34 V | sign-off |
-| sleep_current | at most 1 nA | 0.352 nA | tt | sign-off |
-| dc_gain | at least 70 dB | 79.3 dB | fast | corners |
-| phase_margin | at least 45 deg | 67.6 deg | fast | corners |
-| gbw | at least 25 kHz | 28.6 kHz | slow | corners |
-| wake_time | at most 120 us | 87.5 us | fast, vin 0.38 V | corners |
-| held_error | within 25 mV, mean + 3 sigma | 12.9 mV | tt, vin 0.38 V, 30 samples | sign-off |
-| function_typ | within 25 mV | 0.65 mV | tt, vin 0.34 V | sign-off |
-| function_corners | within 25 mV | 2.3 mV | fast, vin 0.38 V | corners |
-| dc_gain_typ (stretch) | at least 80 dB | 83.1 dB | tt | sign-off |
-| droop (stretch) | at most 20 mV over 1 ms | 4.4 mV | tt, 70 C, 0.525 V, vin 0.30 V | droop |
-| model_wake, logic_bench, flow rows | | not built yet | | |
+Runs: **sign-off** is `make signoff` (`signoff run` on `signoff/ota.toml` and on
+`signoff/abide_hold.toml`, every row at each corner that it names, 30-sample mismatch runs at
+tt); **corners** is `make corners` (every bench at tt, slow and fast without mismatch); **mc** is
+`make mc`. The same commit gives the same figures in each, because every seed is fixed. Where a
+row has several inputs, the worst is given.
+
+| Row | Limit | tt | slow | fast | Run |
+|---|---|---|---|---|---|
+| awake_power | at most 400 nW | 228.0 nW | (191.4) | (254.8) | sign-off (corners) |
+| awake_power_mc, every sample of 30 | at most 400 nW | 239.0 nW | | | sign-off |
+| sleep_current | at most 1 nA | 0.356 nA | (0.158) | (7.85) | sign-off (corners) |
+| dc_gain | at least 70 dB | 86.3 dB | 86.4 dB | 79.0 dB | sign-off |
+| phase_margin | at least 45 deg | 73.6 deg | 79.8 deg | 63.4 deg | sign-off |
+| gbw | at least 25 kHz | 32.4 kHz | 28.4 kHz | 35.4 kHz | sign-off |
+| wake_time | at most 120 us | 60.1 us | 77.8 us | 87.9 us | sign-off |
+| held_error, abs(mean) + 3 sigma | within 25 mV | 12.2 mV (30) | | | sign-off |
+| held_error, 200 samples at tt | within 25 mV | 13.5 mV | 13.7 mV (30) | 14.3 mV (30) | mc |
+| function_typ, vin 0.34 V | within 25 mV | 0.87 mV | | | sign-off |
+| function_corners | within 25 mV | 1.25 mV | 2.48 mV | 2.85 mV | sign-off |
+| dc_gain_typ (stretch) | at least 80 dB | 86.3 dB | | | sign-off |
+| droop (stretch), tt models at 70 C and 0.525 V | at most 20 mV over 1 ms | 5.10 mV | | | sign-off |
+| model_wake, logic_bench, flow rows | | not built yet | | | |
+
+The awake power and sleep current in brackets are outside the specification's conditions (it sets
+both at tt and 27 C). At the fast corner (70 C) the power-down current is 7.85 nA.
 
 Rows of the project's own configuration, from the design review:
 
-| Row | Limit | Figure | Where | Run |
-|---|---|---|---|---|
-| eta_measured | at least 0.1 | 0.199 | slow | corners |
-| junction_areas | at least 1 um2 | 1.36 um2 | tt | sign-off |
-| low_end_flat | at most 0.5 dB | 0.030 dB | tt | corners |
-| sleep_forward_bias | at most 230 mV | 160 mV | tt | sign-off |
-| gain_margin | at least 6 dB | 8.6 dB | fast, vin 0.30 V | corners |
-| track_residue | within 1.5 mV | -0.13 mV | fast, vin 0.38 V | corners |
-| ready_time | at most 120 us | 100 us | every corner | corners |
-| ready_after_settle | at least 0 us | 12.5 us | fast, vin 0.38 V | corners |
+| Row | Limit | tt | slow | fast | Run |
+|---|---|---|---|---|---|
+| eta_measured | at least 0.1 | 0.210 | 0.199 | 0.232 | sign-off |
+| junction_areas | at least 1 um2 | 1.36 um2 | | | sign-off |
+| low_end_flat | at most 0.5 dB | 0.029 dB | 0.037 dB | 0.010 dB | sign-off |
+| gain_margin | at least 6 dB | 8.67 dB | 9.64 dB | 7.15 dB | sign-off |
+| sleep_forward_bias | at most 230 mV | 159.6 mV | | | sign-off |
+| awake_forward_bias | at most 230 mV | 199.9 mV | 175.1 mV | 223.4 mV | sign-off |
+| awake_forward_bias_mc, every sample of 30 | at most 230 mV | 205.4 mV | 179.6 mV | 229.2 mV | sign-off at tt, mc at slow and fast |
+| track_residue | within 1.5 mV | -0.050 mV | -0.122 mV | -0.121 mV | sign-off |
+| ready_time | at most 120 us | 100 us | 100 us | 100 us | sign-off |
+| ready_after_settle | at least 0 us | 39.9 us | 22.2 us | 12.1 us | sign-off |
+| droop_fast, vin 0.30 V | at most 20 mV over 1 ms | | | 3.55 mV | sign-off |
+| hold_well_leakage, vin 0.30 V | at most 20 pA | 0.0017 pA | 0.00006 pA | 0.39 pA | sign-off |
+| noise_share (stretch) | at most 1 mV, 3 sigma | 1.98 mV | 1.82 mV | 2.22 mV | sign-off |
 
-The held error at zero mismatch is 0.65 to 2.3 mV over the corners and inputs (corners run):
-pedestal, hold drift and what is left of the systematic offset. The 30-sample spread at tt has a
-sigma of 3.9 mV at vin = 0.38 V (sign-off run), set by the bulk-driven pair, whose current
-mismatch is divided by eta. On the
-fast corner's models at 0.525 V and 70 C the droop over 1 ms is 2.8 mV (droop run).
+The droop over 1 ms is 3.55 mV at the fast corner (0.525 V, 70 C, vin 0.30 V) and 5.10 mV on
+typical models at the same supply and temperature. The junction of MR2's drawn well leaks
+0.39 pA at 70 C by the kit's diode model, an estimate read with ngspice's gmin lowered to 1e-18 S
+(leakage bench, fast corner), against the 20 pA that the droop budget allows into hn.
+
+The forward bias in hold is largest at fast with vin 0.30 V. There MR2's junction (on hn) sits at
+vdd - vin = 225 mV whatever the offset, and a negative offset takes the M2A/B junctions (on vout)
+further: 229.2 mV in the worst of 30 samples of `make mc`. A few of a larger run would pass
+0.23 V at that corner. Those junctions face the driven output, not the hold node, so the cost is a
+few picoamperes from the output stage, and the sources of the bulk-driven devices stay at vdd.
+
+### Supply current by branch
+
+The supply bench also builds the circuit from its block schematics, with a sense source in each
+block's supply, and prints each branch's current in the same awake window (corners run). Every
+stage current is a count of equal units of the 10 nA bias.
+
+| Branch | Units | tt | slow | fast |
+|---|---|---|---|---|
+| Bias, with the ibias pin | M11, M12/M13 | 20.1 nA | 18.5 nA | 21.3 nA |
+| Input stage | MR1, MR2, 2 x M1, 2 x M2 | 79.3 nA | 71.1 nA | 85.9 nA |
+| Second stage | 6 x M13 in M5 | 60.9 nA | 54.6 nA | 62.6 nA |
+| Output M7/M8 | M9/8 | 33.3 nA | 29.4 nA | 34.8 nA |
+| Output M9/M10 | 4 x M6 in M10 | 262.2 nA | 229.1 nA | 279.5 nA |
+| Sampler drivers | | 0.03 nA | 0.01 nA | 1.13 nA |
+| Awake power of the IP | | 228.0 nW | 191.4 nW | 254.8 nW |
+
+### Wake-up
+
+The bias sets the wake-up. When en rises, vbn charges the gates of M11, M12, MC1 and MC2 (four
+100 um2 devices) from the 10 nA of ibias, and vbp follows through M12. In the cycle bench with vin
+0.30 V, vbn is within 2 mV of its final value 25 to 31 us after en and vbp 28 to 39 us after en
+over the three corners. Until vbp arrives, the second stage's load M5 is off, so M6 holds n2 at
+vss, M8, M7 and M9 are off and M10 alone pulls vout down from its parked vdd (to 0.41 V at tt and
+0.26 V at slow, where the pull-down lasts longest). Once vbp comes down, n2 rises, M9 turns on
+hard and vout rises again (to vdd about 25 us after en at tt and 15 us at fast, to 0.42 V about
+35 us after en at slow). The closed loop then slews vout down to hn, which is tracking vin, and
+the output is within 2 mV 57 to 60 us after en at tt. At slow hn itself charges slowly from 0 V through S1 and S2, and at fast
+with vin 0.38 V the last excursion is the step when track falls at 80 us, so wake_time reads
+77.8 us and 87.9 us there, with 22 and 12 us left before ready rises at 100 us. We added no
+start-up boost, because the bias is settled at least 40 us before the sample at every corner.
+
+### Held error
+
+The held error is budgeted at abs(mean) + 3 sigma. The offset rests on four matched groups, each
+referred to the gate of M2 and then divided by eta to the body, with the kit's mismatch of
+2.2 mV um (pMOS) and 3.9 mV um (nMOS):
+
+| Group | Areas | Gate sigma |
+|---|---|---|
+| MR2 against M2A + M2B | 26.7 and 80 um2 | 0.49 mV |
+| M1A + M1B against MR1 | 192 and 64 um2 | 0.32 mV |
+| Loads M3A + M3B against M4A + M4B | 200 and 200 um2 | 0.39 mV |
+| Sinks MC1 against MC2 | 100 and 100 um2 | 0.55 mV |
+| Sum | | 0.89 mV |
+
+With eta = 0.21 this is 4.2 mV of sigma at the body, 12.7 mV at 3 sigma. The 200-sample run
+(mc) reads 3.9 to 4.1 mV of sigma at tt:
+
+| Corner | vin | Samples | Mean | Sigma | abs(mean) + 3 sigma |
+|---|---|---|---|---|---|
+| tt | 0.30 V | 200 | 1.12 mV | 3.88 mV | 12.75 mV |
+| tt | 0.38 V | 200 | 1.17 mV | 4.12 mV | 13.53 mV |
+| slow | 0.30 V | 30 | 2.25 mV | 3.75 mV | 13.51 mV |
+| slow | 0.38 V | 30 | 1.92 mV | 3.92 mV | 13.69 mV |
+| fast | 0.30 V | 30 | 2.42 mV | 3.30 mV | 12.32 mV |
+| fast | 0.38 V | 30 | 2.57 mV | 3.92 mV | 14.32 mV |
+
+The mean of 1 to 2.6 mV is the pedestal, the drift over 200 us of hold with the input stepped
+down 20 %, and the systematic offset. The rest of the budget:
+
+| Term | Budget | Figure |
+|---|---|---|
+| Offset (3 sigma), pedestal, droop over 200 us, tracking residue | 15 + 3 + 2 + 1.5 mV | 14.3 mV at worst, abs(mean) + 3 sigma (mc) |
+| Noise, 3 sigma | 1 mV | 2.2 mV at worst, an estimate from .noise (noise bench) |
+| Finite loop gain | 0.1 mV | 0.04 mV at 79 dB, already in the mc figure |
+| Reserve | 2.4 mV | |
+| Sum | 25 mV | 16.5 mV with the noise added in full |
+
+The output noise is twice its share. It is the follower's noise over 1 Hz to 10 MHz in hold with
+10 pF, an estimate from `.noise` (ngspice has no periodic noise analysis), plus the kT/C of C_H
+(0.14 mV at 3 sigma). Most of it is a floor of about 2.5 uV per root hertz up to 30 kHz from the
+input stage and bias, since the bulk-driven pair's transconductance is only eta times a gate's and
+the replicas add their noise at the pair's gates. Halving it would take about four times the
+input-stage current, so we keep it and let the reserve cover it (`noise_budget` in
+`signoff/pending`).
+
+### Core layout
+
+`layout/ota.py` draws the OTA as one flat cell from the kit's PCells and wires it by hand
+(`doc/ota_layout.png`, written by the script). The cell is 97.1 um x 79.5 um, 7722 um2.
+
+![OTA layout](doc/ota_layout.png)
+
+| Group | Arrangement |
+|---|---|
+| M2A, MR2, M2B | stacked in that order, each in its own n-well and tap (inn, inp, inn), centres 5.755 um apart each way, dummies above and below |
+| M1A, MR1, M1B | one vdd well, MR1 in the middle on a 9 um pitch, dummies at both ends |
+| Long nMOS column | dummy, M11, M12, MC1, MC2, dummy, substrate tie, dummy, M3A, M4A, M4B, M3B, dummy |
+| M5A to M5F with M13, M9A to M9H with M7, M10A to M10D with M6 | units in columns, the reference device in the middle, dummies at the ends |
+| C_C1, C_C2 | cap_cmim, top plates on n1 through TopMetal1 |
+
+The script also measures two of the kit's rules on what it drew. The farthest N+ lies 9.0 um
+from a substrate tie (LU.b allows 20 um), and the closest metal beside a wide line is 0.45 um on
+Metal1 and 0.60 um on Metal5 (0.22 and 0.24 um are needed). It computes each signal well's
+junction capacitance from the kit's ddnwpsub model at 0.34 V (20.2 fF for MR2's well on hn and
+2 x 22.2 fF for the M2A/B wells on vout), which `abide_hold.spice` carries.
+
+`make core` runs `signoff run signoff/ota.toml`: zero DRC errors, an LVS match, 471.6 fF of
+extracted wiring, and phase margins of 73.6, 79.8 and 63.4 degrees on the extracted OTA at tt,
+slow and fast. Its verdict is SIGNOFF PASS.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the design machine, and judges
-itself with it alone: only a last line of SIGNOFF PASS is signed off. The current verdict is
-SIGNOFF OPEN, and everything that keeps it open stands in `signoff/pending` with its reason. Rows
-judged over corners of another supply stand there with a reason starting "tool:", because the
-command's schematic reader stops on the kit's ddnwpsub and cparasitic before such rows; the
-corners run stands in for them until it can read the cells.
+itself with it alone: only a last line of SIGNOFF PASS is signed off. `signoff/ota.toml` (the
+drawn core) ends in SIGNOFF PASS. `signoff/abide_hold.toml` ends in SIGNOFF OPEN, and what keeps
+it open stands in `signoff/pending` with its reason: the model, logic and flow rows, which are not
+built yet. The same list keeps the project's own open items: the sleep operating point at slow,
+which ngspice finds only through its transient fallback (signoff notes it on each such run), and
+the noise over its share.
+
+Each configuration plants one fault in a copy of the project, and each is caught:
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| M2A/B and MR2 drawn in one shared n-well | `tests/faults/shared_input_well.patch` | LVS of `signoff/ota.toml` (inp and inn shorted) |
+| C_C1 sized 7 x 7 um, a tenth, in schematic and layout alike | `tests/faults/small_compensation.patch` | `phase_margin` of `signoff/abide_hold.toml` (-52 degrees at tt) |
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make typ` | builds the sequencer and runs the whole circuit at typical (`signoff sim` of the hold bench at tt) |
-| `make check` | the test command of CI: the project's tests, then `signoff run` on `signoff/abide_hold.toml`, then prints `signoff/pending` |
+| `make typ` | builds the sequencer and the core layout and runs the whole circuit at typical (`signoff sim` of the hold bench at tt) |
+| `make corners` | every bench at tt, slow and fast, no mismatch, into `build/corners/` |
+| `make mc` | the held error with 200 samples at tt and 30 at slow and fast, for vin 0.30 and 0.38 V, summed up in `build/mc/summary.md` |
+| `make crossings` | the openloop, cycle and supply benches at the crossing corners (`doc/crossings.rst`) |
+| `make core` | builds the OTA layout and runs `signoff run signoff/ota.toml` |
+| `make check` | the test command of CI: the project's tests, then `signoff run` on each configuration, then prints `signoff/pending` |
 
 `make test` and `make signoff` run the two halves of `make check`. CI (`.ci/run`) installs what
-the project uses and calls `make check`. On a clean clone with 8 cores it took 53 s: `make test`
-made 35 ngspice runs (33 from `signoff sim` at three corners and two droop runs) in 29 s, and
-`signoff run` made 64 (mostly the 60 mismatch samples of the held error) in 21 s.
+the project uses and calls `make check`. `make corners` and `make crossings` fail when any row,
+stretch rows too, is missed, after every corner has run.
 
 ## Sizing
 
 The input current comes from the dynamic-range equation (15) of Kulej and Khateb (section III.D),
-with the range set at 55 dB by the noise budget. The bulk bench measures the bulk-driven device
-M2A at its operating point at tt: eta = 0.210, g_mb = 0.085 uA/V at 14.7 nA and n_p = 1.40. With
-those, equation (15) asks 8.2 nA at f_GBW = 40 kHz (16 nA with the plan's eta of 0.15). We keep
-I_D1 = 15 nA because g_mb, not noise, sets the GBW here.
+with the range set at 55 dB. The bulk bench measures the bulk-driven device M2A at its operating
+point on the extracted core at tt: eta = 0.210, g_mb = 0.085 uA/V at 14.7 nA and n_p = 1.40.
+With those, equation (15) asks 8.2 nA at f_GBW = 40 kHz. We keep I_D1 = 15 nA because g_mb, not
+noise, sets the GBW here.
 
-Equation (5) of the same paper, with C_C2 + C_o2 in place of C_C2, gives a C_C1 of a few tenths
-of a pF, but it assumes compensation capacitors much larger than the load of n1, which does not
-hold at these currents. C_C1 = 0.72 pF and C_C2 = 0.11 pF were set from the follower's loop gain
-(Tian's method, openloop bench) at every corner and input, for phase margin above 45 degrees and
-gain margin above 6 dB. The design failures met on the way are in `doc/failures.rst`, and the
-review findings with their tests in `doc/design_review.rst`.
+C_C1 was checked again against equation (5) of the same paper (section III), with C_C2 replaced by
+C_C2 + C_o2. From the extraction, n2 carries 35 fF of wiring to other nets and 8 fF to n1, and
+the operating point adds 38 fF of M8's gate and about 20 fF of drain junctions, so C_C2 + C_o2 is
+about 0.21 pF. With g_m1 = 2 g_mb = 0.17 uA/V, g_m2 = 1.4 uA/V (M6), g_m3 = 6.4 uA/V (M8 through
+the 1:8 mirror) and 10 pF, equation (5) gives C_C1 = 0.33 pF for 60 degrees and 0.47 pF for
+75 degrees. With 0.33 pF the schematic reads only 22 degrees at tt and 8 degrees at fast
+(openloop bench, vin 0.30 V), because the equation leaves out the load of n1 and the poles at nd
+and n7. C_C1 stays at 0.72 pF, which the loop-gain runs set at every corner and input for a
+phase margin above 45 degrees and a gain margin above 6 dB. The design failures met on the way
+are in `doc/failures.rst`, and the review findings with their tests in `doc/design_review.rst`.
 
 ## Benches
 
 | Bench | Deck | Figures |
 |---|---|---|
-| openloop | `benches/openloop.sp` | dc_gain_db, lf_flat_db, gbw_khz, phase_margin_deg, gain_margin_db |
-| bulk | `benches/bulk.sp` | eta, gmb_ua_v, np, junction_as_um2 |
-| supply | `benches/supply.sp` | awake_nw, sleep_na, sleep_forward_mv |
+| openloop | `benches/openloop.sp` | dc_gain_db, lf_flat_db, gbw_khz, phase_margin_deg, loop_ugf_khz, gain_margin_db |
+| bulk | `benches/bulk.sp` | eta, gmb_ua_v, gm_ua_v, id_na, np, junction_as_um2 |
+| supply | `benches/supply.sp` | awake_nw, sleep_na, sleep_forward_mv, and each branch's current (bias_na, input_na, second_na, m7_m8_na, m9_m10_na, sampler_na) |
 | cycle | `benches/cycle.sp` | settle_us, ready_us, ready_margin_us, residue_mv |
 | hold | `benches/hold.sp` | error_mv, forward_mv |
 | droop | `benches/droop.sp` | droop_mv |
+| leakage | `benches/leakage.sp` | leakage_pa of MR2's drawn well, from the kit's diode model |
+| noise | `benches/noise.sp` | out_noise_est_3sigma_mv, ktc_noise_3sigma_mv, total_noise_est_3sigma_mv, estimates from .noise |
 
 The conversion benches (cycle, hold, droop) run the sequencer in ngspice through d_cosim
 (Icarus), with bridges at vdd_dig and 5 ns edges, vin through 1 MOhm, ibias from a kit pMOS
 mirror leg that turns off with en, and 10 pF on vout. hn starts at 0 V, the far end from every
 input. `benches/figures.py` reads each bench's output and prints its figures; its tests are in
-`tests/test_figures.py`.
+`tests/test_figures.py` and `tests/test_noise_figures.py`, and those of `benches/mc.py` and
+`layout/rules.py` in `tests/test_mc.py` and `tests/test_layout_rules.py`.
