@@ -223,7 +223,9 @@ Each configuration plants one fault in a copy of the project, and each is caught
 | `make check` | the test command of CI: the project's tests, then `signoff run` on each configuration, then prints `signoff/pending` |
 
 `make test` and `make signoff` run the two halves of `make check`. CI (`.ci/run`) installs what
-the project uses and calls `make check`. `make corners` and `make crossings` fail when any row,
+the project uses and calls `make check`. On a clean clone with 8 cores and an empty HOME it took
+1 min 29 s, about 65 s of it the `signoff run` of the whole circuit. `make corners` and
+`make crossings` fail when any row,
 stretch rows too, is missed, after every corner has run.
 
 ## Sizing
