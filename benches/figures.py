@@ -200,6 +200,20 @@ def largest(t, curves, start, stop, what):
     return max(float(window(t, y, start, stop, what)[1].max()) for y in curves)
 
 
+def run_kelvin():
+    """The run's temperature, which signoff gives in SIGNOFF_TEMP in degrees C."""
+    text = os.environ.get("SIGNOFF_TEMP")
+    if text is None:
+        raise FigureError("SIGNOFF_TEMP is not set")
+    try:
+        kelvin = float(text) + 273.15
+    except ValueError:
+        raise FigureError(f"SIGNOFF_TEMP={text!r} is not a number") from None
+    if not math.isfinite(kelvin) or kelvin <= 0:
+        raise FigureError(f"SIGNOFF_TEMP={text!r} is not a temperature")
+    return kelvin
+
+
 def unity_crossing(f, magnitude, what):
     """First fall of |H| through 1, interpolated in log frequency and dB.
 
@@ -421,17 +435,7 @@ def bulk(folder):
     if slopes["vg"] == 0:
         raise FigureError("gm is zero at the operating point")
 
-    text = os.environ.get("SIGNOFF_TEMP")
-    if text is None:
-        raise FigureError("SIGNOFF_TEMP is not set")
-    try:
-        celsius = float(text)
-    except ValueError:
-        raise FigureError(f"SIGNOFF_TEMP={text!r} is not a number") from None
-    kelvin = celsius + 273.15
-    if not math.isfinite(kelvin) or kelvin <= 0:
-        raise FigureError(f"SIGNOFF_TEMP={text!r} is not a temperature")
-    thermal = BOLTZMANN * kelvin / CHARGE
+    thermal = BOLTZMANN * run_kelvin() / CHARGE
 
     gm = slopes["vg"]
     gmb = slopes["vb"]
@@ -463,15 +467,7 @@ def noise(path):
         raise FigureError("hold_cap is not one positive value")
     hold_cap = float(capacitance[0])
 
-    text = os.environ.get("SIGNOFF_TEMP")
-    if text is None:
-        raise FigureError("SIGNOFF_TEMP is not set")
-    try:
-        kelvin = float(text) + 273.15
-    except ValueError:
-        raise FigureError(f"SIGNOFF_TEMP={text!r} is not a number") from None
-    if not math.isfinite(kelvin) or kelvin <= 0:
-        raise FigureError(f"SIGNOFF_TEMP={text!r} is not a temperature")
+    kelvin = run_kelvin()
 
     # Trapezoids in log frequency, which suit a log sweep of power-law spectra.
     log_f = np.log(f)
