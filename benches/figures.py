@@ -196,6 +196,31 @@ def wake(w):
     return intervals[0][0]
 
 
+def settle_time(t, y, start, band=2e-3, final_after=200e-6):
+    """Last time that y is more than band from its value final_after start."""
+    final_time = start + final_after
+    final = value_at(t, y, final_time, "settled value")
+    times, values = window(t, y, start, final_time, "settling")
+    outside = np.nonzero(np.abs(values - final) > band)[0]
+    if outside.size == 0:
+        return start
+
+    # The last excursion ends where the segment after it re-enters the band
+    # on its own side. The window ends on the final value itself, so that
+    # segment always exists.
+    i = int(outside[-1])
+    bound = final + math.copysign(band, values[i] - final)
+    return float(times[i] + (bound - values[i]) / (values[i + 1] - values[i])
+                 * (times[i + 1] - times[i]))
+
+
+def wake_up(path):
+    """en rising to vout within 2 mV of its value 200 us later, in us."""
+    w = Waves(path, scale="time")
+    t_en = edge(w, "v(en)", rising=True)
+    return (settle_time(w.time(), w.real("v(vout)"), t_en) - t_en) * 1e6
+
+
 def largest(t, curves, start, stop, what):
     return max(float(window(t, y, start, stop, what)[1].max()) for y in curves)
 
@@ -241,23 +266,13 @@ def sweep_index(f, target):
 
 # benches
 
-def openloop(path):
-    w = Waves(path, scale="frequency")
+def loop_gain(w):
+    """Tian loop gain of the follower and its unwrapped phase in degrees.
+
+    M. Tian et al., "Striving for small-signal stability", IEEE Circuits and
+    Devices Magazine, 2001.
+    """
     f = w.scale
-    if f.size < 2 or f[0] <= 0 or np.any(np.diff(f) <= 0):
-        raise FigureError("frequency is not positive and increasing")
-
-    # open-loop gain
-    gain = np.abs(w.complex("ol"))
-    if np.any(gain <= 0):
-        raise FigureError("|ol| is zero somewhere in the sweep")
-    gain_db = 20 * np.log10(gain)
-    low = sweep_index(f, 0.01)
-    decade = sweep_index(f, 0.1)
-    gbw, _, _ = unity_crossing(f, gain, "ol")
-
-    # Tian loop gain (M. Tian et al., "Striving for small-signal stability",
-    # IEEE Circuits and Devices Magazine, 2001)
     # The probe is a DC 0 voltage source with its + terminal on node x, and
     # an AC current source that pushes current from ground into x. For the
     # follower we use "Vprobe vout inn DC 0" and "Iprobe 0 vout", so x is
@@ -278,6 +293,25 @@ def openloop(path):
         raise FigureError(
             f"loop gain at {f[0]:g} Hz has phase {phase[0]:.4g} deg, "
             f"so the loop is not negative there (probe wiring?)")
+    return loop, phase
+
+
+def openloop(path):
+    w = Waves(path, scale="frequency")
+    f = w.scale
+    if f.size < 2 or f[0] <= 0 or np.any(np.diff(f) <= 0):
+        raise FigureError("frequency is not positive and increasing")
+
+    # open-loop gain
+    gain = np.abs(w.complex("ol"))
+    if np.any(gain <= 0):
+        raise FigureError("|ol| is zero somewhere in the sweep")
+    gain_db = 20 * np.log10(gain)
+    low = sweep_index(f, 0.01)
+    decade = sweep_index(f, 0.1)
+    gbw, _, _ = unity_crossing(f, gain, "ol")
+
+    loop, phase = loop_gain(w)
     ugf, i, fraction = unity_crossing(f, np.abs(loop), "T")
     phase_at_ugf = phase[i] + fraction * (phase[i + 1] - phase[i])
 
@@ -344,22 +378,8 @@ def cycle(path):
     hn = w.real("hn")
     vs = w.real("v(vs)")
 
-    # settling against the value 200 us after en rises
     t_en = edge(w, "v(en)", rising=True)
-    final_time = t_en + 200e-6
-    final = value_at(t, vout, final_time, "v(vout)")
-    times, values = window(t, vout, t_en, final_time, "settling")
-    outside = np.nonzero(np.abs(values - final) > 2e-3)[0]
-    if outside.size == 0:
-        settle = t_en
-    else:
-        # The last excursion ends where the segment after it re-enters the
-        # band on its own side. The window ends on the final value itself,
-        # so that segment always exists.
-        i = int(outside[-1])
-        bound = final + math.copysign(2e-3, values[i] - final)
-        settle = times[i] + (bound - values[i]) / (values[i + 1] - values[i]) \
-            * (times[i + 1] - times[i])
+    settle = settle_time(t, vout, t_en)
 
     t_ready = edge(w, "v(ready)", rising=True, after=t_en)
     t_sample = edge(w, "v(track)", rising=False, after=t_en)

@@ -1,0 +1,314 @@
+#!/usr/bin/env python3
+"""Model bench: characterise the blocks, run the model with what was measured, compare."""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import figures  # noqa: E402
+from figures import FigureError, Waves, edge, value_at, window  # noqa: E402
+
+DECKS = ROOT / "model" / "decks"
+SOURCES = [ROOT / "model" / "tb_model.sv", ROOT / "model" / "abide_hold_model.sv",
+           ROOT / "rtl" / "abide_hold_sequencer.sv"]
+OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
+
+R_SOURCE = 1e6          # source resistance of every bench
+CHARGE_STEP = 10e-3     # input step of ip_hold.sp at 10 us
+SMALL_STEP = -5e-3      # input step of ota_follower.sp at 260 us
+VIN_WAKE = 0.34
+VIN_LOW = 0.30
+VIN_HIGH = 0.38
+WAKE_RUN_US = 250
+CONVERSION_RUN_US = 1130
+
+
+# measures of the block runs
+
+def step_time(t, y, size):
+    """First time that y has moved half of a known step from its start."""
+    times = figures.crossings(t, y, y[0] + size / 2, rising=size > 0)
+    if not times:
+        raise FigureError(f"no step of {size * 1e3:+.3g} mV")
+    return float(times[0])
+
+
+def descent(t, y, start, vdd, final):
+    """Delay and slew of the output's last fall from vdd to its final value.
+
+    The fall is timed between 10 % and 50 % of the swing. The delay is when a
+    ramp at that slew would have left vdd, counted from start.
+    """
+    swing = vdd - final
+    if swing <= 0:
+        raise FigureError(f"the output ends at {final:.4f} V, not below vdd ({vdd:.4f} V)")
+    upper = vdd - 0.1 * swing
+    lower = vdd - 0.5 * swing
+    falls = [when for when in figures.crossings(t, y, upper, rising=False) if when >= start]
+    if not falls:
+        raise FigureError("the output never falls from vdd")
+    t_upper = falls[-1]
+    after = [when for when in figures.crossings(t, y, lower, rising=False) if when > t_upper]
+    if not after:
+        raise FigureError("the output does not fall through half its swing")
+    slew = 0.4 * swing / (after[0] - t_upper)
+    delay = t_upper - 0.1 * swing / slew - start
+    return delay, slew
+
+
+def tail_tau(t, y, step_time, stop):
+    """Time constant of the settling tail after a small step, from 50 % to 10 % of it."""
+    before = value_at(t, y, step_time, "output before the step")
+    after = value_at(t, y, stop, "output after the step")
+    size = abs(before - after)
+    if size == 0:
+        raise FigureError("the output does not move after the step")
+    times, values = window(t, y, step_time, stop, "step")
+    error = np.abs(values - after)
+
+    def last_above(share):
+        above = np.nonzero(error > share * size)[0]
+        if above.size == 0 or above[-1] + 1 >= len(times):
+            raise FigureError(f"the step never settles within {share:.0%}")
+        i = int(above[-1])
+        level = share * size
+        return times[i] + (error[i] - level) / (error[i] - error[i + 1]) \
+            * (times[i + 1] - times[i])
+
+    return (last_above(0.1) - last_above(0.5)) / math.log(5)
+
+
+def tracked_charge(t, source, node, start, stop):
+    """Charge through the source resistance between start and stop."""
+    times, current = window(t, (source - node) / R_SOURCE, start, stop, "charge")
+    return float(np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(times)))
+
+
+def hold_node(path):
+    """Capacitance, pedestal, droop rate and follower offset from one ip_hold run."""
+    w = Waves(path, scale="time")
+    t = w.time()
+    hn = w.real("hn")
+    t_step = step_time(t, w.real("v(vs)"), CHARGE_STEP)
+    t_sample = edge(w, "v(track)", rising=False)
+    t_hold = edge(w, "v(hold)", rising=True)
+    if not t_step < t_sample < t_hold:
+        raise FigureError(f"{path}: input step, track and hold are out of order")
+
+    charge = tracked_charge(t, w.real("v(vs)"), w.real("v(vin)"), t_step, t_sample - 5e-6)
+    sampled = value_at(t, hn, t_sample - 0.5e-6, "hn before sampling")
+    settled = value_at(t, hn, t_hold + 5e-6, "hn in hold")
+    droop_start = t_hold + 20e-6
+    droop_stop = float(t[-1])
+    if droop_stop - droop_start < 100e-6:
+        raise FigureError(f"{path}: less than 100 us of hold to read the droop from")
+    held = value_at(t, hn, droop_stop, "hn")
+    droop = (held - value_at(t, hn, droop_start, "hn")) / (droop_stop - droop_start)
+    return {
+        "c_hold_f": charge / CHARGE_STEP,
+        "sampled_v": sampled,
+        "pedestal_v": settled - sampled,
+        "droop_v_per_s": droop,
+        "offset_v": value_at(t, w.real("v(vout)"), droop_stop, "v(vout)") - held,
+    }
+
+
+def follower(path, vdd):
+    """Wake delay, slew and tail time constant of the OTA follower."""
+    w = Waves(path, scale="time")
+    t = w.time()
+    out = w.real("v(out)")
+    inp = w.real("v(inp)")
+    t_en = edge(w, "v(en)", rising=True)
+    t_step = step_time(t, inp, SMALL_STEP)
+    settled = t_en + 200e-6
+    if settled >= t_step:
+        raise FigureError(f"{path}: the input steps before the follower has settled")
+
+    final = value_at(t, out, settled, "v(out)")
+    delay, slew = descent(t, out, t_en, vdd, final)
+    return {
+        "wake_delay_s": delay,
+        "slew_v_per_s": slew,
+        "tau_follower_s": tail_tau(t, out, t_step, float(t[-1])),
+    }
+
+
+def worst(cycles):
+    """Latest settling and smallest ready margin of several conversions."""
+    return (max(cycle["settle_us"] for cycle in cycles),
+            min(cycle["ready_margin_us"] for cycle in cycles))
+
+
+def echoed(log, name):
+    matches = re.findall(rf"^{name} = (\S+)$", log, flags=re.MULTILINE)
+    if len(matches) != 1:
+        raise FigureError(f"{name} is printed {len(matches)} times, expected once")
+    try:
+        value = float(matches[0])
+    except ValueError:
+        raise FigureError(f"{name} = {matches[0]} does not parse") from None
+    if not math.isfinite(value):
+        raise FigureError(f"{name} = {matches[0]}")
+    return value
+
+
+# runs
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise FigureError(f"{name} is not set")
+    return value
+
+
+def prepare(folder):
+    """Start-up file, the circuit's two blocks wired as the IP, and the fixture."""
+    kit = Path(environment("PDK_ROOT")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    for name in OSDI:
+        if not (kit / name).is_file():
+            raise FigureError(f"{kit / name}: no such file")
+        lines.append(f"osdi {kit / name}")
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+    # signoff's netlist holds ota and sampler, so the level above keeps only its own lines
+    source = (ROOT / "cells" / "abide_hold.spice").read_text().splitlines()
+    (folder / "ip.spice").write_text(
+        "\n".join(line for line in source if not line.lower().startswith(".include")) + "\n")
+    shutil.copy(ROOT / "benches" / "fixture.inc", folder / "fixture.inc")
+    for name, variable in (("header.spice", "SIGNOFF_HEADER"), ("cells.spice", "SIGNOFF_NETLIST")):
+        given = Path(environment(variable)).resolve()
+        if not given.is_file():
+            raise FigureError(f"{variable}: {given} is not a file")
+        if given != (folder / name).resolve():
+            shutil.copy(given, folder / name)
+
+
+def spice(folder, deck, vin=None, tag=None):
+    name = tag or deck
+    text = (DECKS / f"{deck}.sp").read_text()
+    if vin is not None:
+        text, count = re.subn(r"^\.param vin=\S+$", f".param vin={vin}", text, flags=re.MULTILINE)
+        if count != 1:
+            raise FigureError(f"{deck}.sp has no single .param vin line")
+        text = text.replace(f"{deck}.dat", f"{name}.dat")
+    (folder / f"{name}.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
+                            text=True, timeout=600)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0 or re.search(r"^\s*Error", log, flags=re.MULTILINE):
+        raise FigureError(f"{name}.sp failed, see {folder / (name + '.log')}")
+    if "Transient op started" in log:
+        print(f"note: {name}.sp took its operating point from ngspice's transient fallback")
+    return log
+
+
+def parameters(folder, vdd):
+    """Every model parameter, measured at this corner."""
+    spice(folder, "ota_follower")
+    ota = follower(folder / "ota_follower.dat", vdd)
+    switch = echoed(spice(folder, "switch", VIN_WAKE), "switch_ohm")
+    if switch <= 0:
+        raise FigureError(f"switch resistance reads {switch} ohm")
+    spice(folder, "ip_hold", VIN_LOW, "ip_hold_low")
+    spice(folder, "ip_hold", VIN_HIGH, "ip_hold_high")
+    low = hold_node(folder / "ip_hold_low.dat")
+    high = hold_node(folder / "ip_hold_high.dat")
+    return {
+        "VDD_V": vdd,
+        "WAKE_DELAY_S": ota["wake_delay_s"],
+        "SLEW_V_PER_S": ota["slew_v_per_s"],
+        "TAU_FOLLOWER_S": ota["tau_follower_s"],
+        "R_SOURCE_OHM": R_SOURCE,
+        "R_SWITCH_OHM": switch,
+        "C_HOLD_F": 0.5 * (low["c_hold_f"] + high["c_hold_f"]),
+        "VIN_LOW_V": low["sampled_v"],
+        "VIN_HIGH_V": high["sampled_v"],
+        "OFFSET_LOW_V": low["offset_v"],
+        "OFFSET_HIGH_V": high["offset_v"],
+        "PEDESTAL_LOW_V": low["pedestal_v"],
+        "PEDESTAL_HIGH_V": high["pedestal_v"],
+        "DROOP_LOW_V_PER_S": low["droop_v_per_s"],
+        "DROOP_HIGH_V_PER_S": high["droop_v_per_s"],
+        "HOLD_START_V": 0.0,
+    }
+
+
+def write_parameters(folder, values):
+    items = ", ".join(f".{name}({value:.9e})" for name, value in values.items())
+    (folder / "model_params.svh").write_text(
+        "// Written by model/bench.py from the block runs in this folder.\n"
+        f"`define MODEL_PARAMS {items}\n")
+
+
+def run_model(folder, mode, vin, run_us):
+    image = folder / "model.vvp"
+    if not image.exists():
+        subprocess.run(["iverilog", "-g2012", "-Wall", "-I", str(folder), "-s", "tb_model",
+                        "-o", str(image)] + [str(path) for path in SOURCES],
+                       check=True, timeout=120)
+    path = folder / f"model_{mode}_{vin}.dat"
+    subprocess.run(["vvp", "-n", str(image), f"+mode={mode}", f"+vin={vin}",
+                    f"+run_us={run_us}", f"+out={path}"],
+                   check=True, timeout=600, cwd=folder, stdout=subprocess.DEVNULL)
+    return path
+
+
+def main():
+    folder = Path(environment("SIGNOFF_DIR")).resolve()
+    vdd = float(environment("SIGNOFF_VDD"))
+    prepare(folder)
+
+    values = parameters(folder, vdd)
+    write_parameters(folder, values)
+
+    # wake-up with track held high, one measure for both
+    spice(folder, "ip_wake", VIN_WAKE)
+    circuit_wake = figures.wake_up(folder / "ip_wake.dat")
+    model_wake = figures.wake_up(run_model(folder, "wake", VIN_WAKE, WAKE_RUN_US))
+
+    # the model's own conversions, read as the cycle, hold and droop benches read the circuit
+    low = run_model(folder, "conversion", VIN_LOW, CONVERSION_RUN_US)
+    high = run_model(folder, "conversion", VIN_HIGH, CONVERSION_RUN_US)
+    settle, margin = worst([figures.cycle(path) for path in (low, high)])
+
+    print(f"wake_error_pct = {(model_wake - circuit_wake) / circuit_wake * 100:.4g}")
+    print(f"circuit_wake_us = {circuit_wake:.4g}")
+    print(f"model_wake_us = {model_wake:.4g}")
+    print(f"model_settle_us = {settle:.4g}")
+    print(f"model_ready_margin_us = {margin:.4g}")
+    print(f"model_error_low_mv = {figures.hold(low)['error_mv']:.4g}")
+    print(f"model_error_high_mv = {figures.hold(high)['error_mv']:.4g}")
+    print(f"model_droop_mv = {figures.droop(low)['droop_mv']:.4g}")
+
+    # parameters, for the record
+    print(f"wake_delay_us = {values['WAKE_DELAY_S'] * 1e6:.4g}")
+    print(f"slew_mv_per_us = {values['SLEW_V_PER_S'] * 1e-3:.4g}")
+    print(f"tau_follower_us = {values['TAU_FOLLOWER_S'] * 1e6:.4g}")
+    print(f"offset_low_mv = {values['OFFSET_LOW_V'] * 1e3:.4g}")
+    print(f"offset_high_mv = {values['OFFSET_HIGH_V'] * 1e3:.4g}")
+    print(f"switch_kohm = {values['R_SWITCH_OHM'] * 1e-3:.4g}")
+    print(f"hold_pf = {values['C_HOLD_F'] * 1e12:.4g}")
+    print(f"pedestal_low_mv = {values['PEDESTAL_LOW_V'] * 1e3:.4g}")
+    print(f"pedestal_high_mv = {values['PEDESTAL_HIGH_V'] * 1e3:.4g}")
+    print(f"droop_low_mv_per_ms = {values['DROOP_LOW_V_PER_S']:.4g}")
+    print(f"droop_high_mv_per_ms = {values['DROOP_HIGH_V_PER_S']:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (FigureError, subprocess.CalledProcessError, subprocess.TimeoutExpired, OSError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,198 @@
+"""Measures of the model bench and the model's own equations."""
+
+import math
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import bench  # noqa: E402
+import record  # noqa: E402
+import figures  # noqa: E402
+from figures import FigureError, wake_up  # noqa: E402
+
+US = 1e-6
+
+
+def write_table(path, names, columns):
+    rows = [" ".join(f"{value:.9e}" for value in row) for row in zip(*columns)]
+    path.write_text(" ".join(names) + "\n" + "\n".join(rows) + "\n")
+    return path
+
+
+def wake_curve(t, start, delay, slew, tau, vdd, final):
+    """vdd until start + delay, a ramp at slew, then first order with tau."""
+    knee = final + slew * tau
+    ramp_end = start + delay + (vdd - knee) / slew
+    y = np.full_like(t, vdd)
+    ramp = (t > start + delay) & (t <= ramp_end)
+    y[ramp] = vdd - slew * (t[ramp] - start - delay)
+    tail = t > ramp_end
+    y[tail] = final + (knee - final) * np.exp(-(t[tail] - ramp_end) / tau)
+    return y
+
+
+# descent and tail
+
+def test_descent_reads_delay_and_slew_of_the_last_fall():
+    t = np.linspace(0, 300 * US, 30001)
+    # the ramp reaches past half the swing before the first-order tail (knee at 0.38 V)
+    y = wake_curve(t, 10 * US, 40 * US, 20e3, 2 * US, 0.5, 0.34)
+    # an early dip that returns to vdd must not count
+    dip = (t > 12 * US) & (t < 30 * US)
+    y[dip] = 0.42
+    delay, slew = bench.descent(t, y, 10 * US, 0.5, 0.34)
+    assert delay == pytest.approx(40 * US, rel=0.01)
+    assert slew == pytest.approx(20e3, rel=0.01)
+
+
+def test_descent_fails_when_the_output_ends_above_vdd():
+    t = np.linspace(0, 100 * US, 1001)
+    with pytest.raises(FigureError):
+        bench.descent(t, np.full_like(t, 0.5), 0, 0.5, 0.52)
+
+
+def test_tail_tau_is_the_time_constant_of_either_step_direction():
+    t = np.linspace(0, 100 * US, 10001)
+    for size in (-5e-3, 5e-3):
+        y = 0.34 + np.where(t < 20 * US, 0.0, size * (1 - np.exp(-(t - 20 * US) / (6 * US))))
+        assert bench.tail_tau(t, y, 20 * US, 100 * US) == pytest.approx(6 * US, rel=0.01)
+
+
+def test_tail_tau_fails_without_a_step():
+    t = np.linspace(0, 100 * US, 101)
+    with pytest.raises(FigureError):
+        bench.tail_tau(t, np.full_like(t, 0.34), 20 * US, 100 * US)
+
+
+def test_step_time_finds_rising_and_falling_steps():
+    t = np.linspace(0, 100 * US, 1001)
+    up = np.where(t < 30 * US, 0.29, 0.30)
+    down = np.where(t < 60 * US, 0.34, 0.335)
+    assert bench.step_time(t, up, 10e-3) == pytest.approx(30 * US, abs=0.2 * US)
+    assert bench.step_time(t, down, -5e-3) == pytest.approx(60 * US, abs=0.2 * US)
+    with pytest.raises(FigureError):
+        bench.step_time(t, down, 5e-3)
+
+
+# hold node
+
+def hold_run(path, c_hold, pedestal, droop, offset):
+    """A tracking, sampling and holding run with known capacitance, pedestal, droop and offset."""
+    t = np.linspace(0, 320 * US, 32001)
+    tau = (bench.R_SOURCE + 50e3) * c_hold
+    vs = np.where(t < 10 * US, 0.29, 0.30)
+    vs = np.where(t < 100 * US, vs, 0.24)
+    hn = np.where(t < 10 * US, 0.29, 0.30 - 0.01 * np.exp(-(t - 10 * US) / tau))
+    hn = np.where(t < 80 * US, hn, 0.30 + pedestal + droop * np.clip(t - 90 * US, 0, None))
+    # the node behind the source resistance carries the charging current
+    vin = np.where((t >= 10 * US) & (t < 80 * US), hn + (vs - hn) * 50e3 / (bench.R_SOURCE + 50e3), vs)
+    track = np.where(t < 80 * US, 1.2, 0.0)
+    hold = np.where(t < 90 * US, 0.0, 1.2)
+    return write_table(path, ["time", "v(vout)", "hn", "v(vs)", "v(vin)", "v(track)", "v(hold)"],
+                       [t, hn + offset, hn, vs, vin, track, hold])
+
+
+def test_hold_node_reads_capacitance_pedestal_droop_and_offset(tmp_path):
+    for pedestal, droop, offset in ((1.5e-3, -2.0, 0.7e-3), (-0.5e-3, 4.0, -0.3e-3)):
+        got = bench.hold_node(hold_run(tmp_path / "hold.dat", 2.4e-12, pedestal, droop, offset))
+        assert got["c_hold_f"] == pytest.approx(2.4e-12, rel=0.02)
+        assert got["sampled_v"] == pytest.approx(0.30, abs=1e-5)
+        assert got["pedestal_v"] == pytest.approx(pedestal, abs=0.02e-3)
+        assert got["droop_v_per_s"] == pytest.approx(droop, rel=0.01)
+        assert got["offset_v"] == pytest.approx(offset, abs=1e-6)
+
+
+def test_hold_node_fails_on_a_missing_column(tmp_path):
+    t = np.linspace(0, 320 * US, 101)
+    path = write_table(tmp_path / "hold.dat", ["time", "hn"], [t, t])
+    with pytest.raises(FigureError):
+        bench.hold_node(path)
+
+
+# follower and the printed figures
+
+def test_echoed_reads_one_value_and_refuses_the_rest():
+    assert bench.echoed("x\nswitch_ohm = 5.2e4\n", "switch_ohm") == pytest.approx(5.2e4)
+    for log in ("", "switch_ohm = 1\nswitch_ohm = 2\n", "switch_ohm = nan\n", "switch_ohm = abc\n"):
+        with pytest.raises(FigureError):
+            bench.echoed(log, "switch_ohm")
+
+
+def test_worst_of_two_conversions_in_either_order():
+    early = {"settle_us": 60.0, "ready_margin_us": 40.0}
+    late = {"settle_us": 80.0, "ready_margin_us": 20.0}
+    for pair in ((early, late), (late, early)):
+        assert bench.worst(pair) == (80.0, 20.0)
+
+
+def test_parameter_file_lists_every_value(tmp_path):
+    bench.write_parameters(tmp_path, {"VDD_V": 0.5, "WAKE_DELAY_S": 3.8e-5})
+    text = (tmp_path / "model_params.svh").read_text()
+    assert "`define MODEL_PARAMS .VDD_V(5.000000000e-01), .WAKE_DELAY_S(3.800000000e-05)" in text
+
+
+# the model's own equations, run in Icarus
+
+@pytest.fixture(scope="module")
+def model_image(tmp_path_factory):
+    if shutil.which("iverilog") is None:
+        pytest.fail("iverilog is not on PATH")
+    folder = tmp_path_factory.mktemp("model")
+    bench.write_parameters(folder, {
+        "VDD_V": 0.5, "WAKE_DELAY_S": 30e-6, "SLEW_V_PER_S": 20e3, "TAU_FOLLOWER_S": 5e-6,
+        "OFFSET_LOW_V": 1e-3, "OFFSET_HIGH_V": 1e-3, "R_SOURCE_OHM": 1e6, "R_SWITCH_OHM": 0.0, "C_HOLD_F": 2e-12,
+        "PEDESTAL_LOW_V": 2e-3, "PEDESTAL_HIGH_V": 4e-3, "DROOP_LOW_V_PER_S": -5.0,
+        "DROOP_HIGH_V_PER_S": -5.0, "HOLD_START_V": 0.34})
+    return folder, bench.run_model
+
+
+def test_model_wakes_as_its_equations_say(model_image):
+    folder, run_model = model_image
+    path = run_model(folder, "wake", 0.34, 250)
+    # slew from 0.5 V down to 0.100 V above the target, then 2 mV left after tau ln(50)
+    final = 0.341
+    expected = 30 + (0.5 - (final + 20e3 * 5e-6)) / 20e3 * 1e6 + 5 * math.log(0.1 / 2e-3)
+    assert wake_up(path) == pytest.approx(expected, abs=0.5)
+
+
+def test_model_holds_with_its_offset_pedestal_and_droop(model_image):
+    folder, run_model = model_image
+    path = run_model(folder, "conversion", 0.30, 1130)
+    # pedestal 2 mV at 0.30 V, offset 1 mV, droop -5 V/s over 200 us of hold
+    assert figures.hold(path)["error_mv"] == pytest.approx(2 + 1 - 5 * 200e-3, abs=0.1)
+    assert figures.droop(path)["droop_mv"] == pytest.approx(5.0, rel=0.02)
+
+
+# record
+
+def test_summary_of_conversions_reads_error_and_line():
+    sampled = np.array([0.30, 0.34, 0.38])
+    held = 1.01 * sampled + 0.002
+    table = np.column_stack([[0, 1, 2], sampled, sampled, held, [100, 100, 110]])
+    got = record.summarise(table)
+    assert got["gain"] == pytest.approx(1.01, rel=1e-6)
+    assert got["offset_mv"] == pytest.approx(2.0, abs=1e-6)
+    assert got["error_min_mv"] == pytest.approx(5.0, abs=1e-6)
+    assert got["error_max_mv"] == pytest.approx(5.8, abs=1e-6)
+    assert got["ready_max_us"] == 110
+
+
+def test_record_table_must_be_whole(tmp_path):
+    path = tmp_path / "random.txt"
+    path.write_text("index vin_v sampled_v held_v ready_us\n0 0.3 0.3 0.301 100\n")
+    assert len(record.read_table(path, 1)) == 1
+    with pytest.raises(record.RecordError):
+        record.read_table(path, 2)
+    path.write_text("index vin_v sampled_v held_v ready_us\n0 0.3 x 0.301 100\n")
+    with pytest.raises(record.RecordError):
+        record.read_table(path, 1)
+    with pytest.raises(record.RecordError):
+        record.read_table(tmp_path / "missing.txt", 1)
