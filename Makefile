@@ -38,7 +38,7 @@ typ: views
 
 # every bench at the three corners, nominal devices
 CORNERS := tt slow fast
-BENCHES := openloop bulk supply cycle hold droop noise
+BENCHES := openloop bulk supply cycle hold droop leakage noise model
 
 # A missed row, stretch rows too, makes the target fail after every corner has run.
 corners: views
@@ -82,7 +82,7 @@ CROSSINGS_CONFIG := benches/crossings.toml
 CROSSINGS_DIR := build/crossings
 CROSSING_CORNERS := ss_cold_high ff_hot_low sf fs tt_wcs tt_bcs
 
-.PHONY: mc crossings
+.PHONY: mc crossings model logic flow datasheet
 
 mc: views
 	@rm -rf $(MC_DIR) && mkdir -p $(MC_DIR)
@@ -113,3 +113,25 @@ crossings: views
 	done; \
 	[ $$status -eq 0 ] || echo "crossings: a run failed or a row was missed; see $(CROSSINGS_DIR)/*.log"; \
 	exit $$status
+
+# Model bench at tt, then a transfer in 1 mV steps and 1,000 conversions on the model that it
+# characterised, recorded in $(MODEL_DIR)/record/summary.txt
+MODEL_DIR := build/model
+
+model: views
+	@rm -rf $(MODEL_DIR) && mkdir -p $(MODEL_DIR)
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --out $(MODEL_DIR)/sim
+	$(PYTHON) model/record.py $(MODEL_DIR)/sim/spec/model/tt $(MODEL_DIR)/record
+
+# sequencer bench around the model in Verilator and the reset test in Icarus
+logic:
+	bash logic/run.sh build/logic
+
+# sequencer through the stock ORFS flow, slack at the slow and fast Liberty corners
+flow:
+	bash flow/run.sh build/flow
+	$(PYTHON) flow/figures.py build/flow
+
+# datasheet from the last sign-off, make mc and make model; runs no simulation
+datasheet:
+	$(PYTHON) doc/datasheet.py
