@@ -91,8 +91,10 @@ the shortest benches at the crossing corners (``doc/crossings.rst``).
      - medium
      - Rule for the model: wake-up is en to vout within 2 mV of its settled tracking value, with
        track held high throughout, measured the same way on model and transistors.
-     - Model not built yet; the rule stands in ``signoff/pending`` under ``model_wake`` and
-       ``model``.
+     - ``model/bench.py`` wakes the circuit (``model/decks/ip_wake.sp``) and the model with en
+       and track rising together, and reads both with ``figures.wake_up()``. ``model_wake`` is
+       met in ``make signoff``: 7.1 % at tt. The model's own wake-up with the sequencer is the
+       row ``model_own_wake``.
    * - D1
      - Phase margin of 57 degrees with a gain margin of 2 dB: the cycle bench rang for 137 us at
        fast, vin = 0.30 V.

@@ -146,3 +146,20 @@ Each failure met while the schematic was brought up, with its cause and its fix.
     noise at the pair's gates. Halving it would need about four times the input-stage current.
     Not fixed: the held error's reserve covers it (README, held-error budget), and the stretch row
     ``noise_share`` prints it.
+
+21. Model held error sloped where the circuit's is flat
+    The model's first offset was one figure, vout minus vin of the OTA alone as a follower at
+    0.34 V (0.48 mV at tt). Its held error then ran from 0.55 mV at vin 0.30 V to 2.01 mV at
+    0.38 V at tt, while the hold bench reads 1.19 and 1.25 mV. In hold the follower's offset is
+    1.14 mV at 0.30 V and -0.21 mV at 0.38 V (``ip_hold.sp``, vout minus hn after 200 us), and it
+    cancels most of the pedestal's slope. Fix: the offset is measured in the hold runs at both
+    inputs and is linear in hn like the pedestal and droop. The model's held error is now within
+    0.17 mV of the hold bench's at every corner and both inputs (sign-off run).
+
+22. A wider reference device could not be drawn in place
+    The first circuit fault for the model bench drew M11 at 4 um in place of 2 um. The long nMOS
+    column of ``layout/ota.py`` places its rows by fixed coordinates, so the wider row overlapped
+    its neighbour and extraction found vdd shorted to vss. The fault now wires the dummy beside
+    M11 as a second reference unit, the same doubled width, and LVS of the patched copy matches
+    (``signoff run signoff/ota.toml --only lvs``).
+

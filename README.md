@@ -59,10 +59,17 @@ row has several inputs, the worst is given.
 | function_corners | within 25 mV | 1.25 mV | 2.48 mV | 2.85 mV | sign-off |
 | dc_gain_typ (stretch) | at least 80 dB | 86.3 dB | | | sign-off |
 | droop (stretch), tt models at 70 C and 0.525 V | at most 20 mV over 1 ms | 5.10 mV | | | sign-off |
-| model_wake, logic_bench, flow rows | | not built yet | | | |
+| model_wake, model against transistors | within 15 % | 7.1 % | (16.6 %) | (7.9 %) | sign-off (corners) |
+| logic_bench, failed checks | 0 | 0 | | | sign-off |
+| flow_setup_slack, slow and fast Liberty | at least 0 ns | 6997.8 ns | | | sign-off |
+| flow_hold_slack, slow and fast Liberty | at least 0 ns | 0.112 ns | | | sign-off |
+| flow_violations | 0 | 0 | | | sign-off |
 
 The awake power and sleep current in brackets are outside the specification's conditions (it sets
-both at tt and 27 C). At the fast corner (70 C) the power-down current is 7.85 nA.
+both at tt and 27 C). At the fast corner (70 C) the power-down current is 7.85 nA. The model's wake
+error in brackets is read at slow and fast too, though the specification holds it at tt alone. At
+slow the circuit's own run starts from ngspice's transient operating point (`sleep_op_slow` in
+`signoff/pending`), with vout not yet parked when en rises, so its wake-up differs in shape.
 
 Rows of the project's own configuration, from the design review:
 
@@ -81,6 +88,11 @@ Rows of the project's own configuration, from the design review:
 | droop_fast, vin 0.30 V | at most 20 mV over 1 ms | | | 3.55 mV | sign-off |
 | hold_well_leakage, vin 0.30 V | at most 20 pA | 0.0017 pA | 0.00006 pA | 0.39 pA | sign-off |
 | noise_share (stretch) | at most 1 mV, 3 sigma | 1.98 mV | 1.82 mV | 2.22 mV | sign-off |
+| model_own_wake, worst of vin 0.30 and 0.38 V | at most 120 us | 66.2 us | 83.5 us | 83.8 us | sign-off |
+| model_ready_after_settle | at least 0 us | 33.8 us | 16.6 us | 16.2 us | sign-off |
+| model_held_error_low, vin 0.30 V | within 25 mV | 1.21 mV | 2.64 mV | 2.57 mV | sign-off |
+| model_held_error_high, vin 0.38 V | within 25 mV | 1.30 mV | 2.28 mV | 2.72 mV | sign-off |
+| model_droop, vin 0.30 V | at most 20 mV over 1 ms | 0.43 mV | 0.25 mV | 3.34 mV | sign-off |
 
 The droop over 1 ms is 3.55 mV at the fast corner (0.525 V, 70 C, vin 0.30 V) and 5.10 mV on
 typical models at the same supply and temperature. The junction of MR2's drawn well leaks
@@ -194,39 +206,128 @@ junction capacitance from the kit's ddnwpsub model at 0.34 V (20.2 fF for MR2's 
 extracted wiring, and phase margins of 73.6, 79.8 and 63.4 degrees on the extracted OTA at tt,
 slow and fast. Its verdict is SIGNOFF PASS.
 
+### Model
+
+`model/abide_hold_model.sv` is a real-number SystemVerilog model of the buffer and hold for
+simulation with the sequencer. Its ports are the IP's signals (vin and vout as `real`, en, track
+and hold as logic). The supplies and ibias are not ports, and vdd is the parameter `VDD_V`. It
+updates every 50 ns:
+
+| State | Equation |
+|---|---|
+| en low | vout = VDD_V |
+| en high, for WAKE_DELAY_S | vout stays at VDD_V |
+| en high, after | vout moves towards hn + offset at first order (TAU_FOLLOWER_S), at most SLEW_V_PER_S |
+| track high | hn moves towards vin with the time constant (R_SOURCE_OHM + R_SWITCH_OHM) C_HOLD_F |
+| track falling | hn steps by the pedestal |
+| hold high | hn moves at the droop rate |
+
+Offset, pedestal and droop rate are linear in hn between the two inputs at which they were
+measured (VIN_LOW_V and VIN_HIGH_V). The defaults in the file are the tt figures of the model
+bench. The model bench (`model/bench.py`, a signoff command bench on the cells ota and sampler)
+measures every parameter at the corner that signoff gives, from runs of the blocks through
+signoff's header and netlist (the extracted OTA and the sampler's schematic):
+
+| Deck | Circuit | Parameters |
+|---|---|---|
+| `model/decks/ota_follower.sp` | OTA alone as a follower at 0.34 V, waking, then a 5 mV step down | WAKE_DELAY_S and SLEW_V_PER_S from 10 % to 50 % of the last fall from vdd, TAU_FOLLOWER_S from the step's tail (50 % to 10 %) |
+| `model/decks/switch.sp` | sampler alone, 1 mV across S1 and S2 | R_SWITCH_OHM |
+| `model/decks/ip_hold.sp`, at 0.30 and 0.38 V | ota and sampler awake, a 10 mV input step while tracking, then sample and hold with the input stepped down 20 % | C_HOLD_F from the charge through the 1 MOhm source, pedestal, droop rate of hn over 200 us, offset (vout minus hn) |
+| `model/decks/ip_wake.sp` | ota and sampler waking with track held high | none, the circuit that the model is compared with |
+
+The bench then runs the model in Icarus (`model/tb_model.sv`). It wakes the model with track held
+high like `ip_wake.sp`, and runs two conversions with the sequencer at 0.30 and 0.38 V with the
+timing of the cycle, hold and droop benches. The model writes its waveform as an ngspice wrdata
+table, so the same functions of `benches/figures.py` read the model and the transistors:
+`wake_up()` for `model_wake` (en to vout within 2 mV of its value 200 us later), and `cycle()`,
+`hold()` and `droop()` for the model's own rows. Model against transistors, both from the
+sign-off run:
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Wake-up with track high, transistors | 60.4 us | 69.7 us | 49.7 us |
+| Wake-up with track high, model | 64.7 us | 81.2 us | 53.6 us |
+| wake_time (sequencer), transistors / model | 60.1 / 66.2 us | 77.8 / 83.5 us | 87.9 / 83.8 us |
+| Held error at 0.30 V, transistors / model | 1.19 / 1.21 mV | 2.48 / 2.64 mV | 2.64 / 2.57 mV |
+| Held error at 0.38 V, transistors / model | 1.25 / 1.30 mV | 2.15 / 2.28 mV | 2.85 / 2.72 mV |
+| Droop over 1 ms at 0.30 V, transistors / model | | | 3.55 / 3.34 mV |
+
+At slow the circuit's wake-up run starts from ngspice's transient operating point (`sleep_op_slow`
+in `signoff/pending`), and the ota and sampler wake with vout pulled to 0.26 V before the bias
+arrives, while the OTA alone, whose sleep state converges, stays above 0.34 V. The model, built
+from the OTA alone, wakes 17 % later there.
+
+`make model` runs the model bench at tt and then `model/record.py`, which runs the model that the
+bench characterised through a transfer (81 inputs from 0.30 to 0.38 V) and 1,000 conversions with
+seeded random inputs, back to back from the previous held value, each with the input stepped down
+20 % after sampling, into `build/model/record/summary.txt`. The model's offset, pedestal and droop
+are straight lines in hn, so its transfer is a straight line by construction. In the record at tt
+(`make model`) the held error is 1.21 to 1.30 mV over the transfer and over the 1,000 conversions
+alike, so a conversion keeps nothing from the one before.
+
+### Sequencer and its flow
+
+`rtl/abide_hold_sequencer.sv` runs each conversion from the 100 kHz PMU clock (see the timing in
+the datasheet). rst_n clears every output at once and must be released in step with clk, and
+start comes from the same clock domain, because the sequencer has no synchroniser of its own. The
+flow times both as inputs with 30 % of the period. TRACK_CYCLES, GAP_CYCLES and SETTLE_CYCLES must
+each be at least 1.
+
+`logic/run.sh` (the logic bench, `make logic`) builds `logic/tb_sequencer.sv` in Verilator with
+`-Wall` and runs the sequencer around the model: every output against a cycle count kept in the
+bench, the length of each state, ready only after vout has settled within 2 mV and stayed there,
+start falling in every state, reset asserted in every state with start low and held high, and
+release. `logic/reset_test.sv` in Icarus fails on any X or Z output during and after reset. The
+bench prints the sum of the failed checks of both as `failures`.
+
+`flow/run.sh` (the flow bench, `make flow`) takes the sequencer through the stock ORFS flow for
+ihp-sg13g2 with the slow and fast Liberty corners (CORNERS = slow fast), a 5 % derate in
+`flow/constraint.sdc`, and the track and clock-tree settings that the platform needs, on a fixed
+94.6 um x 94.5 um die. It stops at the routed and filled 6_final; the flow's own `make lvs` is
+left out because it fails as installed. `flow/corner_timing.tcl` then times the routed block
+once for each corner with that corner's Liberty alone, and `flow/figures.py` prints the worst
+setup and hold slack and the detailed router's violation count. The setup slack is large
+because the clock is 100 kHz. Both corners use the platform's one nominal parasitic extraction.
+Nothing that the flow builds is committed.
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the design machine, and judges
 itself with it alone: only a last line of SIGNOFF PASS is signed off. `signoff/ota.toml` (the
-drawn core) ends in SIGNOFF PASS. `signoff/abide_hold.toml` ends in SIGNOFF OPEN, and what keeps
-it open stands in `signoff/pending` with its reason: the model, logic and flow rows, which are not
-built yet. The same list keeps the project's own open items: the sleep operating point at slow,
-which ngspice finds only through its transient fallback (signoff notes it on each such run), and
-the noise over its share.
+drawn core) and `signoff/abide_hold.toml` (every row of the specification and the project's own)
+both end in SIGNOFF PASS. `signoff/pending` keeps the project's open items with their reasons:
+the sleep operating point at slow, which ngspice finds only through its transient fallback
+(signoff notes it on each such run), and the noise over its share (a stretch row).
 
-Each configuration plants one fault in a copy of the project, and each is caught:
+Each configuration plants faults in a copy of the project, and each is caught:
 
 | Fault | Patch | Caught by |
 |---|---|---|
 | M2A/B and MR2 drawn in one shared n-well | `tests/faults/shared_input_well.patch` | LVS of `signoff/ota.toml` (inp and inn shorted) |
-| C_C1 sized 7 x 7 um, a tenth, in schematic and layout alike | `tests/faults/small_compensation.patch` | `phase_margin` of `signoff/abide_hold.toml` (-52 degrees at tt) |
+| C_C1 sized 7 x 7 um, a tenth, in schematic and layout alike | `tests/faults/small_compensation.patch` | `phase_margin` of `signoff/abide_hold.toml` (-57.6 degrees at fast) |
+| The dummy beside the reference diode M11 wired as a second reference unit, in schematic and layout alike, so every mirrored current is about half | `tests/faults/reference_two_units.patch` | `model_own_wake`: the model, characterised from the faulty blocks, wakes in 140.7 us at slow |
+| The sequencer's track count one cycle short | `tests/faults/short_track.patch` | `logic_bench` (172 failed checks) |
 
 ## Commands
 
 | Command | What it does |
 |---|---|
 | `make typ` | builds the sequencer and the core layout and runs the whole circuit at typical (`signoff sim` of the hold bench at tt) |
-| `make corners` | every bench at tt, slow and fast, no mismatch, into `build/corners/` |
+| `make corners` | every bench that a corner bears on, at tt, slow and fast, no mismatch, into `build/corners/` |
 | `make mc` | the held error with 200 samples at tt and 30 at slow and fast, for vin 0.30 and 0.38 V, summed up in `build/mc/summary.md` |
 | `make crossings` | the openloop, cycle and supply benches at the crossing corners (`doc/crossings.rst`) |
 | `make core` | builds the OTA layout and runs `signoff run signoff/ota.toml` |
+| `make model` | the model bench at tt, then the model's transfer and 1,000 conversions into `build/model/record/` |
+| `make logic` | the sequencer's Verilator bench around the model and the Icarus reset test, into `build/logic/` |
+| `make flow` | the sequencer through the ORFS flow and its slack and violations, into `build/flow/` |
+| `make datasheet` | writes `doc/datasheet.rst` and its plots from the last `make signoff`, `make mc` and `make model`, and fails on a missing run or on a sign-off report of other sources |
 | `make check` | the test command of CI: the project's tests, then `signoff run` on each configuration, then prints `signoff/pending` |
 
 `make test` and `make signoff` run the two halves of `make check`. CI (`.ci/run`) installs what
 the project uses and calls `make check`. On a clean clone with 8 cores and an empty HOME it took
-1 min 29 s, about 65 s of it the `signoff run` of the whole circuit. `make corners` and
-`make crossings` fail when any row,
-stretch rows too, is missed, after every corner has run.
+CI_TIME. `make corners` and `make crossings` fail when any row, stretch rows too, is missed, after
+every corner has run. The datasheet (`doc/datasheet.rst`) is written by `make datasheet` from the
+runs that it names, and is committed with its plots.
 
 ## Sizing
 
@@ -259,10 +360,16 @@ are in `doc/failures.rst`, and the review findings with their tests in `doc/desi
 | droop | `benches/droop.sp` | droop_mv |
 | leakage | `benches/leakage.sp` | leakage_pa of MR2's drawn well, from the kit's diode model |
 | noise | `benches/noise.sp` | out_noise_est_3sigma_mv, ktc_noise_3sigma_mv, total_noise_est_3sigma_mv, estimates from .noise |
+| model | `model/bench.py` (command) | wake_error_pct, circuit_wake_us, model_wake_us, model_settle_us, model_ready_margin_us, model_error_low_mv, model_error_high_mv, model_droop_mv, and the model's parameters |
+| logic | `logic/run.sh` (command, no corners) | failures |
+| flow | `flow/run.sh` and `flow/figures.py` (command, no corners) | setup_slack_ns, hold_slack_ns, violations |
 
 The conversion benches (cycle, hold, droop) run the sequencer in ngspice through d_cosim
 (Icarus), with bridges at vdd_dig and 5 ns edges, vin through 1 MOhm, ibias from a kit pMOS
 mirror leg that turns off with en, and 10 pF on vout. hn starts at 0 V, the far end from every
 input. `benches/figures.py` reads each bench's output and prints its figures; its tests are in
 `tests/test_figures.py` and `tests/test_noise_figures.py`, and those of `benches/mc.py` and
-`layout/rules.py` in `tests/test_mc.py` and `tests/test_layout_rules.py`.
+`layout/rules.py` in `tests/test_mc.py` and `tests/test_layout_rules.py`. The model bench, the
+model's equations and `model/record.py` are tested in `tests/test_model_bench.py`, the logic
+bench's count in `tests/test_logic_bench.py`, `flow/figures.py` in `tests/test_flow_figures.py`
+and the datasheet script in `tests/test_datasheet.py`.
