@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
-SOURCES = [ROOT / "model" / "tb_record.sv", ROOT / "model" / "abide_hold_model.sv",
+SOURCES = [ROOT / "model" / "tb_model.sv", ROOT / "model" / "abide_hold_model.sv",
            ROOT / "rtl" / "abide_hold_sequencer.sv"]
 COLUMNS = ["index", "vin_v", "sampled_v", "held_v", "ready_us"]
 
@@ -79,7 +79,7 @@ def main(argv):
         raise RecordError(f"{args.run}: no model_params.svh")
     args.out.mkdir(parents=True, exist_ok=True)
     image = args.out / "record.vvp"
-    subprocess.run(["iverilog", "-g2012", "-Wall", "-I", str(args.run), "-s", "tb_record",
+    subprocess.run(["iverilog", "-g2012", "-Wall", "-I", str(args.run), "-s", "tb_model",
                     "-o", str(image)] + [str(path) for path in SOURCES], check=True, timeout=120)
 
     transfer = summarise(run(image, args.out, "transfer", args.points, args.seed))

@@ -196,3 +196,16 @@ def test_record_table_must_be_whole(tmp_path):
         record.read_table(path, 1)
     with pytest.raises(record.RecordError):
         record.read_table(tmp_path / "missing.txt", 1)
+
+
+def test_record_conversions_follow_the_equations(model_image, tmp_path):
+    folder, _ = model_image
+    image = tmp_path / "record.vvp"
+    subprocess.run(["iverilog", "-g2012", "-I", str(folder), "-s", "tb_model", "-o", str(image)]
+                   + [str(path) for path in record.SOURCES], check=True, timeout=120)
+    table = record.run(image, tmp_path, "transfer", 3, 1)
+    # pedestal 2 to 4 mV from 0.30 to 0.38 V, offset 1 mV, droop -5 V/s over 200 us of hold
+    assert table[:, 1] == pytest.approx([0.30, 0.34, 0.38])
+    errors = (table[:, 3] - table[:, 2]) * 1e3
+    assert errors == pytest.approx([2.0, 3.0, 4.0], abs=0.1)
+    assert table[:, 4] == pytest.approx([100.0, 100.0, 100.0])

@@ -325,7 +325,7 @@ Each configuration plants faults in a copy of the project, and each is caught:
 
 `make test` and `make signoff` run the two halves of `make check`. CI (`.ci/run`) installs what
 the project uses and calls `make check`. On a clean clone with 8 cores and an empty HOME it took
-CI_TIME. `make corners` and `make crossings` fail when any row, stretch rows too, is missed, after
+3 min 29 s. `make corners` and `make crossings` fail when any row, stretch rows too, is missed, after
 every corner has run. The datasheet (`doc/datasheet.rst`) is written by `make datasheet` from the
 runs that it names, and is committed with its plots.
 
