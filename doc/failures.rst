@@ -144,6 +144,18 @@ Each failure met while the schematic was brought up, with its cause and its fix.
     about 2.5 uV per root hertz up to 30 kHz from the input stage and bias, because the bulk-driven
     pair's transconductance is eta (0.2) times a gate's, and the replicas MR1 and MR2 add their own
     noise at the pair's gates. Halving it would need about four times the input-stage current.
+    Three attempts were run on the schematic at tt (``signoff sim`` of the noise, openloop and
+    supply benches with ``--schematic``, on a copy of commit 73b6382), against the schematic's
+    own 1.98 mV, 33.0 kHz and 228 nW:
+
+    * input stage at twice its current (MC1 and MC2 two units each) with C_C1 doubled to keep the
+      bandwidth: 1.70 mV, GBW 31.1 kHz, 267 nW;
+    * four times the current with C_C1 four times larger (44 x 44 um): 1.50 mV, GBW 26.9 kHz
+      (2 kHz from the limit at tt, so under it at slow), 344 nW;
+    * C_C1 doubled alone: 1.58 mV, GBW 17.7 kHz, under the 25 kHz limit.
+
+    The noise falls more slowly than the input pair's thermal noise would, so a fair part of it
+    comes from elsewhere, and 1 mV is out of reach within the power and GBW limits.
     Not fixed: the held error's reserve covers it (README, held-error budget), and the stretch row
     ``noise_share`` prints it.
 

@@ -177,8 +177,9 @@ The output noise is twice its share. It is the follower's noise over 1 Hz to 10 
 10 pF, an estimate from `.noise` (ngspice has no periodic noise analysis), plus the kT/C of C_H
 (0.14 mV at 3 sigma). Most of it is a floor of about 2.5 uV per root hertz up to 30 kHz from the
 input stage and bias, since the bulk-driven pair's transconductance is only eta times a gate's and
-the replicas add their noise at the pair's gates. Halving it would take about four times the
-input-stage current, so we keep it and let the reserve cover it (`noise_budget` in
+the replicas add their noise at the pair's gates. Four times the input-stage current, with C_C1
+four times larger to keep the loop, brings it only to 1.50 mV at tt for 344 nW (failure 20 has
+the three attempts), so we keep it and let the reserve cover it (`noise_budget` in
 `signoff/pending`).
 
 ### Core layout
