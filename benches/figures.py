@@ -3,6 +3,7 @@
 
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -115,6 +116,20 @@ def _is_number(text):
     except ValueError:
         return False
     return True
+
+
+def printed(text, name):
+    """The value of the one line 'name = value' that a run printed."""
+    found = re.findall(rf"^{re.escape(name)} = (\S+)$", text, flags=re.MULTILINE)
+    if len(found) != 1:
+        raise FigureError(f"{name} is printed {len(found)} times, expected once")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise FigureError(f"{name} = {found[0]} does not parse") from None
+    if not math.isfinite(value):
+        raise FigureError(f"{name} = {found[0]} is not finite")
+    return value
 
 
 # waveform helpers

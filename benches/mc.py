@@ -2,15 +2,15 @@
 """Held-error statistics of the mismatch runs that make mc leaves in its run folder."""
 
 import argparse
-import math
 import re
 import statistics
 import sys
 from pathlib import Path
 
+import figures
+
 FIGURE = "error_mv"
 SAMPLE_FOLDER = re.compile(r"(?P<corner>\w+?)_vin_(?P<vin>[0-9.]+)_sample_(?P<sample>\d+)")
-FIGURE_LINE = re.compile(rf"^{FIGURE} = (\S+)\s*$", re.MULTILINE)
 
 
 class SampleError(Exception):
@@ -39,16 +39,10 @@ def read_sample(folder):
     log = folder / "post.log"
     if not log.is_file():
         raise SampleError(f"{log}: no such file")
-    found = FIGURE_LINE.findall(log.read_text(errors="replace"))
-    if len(found) != 1:
-        raise SampleError(f"{log}: {FIGURE} is printed {len(found)} times, expected once")
     try:
-        value = float(found[0])
-    except ValueError:
-        raise SampleError(f"{log}: {FIGURE} = {found[0]} does not parse") from None
-    if not math.isfinite(value):
-        raise SampleError(f"{log}: {FIGURE} is not finite")
-    return value
+        return figures.printed(log.read_text(errors="replace"), FIGURE)
+    except figures.FigureError as error:
+        raise SampleError(f"{log}: {error}") from None
 
 
 def read_corner(runs, corner, count, voltages):

@@ -65,14 +65,14 @@ def descent(t, y, start, vdd, final):
     return delay, slew
 
 
-def tail_tau(t, y, step_time, stop):
+def tail_tau(t, y, start, stop):
     """Time constant of the settling tail after a small step, from 50 % to 10 % of it."""
-    before = value_at(t, y, step_time, "output before the step")
+    before = value_at(t, y, start, "output before the step")
     after = value_at(t, y, stop, "output after the step")
     size = abs(before - after)
     if size == 0:
         raise FigureError("the output does not move after the step")
-    times, values = window(t, y, step_time, stop, "step")
+    times, values = window(t, y, start, stop, "step")
     error = np.abs(values - after)
 
     def last_above(share):
@@ -149,19 +149,6 @@ def worst(cycles):
             min(cycle["ready_margin_us"] for cycle in cycles))
 
 
-def echoed(log, name):
-    matches = re.findall(rf"^{name} = (\S+)$", log, flags=re.MULTILINE)
-    if len(matches) != 1:
-        raise FigureError(f"{name} is printed {len(matches)} times, expected once")
-    try:
-        value = float(matches[0])
-    except ValueError:
-        raise FigureError(f"{name} = {matches[0]} does not parse") from None
-    if not math.isfinite(value):
-        raise FigureError(f"{name} = {matches[0]}")
-    return value
-
-
 # runs
 
 def environment(name):
@@ -218,7 +205,7 @@ def parameters(folder, vdd):
     """Every model parameter, measured at this corner."""
     spice(folder, "ota_follower")
     ota = follower(folder / "ota_follower.dat", vdd)
-    switch = echoed(spice(folder, "switch", VIN_WAKE), "switch_ohm")
+    switch = figures.printed(spice(folder, "switch", VIN_WAKE), "switch_ohm")
     if switch <= 0:
         raise FigureError(f"switch resistance reads {switch} ohm")
     spice(folder, "ip_hold", VIN_LOW, "ip_hold_low")
@@ -252,12 +239,17 @@ def write_parameters(folder, values):
         f"`define MODEL_PARAMS {items}\n")
 
 
-def run_model(folder, mode, vin, run_us):
-    image = folder / "model.vvp"
-    if not image.exists():
-        subprocess.run(["iverilog", "-g2012", "-Wall", "-I", str(folder), "-s", "tb_model",
-                        "-o", str(image)] + [str(path) for path in SOURCES],
-                       check=True, timeout=120)
+def compile_model(folder, image=None):
+    """The model testbench, built with the model_params.svh in folder."""
+    image = image or folder / "model.vvp"
+    subprocess.run(["iverilog", "-g2012", "-Wall", "-I", str(folder), "-s", "tb_model",
+                    "-o", str(image)] + [str(path) for path in SOURCES],
+                   check=True, timeout=120)
+    return image
+
+
+def run_model(image, mode, vin, run_us):
+    folder = image.parent
     path = folder / f"model_{mode}_{vin}.dat"
     subprocess.run(["vvp", "-n", str(image), f"+mode={mode}", f"+vin={vin}",
                     f"+run_us={run_us}", f"+out={path}"],
@@ -272,15 +264,16 @@ def main():
 
     values = parameters(folder, vdd)
     write_parameters(folder, values)
+    image = compile_model(folder)
 
     # wake-up with track held high, one measure for both
     spice(folder, "ip_wake", VIN_WAKE)
     circuit_wake = figures.wake_up(folder / "ip_wake.dat")
-    model_wake = figures.wake_up(run_model(folder, "wake", VIN_WAKE, WAKE_RUN_US))
+    model_wake = figures.wake_up(run_model(image, "wake", VIN_WAKE, WAKE_RUN_US))
 
     # the model's own conversions, read as the cycle, hold and droop benches read the circuit
-    low = run_model(folder, "conversion", VIN_LOW, CONVERSION_RUN_US)
-    high = run_model(folder, "conversion", VIN_HIGH, CONVERSION_RUN_US)
+    low = run_model(image, "conversion", VIN_LOW, CONVERSION_RUN_US)
+    high = run_model(image, "conversion", VIN_HIGH, CONVERSION_RUN_US)
     settle, margin = worst([figures.cycle(path) for path in (low, high)])
 
     print(f"wake_error_pct = {(model_wake - circuit_wake) / circuit_wake * 100:.4g}")

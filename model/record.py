@@ -10,8 +10,10 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
-SOURCES = [ROOT / "model" / "tb_model.sv", ROOT / "model" / "abide_hold_model.sv",
-           ROOT / "rtl" / "abide_hold_sequencer.sv"]
+sys.path.insert(0, str(ROOT / "model"))
+
+import bench  # noqa: E402
+
 COLUMNS = ["index", "vin_v", "sampled_v", "held_v", "ready_us"]
 
 
@@ -78,9 +80,7 @@ def main(argv):
     if not (args.run / "model_params.svh").is_file():
         raise RecordError(f"{args.run}: no model_params.svh")
     args.out.mkdir(parents=True, exist_ok=True)
-    image = args.out / "record.vvp"
-    subprocess.run(["iverilog", "-g2012", "-Wall", "-I", str(args.run), "-s", "tb_model",
-                    "-o", str(image)] + [str(path) for path in SOURCES], check=True, timeout=120)
+    image = bench.compile_model(args.run, args.out / "record.vvp")
 
     transfer = summarise(run(image, args.out, "transfer", args.points, args.seed))
     conversions = summarise(run(image, args.out, "random", args.conversions, args.seed))

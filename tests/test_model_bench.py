@@ -2,7 +2,6 @@
 
 import math
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -119,11 +118,11 @@ def test_hold_node_fails_on_a_missing_column(tmp_path):
 
 # follower and the printed figures
 
-def test_echoed_reads_one_value_and_refuses_the_rest():
-    assert bench.echoed("x\nswitch_ohm = 5.2e4\n", "switch_ohm") == pytest.approx(5.2e4)
+def test_printed_reads_one_value_and_refuses_the_rest():
+    assert figures.printed("x\nswitch_ohm = 5.2e4\n", "switch_ohm") == pytest.approx(5.2e4)
     for log in ("", "switch_ohm = 1\nswitch_ohm = 2\n", "switch_ohm = nan\n", "switch_ohm = abc\n"):
         with pytest.raises(FigureError):
-            bench.echoed(log, "switch_ohm")
+            figures.printed(log, "switch_ohm")
 
 
 def test_worst_of_two_conversions_in_either_order():
@@ -151,12 +150,12 @@ def model_image(tmp_path_factory):
         "OFFSET_LOW_V": 1e-3, "OFFSET_HIGH_V": 1e-3, "R_SOURCE_OHM": 1e6, "R_SWITCH_OHM": 0.0, "C_HOLD_F": 2e-12,
         "PEDESTAL_LOW_V": 2e-3, "PEDESTAL_HIGH_V": 4e-3, "DROOP_LOW_V_PER_S": -5.0,
         "DROOP_HIGH_V_PER_S": -5.0, "HOLD_START_V": 0.34})
-    return folder, bench.run_model
+    return folder, bench.compile_model(folder)
 
 
 def test_model_wakes_as_its_equations_say(model_image):
-    folder, run_model = model_image
-    path = run_model(folder, "wake", 0.34, 250)
+    _, image = model_image
+    path = bench.run_model(image, "wake", 0.34, 250)
     # slew from 0.5 V down to 0.100 V above the target, then 2 mV left after tau ln(50)
     final = 0.341
     expected = 30 + (0.5 - (final + 20e3 * 5e-6)) / 20e3 * 1e6 + 5 * math.log(0.1 / 2e-3)
@@ -164,8 +163,8 @@ def test_model_wakes_as_its_equations_say(model_image):
 
 
 def test_model_holds_with_its_offset_pedestal_and_droop(model_image):
-    folder, run_model = model_image
-    path = run_model(folder, "conversion", 0.30, 1130)
+    _, image = model_image
+    path = bench.run_model(image, "conversion", 0.30, 1130)
     # pedestal 2 mV at 0.30 V, offset 1 mV, droop -5 V/s over 200 us of hold
     assert figures.hold(path)["error_mv"] == pytest.approx(2 + 1 - 5 * 200e-3, abs=0.1)
     assert figures.droop(path)["droop_mv"] == pytest.approx(5.0, rel=0.02)
@@ -200,9 +199,7 @@ def test_record_table_must_be_whole(tmp_path):
 
 def test_record_conversions_follow_the_equations(model_image, tmp_path):
     folder, _ = model_image
-    image = tmp_path / "record.vvp"
-    subprocess.run(["iverilog", "-g2012", "-I", str(folder), "-s", "tb_model", "-o", str(image)]
-                   + [str(path) for path in record.SOURCES], check=True, timeout=120)
+    image = bench.compile_model(folder, tmp_path / "record.vvp")
     table = record.run(image, tmp_path, "transfer", 3, 1)
     # pedestal 2 to 4 mV from 0.30 to 0.38 V, offset 1 mV, droop -5 V/s over 200 us of hold
     assert table[:, 1] == pytest.approx([0.30, 0.34, 0.38])

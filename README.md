@@ -35,8 +35,11 @@ The OTA is simulated from its drawn and extracted layout (`build/layout/ota.gds`
 signoff with Magic) in every bench. The sampler is still its schematic, with the kit's junction
 areas and estimated wire loads, and `abide_hold.spice` adds the junction capacitance of the two
 signal wells of the drawn OTA, which the kit's extraction does not give. So rows from the openloop
-and bulk benches are on the extracted core alone, and every other row is on the extracted OTA
-with the schematic sampler.
+and bulk benches are on the extracted core alone, and every other transistor row is on the
+extracted OTA with the schematic sampler. The `model_*` rows other than `model_wake` are figures
+of the real-number model, characterised from those same two netlists at each corner, while
+`model_wake` compares the model with them. The logic rows come from the sequencer's RTL, and the
+flow rows from its routed netlist.
 
 Runs: **sign-off** is `make signoff` (`signoff run` on `signoff/ota.toml` and on
 `signoff/abide_hold.toml`, every row at each corner that it names, 30-sample mismatch runs at
