@@ -329,7 +329,7 @@ Each configuration plants faults in a copy of the project, and each is caught:
 
 `make test` and `make signoff` run the two halves of `make check`. CI (`.ci/run`) installs what
 the project uses and calls `make check`. On a clean clone of commit 1d8f02b with 8 cores and an
-empty HOME it took 3 min 4 s, about 100 s of it the flow. `make corners` and `make crossings` fail when any row, stretch rows too, is missed, after
+empty HOME it took 3 min 4 s. `make corners` and `make crossings` fail when any row, stretch rows too, is missed, after
 every corner has run. The datasheet (`doc/datasheet.rst`) is written by `make datasheet` from the
 runs that it names, and is committed with its plots.
 
