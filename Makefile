@@ -30,7 +30,7 @@ $(SEQUENCER): rtl/abide_hold_sequencer.sv
 # OTA core layout, drawn by script
 $(CORE_GDS): layout/ota.py layout/rules.py
 	@mkdir -p $(@D)
-	$(PYTHON_EXE) layout/ota.py $@
+	$(PYTHON_EXE) layout/ota.py $@ doc/ota_layout.png
 
 # whole circuit at typical, sequencer acting
 typ: views

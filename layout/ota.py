@@ -1,8 +1,11 @@
 #!/usr/bin/env python3
-"""Layout of the abide-hold OTA core as one flat cell `ota`: ota.py OUT.gds."""
+"""Layout of the abide-hold OTA core as one flat cell `ota`: ota.py OUT.gds [PICTURE.png]."""
 
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout"
@@ -10,11 +13,16 @@ os.environ["KLAYOUT_PATH"] = str(KIT)
 sys.path += [str(KIT / "python"), str(KIT / "python" / "pycell4klayout-api" / "source" / "python")]
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+# The PCell library writes every preprocessed PCell to a fixed name in tempfile.gettempdir() and
+# deletes it after loading, so two builds at once can delete each other's file. We give every build
+# its own folder to avoid that.
+tempfile.tempdir = tempfile.mkdtemp(prefix="ota_pcells_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
+
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
 import rules  # noqa: E402
 
-ROOT = Path(__file__).resolve().parents[1]
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
     "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0), "Via3": (49, 0),
@@ -263,6 +271,12 @@ failed = False
 for rule, figure, limit, passed in rules.check(layout, top):
     print(f"{rule:<8} {figure:<50} limit {limit:<10} {'met' if passed else 'FAILED'}")
     failed |= not passed
+    if rule == "LU.b" and signal_wells:
+        nets = {}
+        for name, net, *_ in signal_wells:
+            nets.setdefault(net, []).append(name)
+        tied = ", ".join(f"{', '.join(names)} ({net})" for net, names in nets.items())
+        print(f"{'':<8} n-wells tied to signals, not vdd: {tied}")
 
 # signal wells and their junction capacitance
 wells = db.Region(top.begin_shapes_rec(layout.layer(*LAYERS["NWell"]))).merged()
@@ -280,14 +294,17 @@ out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout/ota.gds")
 out.parent.mkdir(parents=True, exist_ok=True)
 layout.write(str(out))
 
-# doc/ota_layout.png is made here, from the GDS just written
-import klayout.lay as lay  # noqa: E402
+# picture of the GDS just written, when one is asked for
+if len(sys.argv) > 2:
+    import klayout.lay as lay
 
-view = lay.LayoutView()
-view.load_layout(str(out), True)
-view.load_layer_props(str(KIT / "tech" / "sg13g2.lyp"))
-view.max_hier()
-view.zoom_fit()
-view.save_image(str(ROOT / "doc" / "ota_layout.png"), 900, 800)
+    picture = Path(sys.argv[2])
+    picture.parent.mkdir(parents=True, exist_ok=True)
+    view = lay.LayoutView()
+    view.load_layout(str(out), True)
+    view.load_layer_props(str(KIT / "tech" / "sg13g2.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(str(picture), 900, 800)
 
 sys.exit(1 if failed else 0)

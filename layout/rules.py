@@ -7,6 +7,8 @@ import klayout.db as db
 
 ACTIV, PSD, NWELL = (1, 0), (14, 0), (31, 0)
 TIE_REACH = 20.0  # LU.b
+TIE_STEP = 0.5  # the deck grows the ties by this much at a time
+OCTAGON = 1  # Region.sized mode of the deck's octagon_limit
 
 # wide-metal spacing: rule, layer, width exceeded, parallel run exceeded, least space (um)
 WIDE_RULES = [
@@ -52,8 +54,11 @@ def shapes(layout, cell, layer):
 def farthest_from_ties(layout, cell):
     """Largest distance (um, to 0.05) from N+ outside an n-well to a substrate tie, and the N+ beyond TIE_REACH.
 
-    Ties are grown with the octagons that the kit's deck uses, so a figure is exact along edges and
-    a little generous at corners. No N+ gives 0; N+ with no tie gives infinity.
+    We grow the ties as the kit's deck does, in 0.5 um steps with octagonal corners, so a figure is
+    exact straight out from an edge or along a diagonal from a corner, and up to 8 % short of the
+    true distance in between, where the octagon reaches past the circle. Unlike the deck, any part
+    of an N+ shape beyond TIE_REACH counts, not only a shape that the grown ties miss entirely.
+    No N+ gives 0; N+ with no tie gives infinity.
     """
     activ, psd, nwell = (shapes(layout, cell, layer) for layer in (ACTIV, PSD, NWELL))
     nplus = activ - psd - nwell
@@ -63,16 +68,31 @@ def farthest_from_ties(layout, cell):
     if ties.is_empty():
         return math.inf, nplus
 
-    def beyond(reach):
-        return nplus - ties.sized(round(reach / layout.dbu))
+    # whole steps until every N+ is covered
+    step = round(TIE_STEP / layout.dbu)
+    limit_steps = round(TIE_REACH / TIE_STEP)
+    beyond_limit = db.Region()
+    grown, steps = ties, 0
+    while True:
+        wider = grown.sized(step, OCTAGON)
+        steps += 1
+        uncovered = nplus - wider
+        if steps == limit_steps:
+            beyond_limit = uncovered
+        if uncovered.is_empty():
+            break
+        grown = wider
 
-    low, high = 0.0, TIE_REACH
-    while not beyond(high).is_empty():
-        low, high = high, high * 2
+    # the last step in parts
+    low, high = (steps - 1) * TIE_STEP, steps * TIE_STEP
     while high - low > 0.05:
         middle = (low + high) / 2
-        low, high = (low, middle) if beyond(middle).is_empty() else (middle, high)
-    return high, beyond(TIE_REACH)
+        part = round((middle - (steps - 1) * TIE_STEP) / layout.dbu)
+        if (nplus - grown.sized(part, OCTAGON)).is_empty():
+            high = middle
+        else:
+            low = middle
+    return high, beyond_limit
 
 
 def wide_spacing(layout, cell):

@@ -54,6 +54,26 @@ def test_tie_too_far(tmp_path):
     assert reach == pytest.approx(25.0, abs=0.06)
 
 
+def test_tie_too_far_on_the_diagonal(tmp_path):
+    # N+ corner 19 um from the tie corner in x and in y, 26.9 um; its far corner is 19.5 * sqrt(2) away
+    path = write(tmp_path / "diagonal.gds", [(ACTIV, 0, 0, 1, 1), (PSD, -0.1, -0.1, 1.1, 1.1),
+                                             (ACTIV, 20, 20, 20.5, 20.5)])
+    rows, layout, cell = measured(path)
+    assert not rows["LU.b"][1]
+    reach, beyond = rules.farthest_from_ties(layout, cell)
+    assert reach == pytest.approx(19.5 * math.sqrt(2), abs=0.1)
+    assert beyond.area() * layout.dbu ** 2 == pytest.approx(0.25)
+
+
+def test_tie_within_reach_on_the_diagonal(tmp_path):
+    # far corner 14 um off in x and in y, 19.8 um
+    path = write(tmp_path / "diagonal_near.gds", [(ACTIV, 0, 0, 1, 1), (PSD, -0.1, -0.1, 1.1, 1.1),
+                                                  (ACTIV, 14.5, 14.5, 15, 15)])
+    rows, layout, cell = measured(path)
+    assert rows["LU.b"][1]
+    assert rules.farthest_from_ties(layout, cell)[0] == pytest.approx(14 * math.sqrt(2), abs=0.1)
+
+
 def test_tie_ignores_nplus_in_well(tmp_path):
     # an n-well tap 30 um away needs no substrate tie, and a tie inside a well is none
     path = write(tmp_path / "well.gds", [(ACTIV, 0, 0, 1, 1), (ACTIV, 5, 0, 6, 1), (PSD, 4.9, -0.1, 6.1, 1.1),
