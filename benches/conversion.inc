@@ -23,12 +23,6 @@ Xdut vdd 0 ibias vin en track hold vout abide_hold
 CL vout 0 10p
 
 * Start state
-* The operating point is the sleep state. The source node of the input stage is held only by off
-* devices there, and Newton's method finds it only from a start near vss (the node's own value).
-* Without this hint ngspice falls back to a transient operating point from an arbitrary state. At
-* ss and 0 C it still does (the sleep leakages are femtoamperes there; listed in signoff/pending).
-* The name is the extracted OTA's flat one, which signoff does not map in a .nodeset line.
-.nodeset v(xdut.xota.xin_ns)=0
 * hn is held at 0 V for the operating point and released at the start: the far end from every
 * input, where S2 has the least gate drive and the wake-up the longest way to go. After a long
 * sleep hn sits between about 0.13 V (slow) and 0.49 V (fast).

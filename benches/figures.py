@@ -353,36 +353,91 @@ def openloop(path):
     }
 
 
+# nodes of the OTA whose sleep voltage the supply bench writes, and its sleep clamps
+SLEEP_NODES = ("ibias", "vbn", "vbp", "s12", "vg1", "vg2", "nd", "ns", "n1", "n2", "n7", "s8", "s10")
+SLEEP_CLAMPS = ("vbn", "ibias", "vbp", "s12", "sp", "vg1", "vg2", "ns", "nd", "n1", "n2", "n7",
+                "s8", "s10", "park")
+# clamps that sit on the first stage, whose awake leakage acts on the offset
+INPUT_CLAMPS = ("sp", "vg1", "vg2", "ns", "nd", "n1")
+SETTLED = 0.02  # largest drift of the sleep current across its window, relative
+
+
 def supply(path):
     w = Waves(path, scale="time")
     t = w.time()
     vdd = w.real("v(vdd)")
     current = w.real("idd") + w.real("iib")
     hn = w.real("hn")
+    mid = w.real("mid")
+    sources = w.real("sp")
     vout = w.real("v(vout)")
+    vg2 = w.real("node_vg2")
 
-    off = edge(w, "v(en)", rising=False)
+    on = edge(w, "v(en)", rising=True)
+    off = edge(w, "v(en)", rising=False, after=on)
+    if off - 40e-6 < on:
+        raise FigureError("awake window of 40 us before en falls starts before en rises")
     awake = mean(t, vdd * current, off - 40e-6, off, "awake")
-    sleep_start = off + 50e-6
-    if t[-1] - sleep_start < 10e-6:
+
+    # Settled sleep state: the run starts from the sleep operating point, so every node, the
+    # floating wells too, is at its final value until en rises. The current must not move there.
+    # The window stops 1 us short of en, whose edge charges the gates on it.
+    sleep_start, sleep_stop = t[0] + 1e-6, on - 1e-6
+    if sleep_stop - sleep_start < 10e-6:
         raise FigureError(
-            f"sleep window is {(t[-1] - sleep_start) * 1e6:.6g} us, "
+            f"sleep window is {(sleep_stop - sleep_start) * 1e6:.6g} us before en rises, "
             f"needs at least 10 us")
-    sleep = mean(t, current, sleep_start, t[-1], "sleep")
-    forward = largest(t, [vdd - hn, vdd - vout], off, t[-1], "sleep")
+    middle = (sleep_start + sleep_stop) / 2
+    sleep = mean(t, current, sleep_start, sleep_stop, "sleep")
+    halves = [mean(t, current, sleep_start, middle, "sleep"),
+              mean(t, current, middle, sleep_stop, "sleep")]
+    if abs(halves[1] - halves[0]) > SETTLED * abs(sleep) + 1e-12:
+        raise FigureError(
+            f"sleep current moves from {halves[0] * 1e9:.6g} to {halves[1] * 1e9:.6g} nA "
+            f"before en rises, so the run did not start settled")
+
+    # after en falls, for comparison with the settled state
+    after_start = off + 50e-6
+    if t[-1] - after_start < 10e-6:
+        raise FigureError(
+            f"window after sleep is {(t[-1] - after_start) * 1e6:.6g} us, needs at least 10 us")
+    after = mean(t, current, after_start, t[-1], "after sleep")
+
+    # source-to-well bias of the input devices: MR2 (sources on sp, drain on vg2, well on hn)
+    # and M2A/B (wells on vout); and of the sampler's well mid, under vout
+    forward = largest(t, [sources - hn, vg2 - hn, sources - vout], sleep_start, sleep_stop, "sleep")
+    mid_forward = largest(t, [vout - mid, hn - mid], sleep_start, sleep_stop, "sleep")
+
+    def asleep(name):
+        return mean(t, w.real(name), sleep_start, sleep_stop, name)
+
     figures = {
         "awake_nw": awake * 1e9,
         "sleep_na": sleep * 1e9,
+        "sleep_after_na": after * 1e9,
         "sleep_forward_mv": forward * 1e3,
+        "sleep_mid_forward_mv": mid_forward * 1e3,
+        "sleep_hn_mv": asleep("hn") * 1e3,
+        "sleep_mid_mv": asleep("mid") * 1e3,
+        "sleep_sp_mv": asleep("sp") * 1e3,
+        "sleep_vout_mv": asleep("v(vout)") * 1e3,
+        "sleep_hn_junction_pa": asleep("hn_junction") * 1e12,
     }
+    for node in SLEEP_NODES:
+        figures[f"sleep_{node}_mv"] = asleep(f"node_{node}") * 1e3
+    for clamp in SLEEP_CLAMPS:
+        figures[f"clamp_{clamp}_pa"] = abs(asleep(f"clamp_{clamp}")) * 1e12
+    for clamp in INPUT_CLAMPS:
+        figures[f"awake_clamp_{clamp}_pa"] = abs(
+            mean(t, w.real(f"clamp_{clamp}"), off - 40e-6, off, "awake")) * 1e12
 
     # branch currents of the block-built copy, in the same awake window
     branches = {name: mean(t, w.real(f"i_{name}"), off - 40e-6, off, name)
                 for name in ("bias", "input", "second", "output", "m7_m8", "sampler")}
     branches["m9_m10"] = branches["output"] - branches["m7_m8"]
     del branches["output"]
-    for name, current in branches.items():
-        figures[f"{name}_na"] = current * 1e9
+    for name, value in branches.items():
+        figures[f"{name}_na"] = value * 1e9
     return figures
 
 
@@ -410,26 +465,32 @@ def cycle(path):
     }
 
 
-def hold(path):
-    w = Waves(path, scale="time")
+def held_error(w):
+    """Held output minus the sampled input 200 us after hold rises, in mV."""
     t = w.time()
-    vdd = w.real("v(vdd)")
-    vout = w.real("v(vout)")
-    hn = w.real("hn")
-    vs = w.real("v(vs)")
-
     start = wake(w)
     t_sample = edge(w, "v(track)", rising=False, after=start)
     t_hold = edge(w, "v(hold)", rising=True, after=start)
-    sampled = value_at(t, vs, t_sample, "v(vs)")
-    held = value_at(t, vout, t_hold + 200e-6, "v(vout)")
+    sampled = value_at(t, w.real("v(vs)"), t_sample, "v(vs)")
+    held = value_at(t, w.real("v(vout)"), t_hold + 200e-6, "v(vout)")
+    return (held - sampled) * 1e3
 
-    # Steady forward bias in hold; the wake-up transient is left out.
-    forward = max(largest(t, [vdd - hn, vdd - vout], a, b, "hold high")
+
+def hold(path):
+    w = Waves(path, scale="time")
+    t = w.time()
+    sources = w.real("sp")
+    vout = w.real("v(vout)")
+    hn = w.real("hn")
+    error = held_error(w)
+
+    # Steady forward bias in hold, from the pMOS source rail sp to the wells on hn (MR2) and on
+    # vout (M2A/B); the wake-up transient is left out.
+    forward = max(largest(t, [sources - hn, sources - vout], a, b, "hold high")
                   for a, b in high_intervals(w, "v(hold)"))
 
     return {
-        "error_mv": (held - sampled) * 1e3,
+        "error_mv": error,
         "forward_mv": forward * 1e3,
     }
 

@@ -11,6 +11,7 @@ set wr_singlescale
 set wr_vecnames
 run
 let hn = v(xdut.hn)
-wrdata hold.dat v(vdd) v(vout) hn v(vs) v(en) v(track) v(hold) v(ready)
+let sp = v(xdut.xota.xin.sp)
+wrdata hold.dat sp v(vout) hn v(vs) v(en) v(track) v(hold) v(ready)
 .endc
 .end

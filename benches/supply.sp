@@ -11,9 +11,10 @@ Xpmu vpmu en legout pmu_leg
 Vib legout ibias 0
 
 * logic from the bench, 5 ns edges
-Ven en 0 PWL(0 0 10u 0 10.005u {vdd_dig} 250u {vdd_dig} 250.005u 0)
-Vtrack track 0 PWL(0 0 10u 0 10.005u {vdd_dig} 90u {vdd_dig} 90.005u 0)
-Vhold hold 0 PWL(0 0 100u 0 100.005u {vdd_dig} 250u {vdd_dig} 250.005u 0)
+* The run starts from the sleep operating point, so the first 20 us are the settled sleep state.
+Ven en 0 PWL(0 0 20u 0 20.005u {vdd_dig} 260u {vdd_dig} 260.005u 0)
+Vtrack track 0 PWL(0 0 20u 0 20.005u {vdd_dig} 100u {vdd_dig} 100.005u 0)
+Vhold hold 0 PWL(0 0 110u 0 110.005u {vdd_dig} 260u {vdd_dig} 260.005u 0)
 
 * input and load
 Vs vs 0 {vin}
@@ -21,40 +22,82 @@ Rs vs vin 1meg
 Xdut vdd 0 ibias vin en track hold vout abide_hold
 CL vout 0 10p
 
-* branch currents, from a copy of the circuit built from its blocks
-* The copy is awake and tracking from the start, because ngspice finds no operating point for two
-* sleeping copies at once. It holds from 100 us like the circuit above, so the two agree in the
-* awake window.
+* branch and clamp currents, from a copy of the circuit built from its blocks
 Vdd2 vdd2 0 {vdd}
 Vpmu2 vpmu2 0 {vdd}
-Xpmu2 vpmu2 en2 legout2 pmu_leg
-Ven2 en2 0 PWL(0 {vdd_dig} 250u {vdd_dig} 250.005u 0)
-Vtrack2 track2 0 PWL(0 {vdd_dig} 90u {vdd_dig} 90.005u 0)
+Xpmu2 vpmu2 en legout2 pmu_leg
 Rs2 vs vin2 1meg
-Xbranches vdd2 0 legout2 vin2 en2 track2 hold vout2 branches
+Xbranches vdd2 0 legout2 vin2 en track hold vout2 branches
 CL2 vout2 0 10p
 
-* Start hints for the sleep state
-* The input stage's source node is held only by off devices while asleep, and the operating
-* point is found only from a start near vss. The floating hold node settles near 0.43 V at tt.
-* The source node's name is the extracted OTA's flat one, which signoff does not map here.
-.nodeset v(xdut.xota.xin_ns)=0 v(xdut.hn)=0.43
-
-.tran 0.1u 320u
+.tran 0.1u 330u
 .control
 set wr_singlescale
 set wr_vecnames
-save all @n.xbranches.xout.xm8.nsg13_lv_nmos[ids]
+save all
++ @n.xbranches.xout.xm8.nsg13_lv_nmos[ids]
++ @n.xbranches.xbias.xmcl_vbn.nsg13_lv_nmos[ids] @n.xbranches.xbias.xmcl_ib.nsg13_lv_nmos[ids]
++ @n.xbranches.xbias.xmcl_vbp.nsg13_lv_pmos[ids] @n.xbranches.xbias.xmcl_s12.nsg13_lv_pmos[ids]
++ @n.xbranches.xin.xmcl_sp.nsg13_lv_pmos[ids] @n.xbranches.xin.xmcl_vg1.nsg13_lv_pmos[ids]
++ @n.xbranches.xin.xmcl_vg2.nsg13_lv_pmos[ids] @n.xbranches.xin.xmcl_ns.nsg13_lv_pmos[ids]
++ @n.xbranches.xin.xmcl_nd.nsg13_lv_nmos[ids] @n.xbranches.xin.xmcl_n1.nsg13_lv_nmos[ids]
++ @n.xbranches.xsecond.xmcl_n2.nsg13_lv_nmos[ids]
++ @n.xbranches.xout.xmcl_n7.nsg13_lv_pmos[ids] @n.xbranches.xout.xmcl_s8.nsg13_lv_pmos[ids]
++ @n.xbranches.xout.xmcl_s10.nsg13_lv_pmos[ids] @n.xbranches.xout.xmpark.nsg13_lv_pmos[ids]
++ @n.xbranches.xin.xmr2.nsg13_lv_pmos[ijs] @n.xbranches.xin.xmr2.nsg13_lv_pmos[ijd]
 run
+
+* supply and branch currents
 let idd = -i(Vdd)
 let iib = i(Vib)
-let hn = v(xdut.hn)
 let i_bias = i(v.xbranches.vbias) + i(v.xbranches.vibias)
 let i_input = i(v.xbranches.vinput)
 let i_second = i(v.xbranches.vsecond)
 let i_output = i(v.xbranches.voutput)
 let i_m7_m8 = @n.xbranches.xout.xm8.nsg13_lv_nmos[ids]
 let i_sampler = i(v.xbranches.vsampler)
-wrdata supply.dat v(vdd) idd iib v(en) hn v(vout) i_bias i_input i_second i_output i_m7_m8 i_sampler
+
+* node voltages of the IP
+let hn = v(xdut.hn)
+let mid = v(xdut.xsampler.mid)
+let sp = v(xdut.xota.xin.sp)
+let node_ibias = v(ibias)
+let node_vbn = v(xdut.xota.vbn)
+let node_vbp = v(xdut.xota.vbp)
+let node_s12 = v(xdut.xota.xbias.s12)
+let node_vg1 = v(xdut.xota.xin.vg1)
+let node_vg2 = v(xdut.xota.xin.vg2)
+let node_nd = v(xdut.xota.xin.nd)
+let node_ns = v(xdut.xota.xin.ns)
+let node_n1 = v(xdut.xota.n1)
+let node_n2 = v(xdut.xota.n2)
+let node_n7 = v(xdut.xota.xout.n7)
+let node_s8 = v(xdut.xota.xout.s8)
+let node_s10 = v(xdut.xota.xout.s10)
+
+* clamp currents of the copy, drain to source
+let clamp_vbn = @n.xbranches.xbias.xmcl_vbn.nsg13_lv_nmos[ids]
+let clamp_ibias = @n.xbranches.xbias.xmcl_ib.nsg13_lv_nmos[ids]
+let clamp_vbp = @n.xbranches.xbias.xmcl_vbp.nsg13_lv_pmos[ids]
+let clamp_s12 = @n.xbranches.xbias.xmcl_s12.nsg13_lv_pmos[ids]
+let clamp_sp = @n.xbranches.xin.xmcl_sp.nsg13_lv_pmos[ids]
+let clamp_vg1 = @n.xbranches.xin.xmcl_vg1.nsg13_lv_pmos[ids]
+let clamp_vg2 = @n.xbranches.xin.xmcl_vg2.nsg13_lv_pmos[ids]
+let clamp_ns = @n.xbranches.xin.xmcl_ns.nsg13_lv_pmos[ids]
+let clamp_nd = @n.xbranches.xin.xmcl_nd.nsg13_lv_nmos[ids]
+let clamp_n1 = @n.xbranches.xin.xmcl_n1.nsg13_lv_nmos[ids]
+let clamp_n2 = @n.xbranches.xsecond.xmcl_n2.nsg13_lv_nmos[ids]
+let clamp_n7 = @n.xbranches.xout.xmcl_n7.nsg13_lv_pmos[ids]
+let clamp_s8 = @n.xbranches.xout.xmcl_s8.nsg13_lv_pmos[ids]
+let clamp_s10 = @n.xbranches.xout.xmcl_s10.nsg13_lv_pmos[ids]
+let clamp_park = @n.xbranches.xout.xmpark.nsg13_lv_pmos[ids]
+
+* current through MR2's source and drain junctions into the hold node's well, in the copy
+let hn_junction = @n.xbranches.xin.xmr2.nsg13_lv_pmos[ijs] + @n.xbranches.xin.xmr2.nsg13_lv_pmos[ijd]
+
+wrdata supply.dat v(vdd) idd iib v(en) hn mid sp v(vout) i_bias i_input i_second i_output i_m7_m8 i_sampler
++ node_ibias node_vbn node_vbp node_s12 node_vg1 node_vg2 node_nd node_ns node_n1 node_n2 node_n7 node_s8 node_s10
++ clamp_vbn clamp_ibias clamp_vbp clamp_s12 clamp_sp clamp_vg1 clamp_vg2 clamp_ns clamp_nd clamp_n1 clamp_n2
++ clamp_n7 clamp_s8 clamp_s10 clamp_park hn_junction
 .endc
 .end

@@ -1,12 +1,6 @@
 * abide-hold class-AB output stage
 .subckt output_stage vdd vss n1 n2 vbp en out
 
-* en into the 0.5 V domain
-XMi1n enb en vss vss sg13_lv_nmos w=0.5u l=0.13u
-XMi1p enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-XMi2n enh enb vss vss sg13_lv_nmos w=0.5u l=0.13u
-XMi2p enh enb vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-
 * level shift into the pMOS mirror, 30 nA
 XM8 n7 n2 s8 vss sg13_lv_nmos w=1u l=10u          $ V_GS near 0.2 V, so n2 leaves M5 and M6 in saturation
 XM7 n7 n7 vdd vdd sg13_lv_pmos w=2u l=0.5u        $ pMOS unit; short, to keep the n7 pole far above GBW
@@ -32,5 +26,12 @@ XM10D out n1 s10 vss sg13_lv_nmos w=1u l=6.25u
 * power-down
 XMs8 s8 en vss vss sg13_lv_nmos w=1u l=0.13u
 XMs10 s10 en vss vss sg13_lv_nmos w=2u l=0.13u    $ wider, it carries the slewing current
-XMpark out enh vdd vdd sg13_lv_pmos w=1u l=0.13u  $ parks vout, the inn wells, at vdd while asleep
+XMpark out en vdd vdd sg13_lv_pmos w=1u l=0.13u   $ parks vout, the inn wells, at vdd while asleep
+
+* Sleep clamps
+* n7 to vdd turns M9 off. s8 and s10 go to vdd as well, so the long M8 and M10 see no voltage
+* and only the short switches leak. Like Mpark, the clamps take the 1.2 V en and are hard off awake.
+XMcl_n7 n7 en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XMcl_s8 s8 en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XMcl_s10 s10 en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 .ends output_stage

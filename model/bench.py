@@ -281,9 +281,12 @@ def main():
     print(f"model_wake_us = {model_wake:.4g}")
     print(f"model_settle_us = {settle:.4g}")
     print(f"model_ready_margin_us = {margin:.4g}")
-    print(f"model_error_low_mv = {figures.hold(low)['error_mv']:.4g}")
-    print(f"model_error_high_mv = {figures.hold(high)['error_mv']:.4g}")
-    print(f"model_droop_mv = {figures.droop(low)['droop_mv']:.4g}")
+    print(f"model_error_low_mv = {figures.held_error(figures.Waves(low, scale='time')):.4g}")
+    print(f"model_error_high_mv = {figures.held_error(figures.Waves(high, scale='time')):.4g}")
+    droops = [figures.droop(path)["droop_mv"] for path in (low, high)]
+    print(f"model_droop_mv = {max(droops):.4g}")
+    print(f"model_droop_low_mv = {droops[0]:.4g}")
+    print(f"model_droop_high_mv = {droops[1]:.4g}")
 
     # parameters, for the record
     print(f"wake_delay_us = {values['WAKE_DELAY_S'] * 1e6:.4g}")

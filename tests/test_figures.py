@@ -161,32 +161,53 @@ def openloop_case(ol=OL, probe=None):
     return {"openloop.dat": ("frequency", f, vectors)}
 
 
-SUPPLY_FALL = 200e-6
+SUPPLY_ON, SUPPLY_FALL = 20e-6, 260e-6
 SUPPLY_BRANCHES = {"bias": 20e-9, "input": 80e-9, "second": 60e-9, "output": 300e-9,
                    "m7_m8": 35e-9, "sampler": 0.1e-9}
+SUPPLY_NODES = {"ibias": 0.001, "vbn": 0.002, "vbp": 0.5, "s12": 0.499, "vg1": 0.498, "vg2": 0.44,
+                "nd": 0.003, "ns": 0.497, "n1": 0.004, "n2": 0.005, "n7": 0.496, "s8": 0.495,
+                "s10": 0.494}
+# sleep and awake currents of each clamp; signs as the device reads them, drain to source
+SUPPLY_CLAMPS = {"vbn": (1e-12, 0), "ibias": (17e-12, 0), "vbp": (-4e-12, 0), "s12": (-14e-12, 0),
+                 "sp": (-6e-12, 1e-17), "vg1": (-3e-12, 2e-17), "vg2": (-2e-12, 3e-17),
+                 "ns": (-15e-12, 4e-17), "nd": (3e-12, 3.5e-12), "n1": (8e-12, 3.8e-12),
+                 "n2": (15e-12, 0), "n7": (-0.2e-12, 0), "s8": (-13e-12, 0), "s10": (-33e-12, 0),
+                 "park": (-16e-12, 0)}
 
 
-def supply_case(hn_peak=0.12, vout_peak=0.08):
-    fall = SUPPLY_FALL
-    t = time_grid(300e-6, 0.5e-6, *ramp_knots(fall), 159e-6, 210e-6, 240e-6, 260e-6, 270e-6)
+def supply_case(hn_peak=0.12, vout_peak=0.08, vg2_peak=0.06, settled=True):
+    on, fall = SUPPLY_ON, SUPPLY_FALL
+    t = time_grid(330e-6, 0.5e-6, *ramp_knots(on, fall), 18e-6, 159e-6, 270e-6, 300e-6)
     vdd = np.full(t.shape, 0.5)
-    # 5 uA up to 159 us, then 600 nA awake, a 100 nA tail after en falls
-    # and 0.3 nA asleep
-    idd = pwl(t, (0, 5e-6), (159e-6 - 1e-9, 5e-6), (159e-6, 600e-9),
-              (210e-6, 600e-9), (210e-6 + 1e-9, 100e-9), (240e-6, 100e-9),
-              (240e-6 + 1e-9, 0.3e-9))
-    iib = pwl(t, (0, 100e-9), (210e-6, 100e-9), (210e-6 + 1e-9, 0.1e-9))
-    # 400 mV of vdd - vout early on must not count, nor 50 mV awake
-    vout = pwl(t, (0, 0.45), (50e-6, 0.1), (100e-6, 0.45), (fall, 0.45),
-               (260e-6, 0.5 - vout_peak), (300e-6, 0.49))
-    hn = pwl(t, (0, 0.46), (fall, 0.46), (270e-6, 0.5 - hn_peak), (300e-6, 0.495))
-    vectors = {"v(vdd)": vdd, "idd": idd, "iib": iib,
-               "v(en)": logic(t, 10e-6, fall), "hn": hn, "v(vout)": vout}
+    # asleep 0.3 nA from the operating point, 5 uA up to 159 us, then 600 nA awake, a 100 nA
+    # tail after en falls and 0.9 nA still decaying 50 us later
+    sleep_end = 0.3e-9 if settled else 0.36e-9
+    idd = pwl(t, (0, 0.3e-9), (18e-6, sleep_end), (on, sleep_end), (on + 1e-9, 5e-6),
+              (159e-6 - 1e-9, 5e-6), (159e-6, 600e-9), (fall, 600e-9), (fall + 1e-9, 100e-9),
+              (300e-6 - 1e-9, 100e-9), (300e-6, 0.9e-9), (330e-6, 0.9e-9))
+    iib = pwl(t, (0, 0.1e-9), (on, 0.1e-9), (on + 1e-9, 100e-9), (fall, 100e-9),
+              (fall + 1e-9, 0.1e-9))
+    # Asleep, the wells sit below the source rail sp by the peaks given; 200 mV of sp - hn
+    # after en falls and 100 mV of vdd - vout awake must not count.
+    sources = pwl(t, (0, 0.5), (on, 0.5), (on + 1e-6, 0.478), (fall, 0.478), (fall + 1e-6, 0.5))
+    hn = pwl(t, (0, 0.5 - hn_peak), (on, 0.5 - hn_peak), (50e-6, 0.34), (fall, 0.34),
+             (270e-6, 0.3), (330e-6, 0.31))
+    vout = pwl(t, (0, 0.5 - vout_peak), (on, 0.5 - vout_peak), (50e-6, 0.4), (fall, 0.4),
+               (270e-6, 0.5), (330e-6, 0.5))
+    mid = pwl(t, (0, 0.45), (on, 0.45), (50e-6, 0.34), (330e-6, 0.34))
+    nodes = {f"node_{name}": np.full(t.shape, value) for name, value in SUPPLY_NODES.items()}
+    nodes["node_vg2"] = pwl(t, (0, 0.5 - vg2_peak), (on, 0.5 - vg2_peak), (50e-6, 0.2), (330e-6, 0.2))
+    vectors = {"v(vdd)": vdd, "idd": idd, "iib": iib, "v(en)": logic(t, on, fall), "hn": hn,
+               "mid": mid, "sp": sources, "v(vout)": vout, **nodes,
+               "hn_junction": pwl(t, (0, 0.02e-12), (on, 0.02e-12), (50e-6, 5e-12), (330e-6, 5e-12))}
+    for name, (asleep, awake) in SUPPLY_CLAMPS.items():
+        vectors[f"clamp_{name}"] = pwl(t, (0, asleep), (on, asleep), (on + 1e-9, awake),
+                                       (fall, awake), (fall + 1e-9, asleep))
     # branch currents: the awake values from 159 us, ten times higher before
     for name, current in SUPPLY_BRANCHES.items():
         vectors[f"i_{name}"] = pwl(t, (0, 10 * current), (159e-6 - 1e-9, 10 * current),
                                    (159e-6, current), (fall, current),
-                                   (fall + 1e-9, 0.01 * current), (300e-6, 0.01 * current))
+                                   (fall + 1e-9, 0.01 * current), (330e-6, 0.01 * current))
     return {"supply.dat": ("time", t, vectors)}
 
 
@@ -222,9 +243,10 @@ def cycle_case(vout_knots=None, final_shift=True):
 def hold_case(hn_dip=0.29, vout_dip=0.33):
     t = time_grid(600e-6, 0.5e-6, *ramp_knots(10e-6, 15e-6, 100e-6, 101e-6, 350e-6),
                   5e-6, 50e-6, 60e-6, 150e-6, 151e-6, 200e-6, 250e-6, 501e-6)
-    vdd = np.full(t.shape, 0.5)
-    # asleep, and again while tracking at 50 us, hn and vout sit low so vdd - v reaches
-    # 400 mV and 350 mV outside the hold window
+    # the pMOS source rail sits 22 mV below vdd while awake
+    sources = pwl(t, (0, 0.5), (10e-6, 0.5), (11e-6, 0.478), (600e-6, 0.478))
+    # asleep, and again while tracking at 50 us, hn and vout sit low so sp - v reaches
+    # 400 mV and 330 mV outside the hold window
     hn = pwl(t, (0, 0.1), (5e-6, 0.1), (9e-6, 0.36), (40e-6, 0.36), (50e-6, 0.15),
              (60e-6, 0.36), (180e-6, 0.36), (200e-6, hn_dip), (220e-6, 0.36), (600e-6, 0.36))
     vout = pwl(t, (0, 0.1), (5e-6, 0.1), (9e-6, 0.34), (40e-6, 0.34), (50e-6, 0.15),
@@ -233,7 +255,7 @@ def hold_case(hn_dip=0.29, vout_dip=0.33):
     # vs is 0.34 V when sampled and steps down 20% at 150 us
     vs = pwl(t, (0, 0.34), (150e-6, 0.34), (151e-6, 0.272), (600e-6, 0.272))
     vectors = {
-        "v(vdd)": vdd, "v(vout)": vout, "hn": hn, "v(vs)": vs,
+        "sp": sources, "v(vout)": vout, "hn": hn, "v(vs)": vs,
         "v(en)": logic(t, 10e-6),
         "v(track)": logic(t, 15e-6, 100e-6),
         "v(hold)": logic(t, 101e-6),
@@ -448,17 +470,47 @@ def test_tian_probe_miswired_fails(tmp_path, wrong):
 def test_supply_windows(tmp_path):
     write_case(tmp_path, supply_case())
     got = figures("supply", tmp_path)
-    assert set(got) == {"awake_nw", "sleep_na", "sleep_forward_mv", "bias_na", "input_na",
-                        "second_na", "m7_m8_na", "m9_m10_na", "sampler_na"}
     assert got["awake_nw"] == pytest.approx(0.5 * 700, rel=1e-4)
     assert got["sleep_na"] == pytest.approx(0.4, rel=1e-4)
+    assert got["sleep_after_na"] == pytest.approx(1.0, rel=1e-4)
     assert got["sleep_forward_mv"] == pytest.approx(120, abs=1e-3)
+    # vout 0.42 V and hn 0.38 V both under mid at 0.45 V
+    assert got["sleep_mid_forward_mv"] == pytest.approx(-30, abs=1e-3)
 
 
-@pytest.mark.parametrize("hn_peak, vout_peak", [(0.12, 0.08), (0.08, 0.12)])
-def test_supply_forward_takes_larger(tmp_path, hn_peak, vout_peak):
-    write_case(tmp_path, supply_case(hn_peak, vout_peak))
-    assert figures("supply", tmp_path)["sleep_forward_mv"] == pytest.approx(120, abs=1e-3)
+def test_supply_sleep_state(tmp_path):
+    write_case(tmp_path, supply_case())
+    got = figures("supply", tmp_path)
+    assert got["sleep_hn_mv"] == pytest.approx(380, abs=1e-3)
+    assert got["sleep_mid_mv"] == pytest.approx(450, abs=1e-3)
+    assert got["sleep_sp_mv"] == pytest.approx(500, abs=1e-3)
+    assert got["sleep_vout_mv"] == pytest.approx(420, abs=1e-3)
+    assert got["sleep_vg2_mv"] == pytest.approx(440, abs=1e-3)
+    assert got["sleep_hn_junction_pa"] == pytest.approx(0.02, rel=1e-4)
+    for name, value in SUPPLY_NODES.items():
+        if name != "vg2":
+            assert got[f"sleep_{name}_mv"] == pytest.approx(value * 1e3, abs=1e-3), name
+    for name, (asleep, awake) in SUPPLY_CLAMPS.items():
+        assert got[f"clamp_{name}_pa"] == pytest.approx(abs(asleep) * 1e12, rel=1e-4), name
+    for name in ("sp", "vg1", "vg2", "ns", "nd", "n1"):
+        assert got[f"awake_clamp_{name}_pa"] == pytest.approx(abs(SUPPLY_CLAMPS[name][1]) * 1e12,
+                                                              rel=1e-4, abs=1e-9), name
+
+
+@pytest.mark.parametrize("hn_peak, vout_peak, vg2_peak", [(0.12, 0.08, 0.06), (0.08, 0.12, 0.06),
+                                                          (0.06, 0.08, -0.06)])
+def test_supply_forward_takes_larger(tmp_path, hn_peak, vout_peak, vg2_peak):
+    # vg2 above sp forward-biases MR2's drain junction on hn: 0.44 + 0.06 - (0.5 - 0.06)
+    write_case(tmp_path, supply_case(hn_peak, vout_peak, vg2_peak))
+    expected = max(hn_peak, vout_peak, hn_peak - vg2_peak) * 1e3
+    assert figures("supply", tmp_path)["sleep_forward_mv"] == pytest.approx(expected, abs=1e-3)
+
+
+def test_supply_mid_forward(tmp_path):
+    files = supply_case(vout_peak=0.0)
+    write_case(tmp_path, files)
+    # vout 0.5 V over mid 0.45 V
+    assert figures("supply", tmp_path)["sleep_mid_forward_mv"] == pytest.approx(50, abs=1e-3)
 
 
 def test_supply_branches(tmp_path):
@@ -472,24 +524,38 @@ def test_supply_branches(tmp_path):
     assert got["sampler_na"] == pytest.approx(0.1, rel=1e-4)
 
 
-def test_supply_refuses_missing_branch(tmp_path):
+def test_supply_refuses_unsettled_sleep(tmp_path):
+    write_case(tmp_path, supply_case(settled=False))
+    assert "did not start settled" in refuses("supply", tmp_path)
+
+
+@pytest.mark.parametrize("vector", ["i_m7_m8", "clamp_n1", "node_s10", "hn_junction", "mid"])
+def test_supply_refuses_missing_vector(tmp_path, vector):
     files = supply_case()
-    del files["supply.dat"][2]["i_m7_m8"]
+    del files["supply.dat"][2][vector]
     write_case(tmp_path, files)
-    assert "i_m7_m8" in refuses("supply", tmp_path)
+    assert vector in refuses("supply", tmp_path)
 
 
 def test_supply_refuses_short_sleep(tmp_path):
     files = supply_case()
-    cut(files, "supply.dat", 255e-6)
+    t = files["supply.dat"][1]
+    files["supply.dat"][2]["v(en)"] = logic(t, 8e-6, SUPPLY_FALL)
     write_case(tmp_path, files)
     assert "sleep window" in refuses("supply", tmp_path)
+
+
+def test_supply_refuses_short_after(tmp_path):
+    files = supply_case()
+    cut(files, "supply.dat", 315e-6)
+    write_case(tmp_path, files)
+    assert "window after sleep" in refuses("supply", tmp_path)
 
 
 def test_supply_refuses_en_that_never_falls(tmp_path):
     files = supply_case()
     t = files["supply.dat"][1]
-    files["supply.dat"][2]["v(en)"] = logic(t, 10e-6)
+    files["supply.dat"][2]["v(en)"] = logic(t, SUPPLY_ON)
     write_case(tmp_path, files)
     assert "falling edge" in refuses("supply", tmp_path)
 
@@ -497,7 +563,7 @@ def test_supply_refuses_en_that_never_falls(tmp_path):
 def test_supply_refuses_short_awake(tmp_path):
     files = supply_case()
     t = files["supply.dat"][1]
-    files["supply.dat"][2]["v(en)"] = logic(t, 1e-6, 30e-6)
+    files["supply.dat"][2]["v(en)"] = logic(t, SUPPLY_ON, 40e-6)
     write_case(tmp_path, files)
     assert "awake window" in refuses("supply", tmp_path)
 
@@ -570,11 +636,12 @@ def test_hold_error_and_forward(tmp_path):
     assert set(got) == {"error_mv", "forward_mv"}
     # vout at 301 us is 0.3355 V against 0.34 V sampled
     assert got["error_mv"] == pytest.approx(-4.5, abs=1e-4)
-    assert got["forward_mv"] == pytest.approx(210, abs=1e-3)
+    # from sp, not vdd: 0.478 - 0.29 V
+    assert got["forward_mv"] == pytest.approx(188, abs=1e-3)
 
 
 @pytest.mark.parametrize("hn_dip, vout_dip, expected", [
-    (0.29, 0.33, 210), (0.36, 0.25, 250)])
+    (0.29, 0.33, 188), (0.36, 0.25, 228)])
 def test_hold_forward_takes_larger(tmp_path, hn_dip, vout_dip, expected):
     write_case(tmp_path, hold_case(hn_dip, vout_dip))
     assert figures("hold", tmp_path)["forward_mv"] == pytest.approx(expected, abs=1e-3)

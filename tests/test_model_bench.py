@@ -166,7 +166,7 @@ def test_model_holds_with_its_offset_pedestal_and_droop(model_image):
     _, image = model_image
     path = bench.run_model(image, "conversion", 0.30, 1130)
     # pedestal 2 mV at 0.30 V, offset 1 mV, droop -5 V/s over 200 us of hold
-    assert figures.hold(path)["error_mv"] == pytest.approx(2 + 1 - 5 * 200e-3, abs=0.1)
+    assert figures.held_error(figures.Waves(path, scale="time")) == pytest.approx(2 + 1 - 5 * 200e-3, abs=0.1)
     assert figures.droop(path)["droop_mv"] == pytest.approx(5.0, rel=0.02)
 
 
