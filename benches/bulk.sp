@@ -12,11 +12,12 @@ Vinp inp 0 {vin}
 Xdut vdd 0 ibias en inp vout vout ota
 CL vout 0 10p
 
-* copy of M2A, the bulk-driven input device, driven to its gate, drain and well voltages
+* copy of M2A, the bulk-driven input device, driven to its gate, drain, source and well voltages
 Vgt gt 0 0.27
 Vdt dt 0 0.18
+Vst st 0 0.48
 Vbt bt 0 {vin}
-XMt dt gt vdd bt sg13_lv_pmos w=4u l=10u
+XMt dt gt st bt sg13_lv_pmos w=4u l=10u
 
 .control
 set wr_singlescale
@@ -27,8 +28,10 @@ print junction_as_um2
 let vgop = v(xdut.xin.vg2)
 let vdop = v(xdut.xin.nd)
 let vbop = v(vout)
+let vsop = v(xdut.xin.sp)
 alter vgt dc = vgop
 alter vdt dc = vdop
+alter vst dc = vsop
 alter vbt dc = vbop
 let blo = vbop - 0.01
 let bhi = vbop + 0.01

@@ -21,8 +21,6 @@ Rs vs vin 1meg
 Xdut vdd 0 ibias vin en track hold vout abide_hold
 CL vout 0 10p
 
-.nodeset v(xdut.xota.xin_ns)=0
-
 .tran 0.1u 320u 0 0.2u
 .control
 set wr_singlescale

@@ -20,7 +20,6 @@ Xdut vdd 0 ibias vin en track hold vout abide_hold
 CL vout 0 10p
 
 * sleep state, with the hold node at 0 V as in the conversion benches
-.nodeset v(xdut.xota.xin_ns)=0
 .ic v(xdut.hn)=0
 
 .tran 0.1u 250u 0 0.2u

@@ -15,9 +15,6 @@ Vinp inp 0 PWL(0 {vin} 260u {vin} 260.005u {vin-5m})
 Xota vdd 0 ibias en inp out out ota
 CL out 0 10p
 
-* the sleeping input stage's source node is found only from a start near vss
-.nodeset v(xota.xin_ns)=0
-
 .tran 0.1u 340u 0 0.2u
 .control
 set wr_singlescale
