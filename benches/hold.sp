@@ -11,7 +11,8 @@ set wr_singlescale
 set wr_vecnames
 run
 let hn = v(xdut.hn)
-let sp = v(xdut.xota.xin.sp)
+* the extracted OTA's flat name for xin.sp, which signoff does not map inside abide_hold
+let sp = v(xdut.xota.xin_sp)
 wrdata hold.dat sp v(vout) hn v(vs) v(en) v(track) v(hold) v(ready)
 .endc
 .end

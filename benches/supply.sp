@@ -30,6 +30,11 @@ Rs2 vs vin2 1meg
 Xbranches vdd2 0 legout2 vin2 en track hold vout2 branches
 CL2 vout2 0 10p
 
+* Start hint for the sampler's well
+* Asleep, mid is held only by junction and gate currents of femtoamperes at 0 C, and Newton's
+* method finds the sleep state at slow only from a start near it. The hint moves no final value.
+.nodeset v(xdut.xsampler.mid)={vdd-0.05} v(xbranches.xsampler.mid)={vdd-0.05}
+
 .tran 0.1u 330u
 .control
 set wr_singlescale
@@ -58,22 +63,24 @@ let i_m7_m8 = @n.xbranches.xout.xm8.nsg13_lv_nmos[ids]
 let i_sampler = i(v.xbranches.vsampler)
 
 * node voltages of the IP
+* Inner nets of the OTA go by the extracted cell's flat names (xin_sp for xin.sp), which signoff
+* does not map below the level of the abide_hold subcircuit.
 let hn = v(xdut.hn)
 let mid = v(xdut.xsampler.mid)
-let sp = v(xdut.xota.xin.sp)
+let sp = v(xdut.xota.xin_sp)
 let node_ibias = v(ibias)
 let node_vbn = v(xdut.xota.vbn)
 let node_vbp = v(xdut.xota.vbp)
-let node_s12 = v(xdut.xota.xbias.s12)
-let node_vg1 = v(xdut.xota.xin.vg1)
-let node_vg2 = v(xdut.xota.xin.vg2)
-let node_nd = v(xdut.xota.xin.nd)
-let node_ns = v(xdut.xota.xin.ns)
+let node_s12 = v(xdut.xota.xbias_s12)
+let node_vg1 = v(xdut.xota.xin_vg1)
+let node_vg2 = v(xdut.xota.xin_vg2)
+let node_nd = v(xdut.xota.xin_nd)
+let node_ns = v(xdut.xota.xin_ns)
 let node_n1 = v(xdut.xota.n1)
 let node_n2 = v(xdut.xota.n2)
-let node_n7 = v(xdut.xota.xout.n7)
-let node_s8 = v(xdut.xota.xout.s8)
-let node_s10 = v(xdut.xota.xout.s10)
+let node_n7 = v(xdut.xota.xout_n7)
+let node_s8 = v(xdut.xota.xout_s8)
+let node_s10 = v(xdut.xota.xout_s10)
 
 * clamp currents of the copy, drain to source
 let clamp_vbn = @n.xbranches.xbias.xmcl_vbn.nsg13_lv_nmos[ids]
