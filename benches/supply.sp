@@ -30,10 +30,12 @@ Rs2 vs vin2 1meg
 Xbranches vdd2 0 legout2 vin2 en track hold vout2 branches
 CL2 vout2 0 10p
 
-* Start hint for the sampler's well
-* Asleep, mid is held only by junction and gate currents of femtoamperes at 0 C, and Newton's
-* method finds the sleep state at slow only from a start near it. The hint moves no final value.
-.nodeset v(xdut.xsampler.mid)={vdd-0.05} v(xbranches.xsampler.mid)={vdd-0.05}
+* Start hints for the floating wells
+* Asleep, hn and mid are held only by junction and gate currents, femtoamperes at 0 C, and Newton's
+* method finds where those balance only from a start near it. These starts serve at every corner
+* and crossing; other starts that converge reach the same state, so the hints move no figure.
+.nodeset v(xdut.hn)={vdd-0.3} v(xdut.xsampler.mid)={vdd-0.05}
++ v(xbranches.hn)={vdd-0.3} v(xbranches.xsampler.mid)={vdd-0.05}
 
 .tran 0.1u 330u
 .control

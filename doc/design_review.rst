@@ -144,8 +144,8 @@ check how the reference wires the input gates, because its figure is missing fro
      - Rule for the drawn core: M2A/B and MR2 in common centroid with MR2 in its own n-well,
        M1A/B with MR1, and MC1 with MC2 interdigitated.
      - ``layout/ota.py`` draws M2A, MR2 and M2B in that order, each in its own well, inside
-       dummies; MR1 between M1A and M1B; MC1 beside MC2; the loads as M3A, M4A, M4B, M3B.
-       ``make core`` passes DRC and LVS.
+       dummies; MR1 between M1A and M1B; MC1 and MC2 as two units each, interleaved with the
+       bias units (V6); the loads as M3A, M4A, M4B, M3B. ``make core`` passes DRC and LVS.
    * - E4
      - Mismatch is run at tt only and with 30 samples, so the 3-sigma figure is uncertain by about
        13 %. MC1 had 78 mV of drain headroom at tt before failure 14 lifted vg1 by about 30 mV;
@@ -264,3 +264,122 @@ Second review of the plan
      - ``layout/ota.py`` computes each signal well's junction from the drawn wells, and
        ``abide_hold.spice`` carries them (20.2 fF on hn, 44.4 fF on vout).
      - ``make gds`` prints the well areas, perimeters and capacitances.
+
+Review of the landed IP
+-----------------------
+
+The landed IP was read as netlists, layout and waveforms and run on a clean clone. Rows V1 to V7
+and V10 are the findings that concern the circuit and its core; the review of the revised plan
+added T1 to T3. Figures below are from ``make signoff`` on the extracted OTA unless a row names
+another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - CI failed on a clean clone. signoff builds the planted faults' layouts at once, and the
+       kit's PCell library writes and deletes one fixed file name in the temporary folder, so one
+       build stopped with FileNotFoundError. Four of twenty parallel OTA builds failed that way.
+     - high
+     - ``layout/ota.py`` gives the library a temporary folder of its own before the import and
+       removes it at exit. The picture is written only where the caller names it, so parallel
+       builds do not share ``doc/ota_layout.png`` either (failure 23).
+     - ``tests/test_layout_builds.py`` starts six builds at once into separate folders, and every
+       one must succeed. CI on a clean clone, twice.
+   * - V2
+     - Asleep, n1, n2, nd, ns, n7, vg1 and vg2 floated. At slow no sleep operating point
+       existed, and the supply, cycle and hold decks started from ngspice's transient fallback.
+     - high
+     - Every node of the OTA is clamped while asleep: n1, nd and n2 to vss, vg1, vg2, vbp and n7
+       to vdd, and the nodes between a device and its series switch (ns, s8, s10, s12, and the
+       new source rail sp) to vdd, so that only the short switch sees the supply (T2). The
+       start hints on the OTA and the Newton limit are gone (failure 24).
+     - No run of ``make signoff``, ``make corners`` or ``make mc`` notes the transient fallback;
+       ``sleep_op_slow`` left ``signoff/pending``. The supply bench prints every node's sleep
+       voltage at each corner.
+   * - V3
+     - The sleep rows were read 50 to 70 us after en fell, while the current still decayed, and
+       the sleep forward bias at tt only.
+     - medium
+     - The supply bench starts from the sleep operating point and reads the first 19 us, and the
+       figure script refuses a sleep current that moves by more than 2 % there. The current 50 us
+       after en falls is printed beside it. The only nodes left floating are the wells hn and
+       mid, which settle at 67 and 47 mV below vdd at tt, 142 and 44 mV at slow, 48 and 45 mV at
+       fast; MR2's junctions pass 0.02 pA into hn at tt and 0.9 pA at fast.
+     - Supply bench at the three corners: 0.181 nA asleep at tt, 0.005 nA at slow, 7.4 nA at
+       fast. Row ``sleep_forward_bias`` at every corner: 142 mV at worst (slow).
+   * - V4
+     - ``awake_forward_bias_mc`` took the largest of 30 samples, 229.2 mV at fast against 230 mV;
+       at mean plus three sigma it reads about 234 mV.
+     - medium
+     - The pMOS sources of the input stage sit on sp, fed from vdd through an nMOS on the 1.2 V
+       en that drops 22 mV at tt and within a millivolt of that at every corner. vg1 and vg2
+       follow sp through the replicas, so the stage's currents do not move (failure 25).
+     - Row ``awake_forward_bias_mc`` with the ``3sigma`` statistic at tt and fast: 209.9 mV at
+       fast with vin 0.30 V. ``awake_forward_bias``: 202.6 mV.
+   * - V5
+     - The droop was quoted at vin 0.30 V only, 3.55 mV over 1 ms at fast. At 0.38 V it is
+       8.2 mV, about 16 pA leaving hn.
+     - medium
+     - The leak is the gate current of the dummy switch Sd, which is on in hold with its gate at
+       0 V and its channel at hn (22.6 pA out of hn at fast, 0.38 V). MR2's forward source
+       junction and S2's gate overlap feed current back in, so at 0.30 V hn rises. Named in the
+       README's held-error budget (failure 26).
+     - Rows ``droop_fast`` and ``model_droop`` at vin 0.30 and 0.38 V: 8.5 mV and 9.3 mV at fast,
+       0.38 V.
+   * - V6
+     - MC1 and MC2 were single adjacent rows, so a gradient across them gave a systematic offset
+       of about 12 mV for each mV/um, which no mismatch run sees.
+     - medium
+     - Every device on vbn is now a count of 1/50 units. M11, M12, MC1 and MC2 are two units each,
+       drawn as one mirrored array (dummy, M11A, M12A, MC1A, MC2A, MC2B, MC1B, M12B, M11B, dummy)
+       with one centroid for every group.
+     - ``make gds`` and LVS of ``signoff/ota.toml``; ``held_error`` and ``make mc`` on the new
+       extraction.
+   * - V7
+     - A Metal3 bus covered 44 % of M3A's gate and 10 % of M4A's and none of M3B or M4B, and en
+       ran along nd (1.05 fF to nd, 3.95 fF to n1).
+     - medium
+     - The bus lines run in a band between the two blocks of columns, over no device, and every
+       trunk runs in a channel between columns. Gates on en and enb leave on the source side, by
+       the rails. Only the end dummies carry Metal1 over their gates.
+     - A check of the drawn GDS: no metal above Metal1 over any gate, and Metal1 over the dummies'
+       gates alone. Extraction: en to nd 0.085 fF, en to n1 0.088 fF.
+   * - V10
+     - The LU.b measurement grew the ties with square corners, so it passed an N+ square 26.9 um
+       from a tie on the diagonal (it reported 19.5 um), which the kit's deck flags.
+     - low
+     - The ties grow in 0.5 um octagonal steps, as in the kit's deck. The printed figure names
+       the n-wells tied to signals (M2A and M2B on inn, MR2 on inp).
+     - ``tests/test_layout_rules.py``: the diagonal case fails LU.b with its Euclidean distance,
+       and a case at 19.8 um on the diagonal passes (failure 27).
+   * - T1
+     - An nMOS clamp on n1 leaks at zero drive while awake, like a trim current, and the leak
+       grows with temperature (173 pA at ff and 70 C is about 1 mV of offset).
+     - medium
+     - The n1 and nd clamps are identical and drawn alike, so their leaks cancel through the
+       M3/M4 mirror. Every pMOS clamp takes the 1.2 V en and is hard off while awake.
+     - Supply bench, awake clamp currents: 3.5 and 3.8 pA on nd and n1 at tt, 148 and 157 pA at
+       fast (9 pA apart, about 0.05 mV); the pMOS clamps pass below 0.001 pA. The trimmed held
+       error at fast follows with the trim.
+   * - T2
+     - A clamp on the far side of a series switch opens a path around it, for example vdd, the vg2
+       clamp, MC2 at zero drive, vss. A 2/50 nMOS at zero drive leaks 81 pA at tt and 0.78 nA at
+       ff and 70 C, six times more than a 1/0.13 switch.
+     - medium
+     - Each node between a long device and its switch goes to vdd, so the long device sees no
+       voltage and only the short switch leaks. MC1 and MC2 keep a switch (Ms) for that, while the
+       loads M3/M4 and M6, whose drains are clamped to vss, lost theirs.
+     - Supply bench prints each clamp's current asleep: 34 pA at most at tt (s10), 1.3 nA at fast.
+       ``sleep_current``: 0.181 nA at tt.
+   * - T3
+     - The revised plan defined five of the seven floating nodes and left nd and ns.
+     - medium
+     - nd and ns are clamped with the others (V2). The trim DAC's branches follow with the trim.
+     - No transient fallback at any corner; the supply bench lists every node's sleep voltage.

@@ -175,3 +175,48 @@ Each failure met while the schematic was brought up, with its cause and its fix.
     M11 as a second reference unit, the same doubled width, and LVS of the patched copy matches
     (``signoff run signoff/ota.toml --only lvs``).
 
+
+23. Parallel layout builds deleted each other's PCell file
+    signoff builds the planted faults' layouts at the same time, and the kit's PCell library
+    writes each PCell's preprocessed code to one fixed name in the temporary folder and deletes it
+    after loading. One build then found its file gone and stopped with FileNotFoundError, so CI
+    failed on a clean clone once in a few runs (4 of 20 parallel OTA builds). Fix:
+    ``layout/ota.py`` sets ``tempfile.tempdir`` to a folder of its own before the import, and writes
+    its picture only where the caller names it. ``tests/test_layout_builds.py`` runs six builds at
+    once.
+
+24. Power-down left seven OTA nodes floating
+    Asleep, n1, n2, nd, ns, n7, vg1 and vg2 were held only by off devices, so at slow no sleep
+    operating point existed and every start hint and Newton limit of failures 13 and 19 only moved
+    the problem. Fix: a clamp on every node. A first draft clamped the nodes between a long device
+    and its series switch (ns, s8, s10, s12) to vss, across the switch. A leak table of the kit's
+    devices at zero gate drive (0.5 V across) showed why that is wrong: a 2/50 nMOS leaks 81 pA at
+    tt and 0.78 nA at ff and 70 C, a 1/6.25 one 110 pA and 1.8 nA, against 14 pA and 0.56 nA for a
+    1/0.13 switch, because the kit's short devices have the higher threshold. Those nodes now
+    go to vdd, so only the switch sees the supply. The sleep current is 0.181 nA at tt, 0.005 nA at
+    slow and 7.4 nA at fast (supply bench, sign-off run). The floating sampler well mid still
+    needs a start hint in the supply bench at slow, where it is held by femtoamperes.
+
+25. Forward bias of the input wells at three sigma
+    At fast with vin 0.30 V, MR2's source junction sat at vdd - vin = 225 mV and a negative offset
+    took M2A/B past 230 mV at mean plus three sigma. A pMOS from vdd with its gate at vss was
+    tried first as the source drop: at 0.5 V of drive it is near threshold, and a 0.5/10 device
+    dropped 0.07 V at fast but could not carry the 80 nA at all at tt or slow. Fix: an nMOS
+    on the 1.2 V en (1/50), deep in triode, drops 22 to 23 mV at all three corners. All six pMOS
+    of the input stage sit on that rail, so vg1 and vg2 move with it and MC1 and MC2 keep equal
+    drain voltages. The row now reads 209.9 mV at fast (30 samples, 3 sigma).
+
+26. Droop quoted at its best input
+    The droop row ran at vin 0.30 V, where hn in fact rises at fast (3.55 mV over 1 ms). At
+    0.38 V it falls 8.2 mV. A run with a sense source on every terminal of hn (DC in the hold
+    state, fast, 0.38 V) found 22.6 pA leaving through the gate oxide of the dummy Sd, which is on
+    in hold with its gate at 0 V, against 3.6 pA into hn from MR2's forward source junction and
+    4.4 pA from S2's gate overlap (its gate at vdd). At 0.30 V the junction carries 14.8 pA and wins.
+    These are the model's own currents; gmin does not reach them. Fix: both inputs are read, and
+    the leak is named in the held-error budget. The lower source rail cuts MR2's junction current
+    by a third, so the droop at 0.38 V grew from 8.2 to 8.5 mV.
+
+27. LU.b measured with square ties
+    The script grew the substrate ties with square corners, so an N+ square 26.9 um from a tie on
+    the diagonal read 19.5 um and passed, where the kit's deck flags it. Fix: 0.5 um octagonal
+    steps, as the deck sizes its ties, with a test of that case.
