@@ -49,95 +49,160 @@ row has several inputs, the worst is given.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| awake_power | at most 400 nW | 228.0 nW | (191.4) | (254.8) | sign-off (corners) |
-| awake_power_mc, every sample of 30 | at most 400 nW | 239.0 nW | | | sign-off |
-| sleep_current | at most 1 nA | 0.356 nA | (0.158) | (7.85) | sign-off (corners) |
-| dc_gain | at least 70 dB | 86.3 dB | 86.4 dB | 79.0 dB | sign-off |
-| phase_margin | at least 45 deg | 73.6 deg | 79.8 deg | 63.4 deg | sign-off |
-| gbw | at least 25 kHz | 32.4 kHz | 28.4 kHz | 35.4 kHz | sign-off |
-| wake_time | at most 120 us | 60.1 us | 77.8 us | 87.9 us | sign-off |
-| held_error, abs(mean) + 3 sigma | within 25 mV | 12.2 mV (30) | | | sign-off |
-| held_error, 200 samples at tt | within 25 mV | 13.5 mV | 13.7 mV (30) | 14.3 mV (30) | mc |
-| function_typ, vin 0.34 V | within 25 mV | 0.87 mV | | | sign-off |
-| function_corners | within 25 mV | 1.25 mV | 2.48 mV | 2.85 mV | sign-off |
-| dc_gain_typ (stretch) | at least 80 dB | 86.3 dB | | | sign-off |
-| droop (stretch), tt models at 70 C and 0.525 V | at most 20 mV over 1 ms | 5.10 mV | | | sign-off |
-| model_wake, model against transistors | within 15 % | 7.1 % | (16.6 %) | (7.9 %) | sign-off (corners) |
+| awake_power | at most 400 nW | 227.6 nW | (191.2) | (256.2) | sign-off |
+| awake_power_mc, every sample of 30 | at most 400 nW | 250.8 nW | | | sign-off |
+| sleep_current | at most 1 nA | 0.181 nA | (0.005) | (7.37) | sign-off |
+| dc_gain | at least 70 dB | 86.1 dB | 86.0 dB | 79.2 dB | sign-off |
+| phase_margin | at least 45 deg | 79.0 deg | 84.5 deg | 71.7 deg | sign-off |
+| gbw | at least 25 kHz | 31.9 kHz | 27.5 kHz | 34.3 kHz | sign-off |
+| wake_time | at most 120 us | 68.5 us | 91.4 us | 88.1 us | sign-off |
+| held_error, abs(mean) + 3 sigma | within 25 mV | 14.6 mV (30) | | | sign-off |
+| held_error, 200 samples at tt | within 25 mV | 15.2 mV | 16.2 mV (30) | 17.1 mV (30) | mc |
+| function_typ, vin 0.34 V | within 25 mV | 0.83 mV | | | sign-off |
+| function_corners | within 25 mV | 1.23 mV | 2.93 mV | 3.11 mV | sign-off |
+| dc_gain_typ (stretch) | at least 80 dB | 86.1 dB | | | sign-off |
+| droop (stretch), tt models at 70 C and 0.525 V | at most 20 mV over 1 ms | 2.76 mV | | | sign-off |
+| model_wake, model against transistors | within 15 % | 5.3 % | (3.8 %) | (5.5 %) | sign-off |
 | logic_bench, failed checks | 0 | 0 | | | sign-off |
 | flow_setup_slack, slow and fast Liberty | at least 0 ns | 6997.8 ns | | | sign-off |
 | flow_hold_slack, slow and fast Liberty | at least 0 ns | 0.112 ns | | | sign-off |
 | flow_violations | 0 | 0 | | | sign-off |
 
 The awake power and sleep current in brackets are outside the specification's conditions (it sets
-both at tt and 27 C). At the fast corner (70 C) the power-down current is 7.85 nA. The model's wake
-error in brackets is read at slow and fast too, though the specification holds it at tt alone. At
-slow the circuit's own run starts from ngspice's transient operating point (`sleep_op_slow` in
-`signoff/pending`), with vout not yet parked when en rises, so its wake-up differs in shape.
+both at tt and 27 C), and the sign-off reads them because the supply bench runs at every corner
+for the sleep forward bias. At the fast corner (70 C) the power-down current is 7.37 nA, nearly
+all of it the leakage of the short series switches and clamps (see Power-down). The model's wake
+error in brackets is read at slow and fast too, though the specification holds it at tt alone.
 
 Rows of the project's own configuration, from the design review:
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| eta_measured | at least 0.1 | 0.210 | 0.199 | 0.232 | sign-off |
+| eta_measured | at least 0.1 | 0.207 | 0.196 | 0.228 | sign-off |
 | junction_areas | at least 1 um2 | 1.36 um2 | | | sign-off |
-| low_end_flat | at most 0.5 dB | 0.029 dB | 0.037 dB | 0.010 dB | sign-off |
-| gain_margin | at least 6 dB | 8.67 dB | 9.64 dB | 7.15 dB | sign-off |
-| sleep_forward_bias | at most 230 mV | 159.6 mV | | | sign-off |
-| awake_forward_bias | at most 230 mV | 199.9 mV | 175.1 mV | 223.4 mV | sign-off |
-| awake_forward_bias_mc, every sample of 30 | at most 230 mV | 205.4 mV | 179.6 mV | 229.2 mV | sign-off at tt, mc at slow and fast |
-| track_residue | within 1.5 mV | -0.050 mV | -0.122 mV | -0.121 mV | sign-off |
+| low_end_flat | at most 0.5 dB | 0.028 dB | 0.035 dB | 0.008 dB | sign-off |
+| gain_margin | at least 6 dB | 11.9 dB | 12.9 dB | 10.9 dB | sign-off |
+| sleep_forward_bias, settled sleep state | at most 230 mV | 67.5 mV | 142.2 mV | 47.9 mV | sign-off |
+| awake_forward_bias | at most 230 mV | 178.4 mV | 151.3 mV | 202.6 mV | sign-off |
+| awake_forward_bias_mc, mean + 3 sigma of 30 | at most 230 mV | 185.0 mV | | 209.9 mV | sign-off |
+| track_residue | within 1.5 mV | -0.050 mV | -0.162 mV | -0.122 mV | sign-off |
 | ready_time | at most 120 us | 100 us | 100 us | 100 us | sign-off |
-| ready_after_settle | at least 0 us | 39.9 us | 22.2 us | 12.1 us | sign-off |
-| droop_fast, vin 0.30 V | at most 20 mV over 1 ms | | | 3.55 mV | sign-off |
+| ready_after_settle | at least 0 us | 31.5 us | 8.6 us | 11.9 us | sign-off |
+| droop_fast, worst of vin 0.30 and 0.38 V | at most 20 mV over 1 ms | | | 8.51 mV | sign-off |
 | hold_well_leakage, vin 0.30 V | at most 20 pA | 0.0017 pA | 0.00006 pA | 0.39 pA | sign-off |
-| noise_share (stretch) | at most 1 mV, 3 sigma | 1.98 mV | 1.82 mV | 2.22 mV | sign-off |
-| model_own_wake, worst of vin 0.30 and 0.38 V | at most 120 us | 66.2 us | 83.5 us | 83.8 us | sign-off |
-| model_ready_after_settle | at least 0 us | 33.8 us | 16.6 us | 16.2 us | sign-off |
-| model_held_error_low, vin 0.30 V | within 25 mV | 1.21 mV | 2.64 mV | 2.57 mV | sign-off |
-| model_held_error_high, vin 0.38 V | within 25 mV | 1.30 mV | 2.28 mV | 2.72 mV | sign-off |
-| model_droop, vin 0.30 V | at most 20 mV over 1 ms | 0.43 mV | 0.25 mV | 3.34 mV | sign-off |
+| noise_share (stretch) | at most 1 mV, 3 sigma | 1.89 mV | 1.75 mV | 2.09 mV | sign-off |
+| model_own_wake, worst of vin 0.30 and 0.38 V | at most 120 us | 74.6 us | 93.6 us | 83.8 us | sign-off |
+| model_ready_after_settle | at least 0 us | 25.4 us | 6.4 us | 16.2 us | sign-off |
+| model_held_error_low, vin 0.30 V | within 25 mV | 1.17 mV | 3.08 mV | 2.42 mV | sign-off |
+| model_held_error_high, vin 0.38 V | within 25 mV | 1.27 mV | 1.41 mV | 3.01 mV | sign-off |
+| model_droop, worst of vin 0.30 and 0.38 V | at most 20 mV over 1 ms | 1.46 mV | 0.86 mV | 9.33 mV | sign-off |
 
-The droop over 1 ms is 3.55 mV at the fast corner (0.525 V, 70 C, vin 0.30 V) and 5.10 mV on
-typical models at the same supply and temperature. The junction of MR2's drawn well leaks
-0.39 pA at 70 C by the kit's diode model, an estimate read with ngspice's gmin lowered to 1e-18 S
-(leakage bench, fast corner), against the 20 pA that the droop budget allows into hn.
+The droop over 1 ms at the fast corner (0.525 V, 70 C) is 8.51 mV at vin 0.38 V, where hn falls,
+and 1.50 mV at 0.30 V, where it rises. hn floats in hold, and three currents of the models meet
+there. The dummy switch Sd is on in hold with its gate at 0 V and its channel at hn, so its gate
+oxide passes a current out of hn that grows with hn (22.6 pA at 0.38 V, 12.6 pA at 0.30 V, fast).
+MR2's source junction on hn, forward-biased by sp - hn, and the gate overlap of S2, whose gate is
+at vdd, feed current in, and they grow as hn falls (8 pA at 0.38 V, 20 pA at 0.30 V). These
+figures come from a DC run in the hold state with a sense source on every terminal of hn,
+against the circuit before the source rail sp was lowered, which cut MR2's part by a third. On
+typical models at the same supply and temperature the droop is 2.76 mV (stretch row `droop`,
+vin 0.30 V). The junction of MR2's drawn well to the substrate leaks another 0.39 pA at 70 C by
+the kit's diode model, an estimate read with ngspice's gmin lowered to 1e-18 S (leakage bench,
+fast corner). The extracted netlist has no well diodes, so the droop runs leave it out.
 
-The forward bias in hold is largest at fast with vin 0.30 V. There MR2's junction (on hn) sits at
-vdd - vin = 225 mV whatever the offset, and a negative offset takes the M2A/B junctions (on vout)
-further: 229.2 mV in the worst of 30 samples of `make mc`. A few of a larger run would pass
-0.23 V at that corner. Those junctions face the driven output, not the hold node, so the cost is a
-few picoamperes from the output stage, and the sources of the bulk-driven devices stay at vdd.
+The forward bias in hold is largest at fast with vin 0.30 V. The pMOS sources of the input stage
+sit on sp, 22 to 23 mV below vdd at every corner (see Power-down), so MR2's junction on hn sits at
+sp - vin, 203 mV at fast, and a negative offset takes the M2A/B junctions on vout a little
+further: 209.9 mV at mean plus three sigma of 30 samples, and 209.2 mV in the largest of 30
+samples of `make mc`.
+
+### Power-down
+
+Power-down is plain gating, and every node of the OTA has a defined voltage while asleep. Gate
+nodes go to the rail that turns their devices off: n1, nd and n2 to vss, vbp, vg1, vg2 and n7 to
+vdd. A node between a long device and its series switch (ns under MC1 and MC2, s8 under M8, s10
+under M10, s12 under M12, and the source rail sp) goes to vdd, so the long device sees no voltage
+and only the short switch stands across the supply. Our leak table of the kit's nMOS at zero drive
+with 0.5 V across reads 81 pA for a 2/50 device and 110 pA for a 1/6.25 one at tt, against 14 pA
+for a 1/0.13 switch, so a clamp to vss there would have cost more than the switch saves. The
+pMOS clamps take the 1.2 V en and are hard off while awake. The nMOS clamps take their block's
+0.5 V enb, and the two on n1 and nd are identical, so their leakage while awake, 3.5 and 3.8 pA at
+tt and 148 and 157 pA at fast, cancels through the M3/M4 mirror to about 9 pA, 0.05 mV of offset.
+The second stage lost its series switch, because with n1 and n2 clamped to vss M6 sees no
+voltage. Each clamp is 0.5/0.13 um.
+
+The supply bench starts from the sleep operating point and reads the sleep current in the 19 us
+before en rises, which is the settled state, and refuses a current that moves there. No run of
+the sign-off, `make corners` or `make mc` falls back to a transient operating point. The clamp
+currents come from the copy of the circuit built from its block schematics, and the node voltages
+from the IP itself (sign-off run):
+
+| Node | Asleep | Clamp current, tt | slow | fast |
+|---|---|---|---|---|
+| vbn | vss | 0.75 pA | 0.10 pA | 8.7 pA |
+| ibias | vss | 17.4 pA | 0.21 pA | 826 pA |
+| vbp | vdd | 4.6 pA | 0.90 pA | 26 pA |
+| s12 | vdd | 14.0 pA | 0.15 pA | 580 pA |
+| sp | vdd | 6.2 pA | 0.25 pA | 228 pA |
+| vg1, vg2 | vdd | 3.7, 1.7 pA | 0.74, 0.32 pA | 22, 11 pA |
+| ns | vdd | 14.2 pA | 0.17 pA | 582 pA |
+| nd, n1 | vss | 3.4, 8.3 pA | 0.35, 0.89 pA | 85, 196 pA |
+| n2 | vss | 15.4 pA | 1.24 pA | 455 pA |
+| n7 | vdd | 0.24 pA | 0.04 pA | 1.6 pA |
+| s8, s10 | vdd | 14.0, 33.8 pA | 0.15, 0.34 pA | 579, 1317 pA |
+| vout (park switch) | vdd | 15.9 pA | 0.61 pA | 535 pA |
+| Sleep current of the IP | | 0.181 nA | 0.005 nA | 7.37 nA |
+
+The ibias clamp carries the leakage of the PMU's own switched-off reference leg. The current
+50 us after en falls is a few percent above the settled one (0.185 nA at tt), because vout and
+the wells are still returning.
+
+Two wells float asleep by design: hn, the well of MR2, and mid, the well of the sampler's
+switches. They settle where their junction and gate currents balance, hn at 67, 142 and 48 mV
+below vdd and mid at 47, 44 and 45 mV below vdd at tt, slow and fast. That puts MR2's source
+junction at most 142 mV forward (row `sleep_forward_bias`), with 0.02 pA through it at tt and
+0.9 pA at fast, so no well passes 0.23 V. At 0 C these currents are femtoamperes, and the supply
+bench gives the two wells start hints for Newton's method, which converges to the same state from
+other starts. The held sample is not kept while en is low.
+
+The nMOS Msp (1/50 on en, deep in triode) feeds sp from vdd and drops 22 to 23 mV at 80 nA at every
+corner, so the source-to-well junctions of the bulk-driven devices stay further from 0.23 V. vg1
+and vg2 follow sp through the replicas MR1 and MR2, so the stage's currents do not change and
+MC1 and MC2 keep equal drain voltages.
 
 ### Supply current by branch
 
 The supply bench also builds the circuit from its block schematics, with a sense source in each
-block's supply, and prints each branch's current in the same awake window (corners run). Every
+block's supply, and prints each branch's current in the same awake window (sign-off run). Every
 stage current is a count of equal units of the 10 nA bias.
 
 | Branch | Units | tt | slow | fast |
 |---|---|---|---|---|
-| Bias, with the ibias pin | M11, M12/M13 | 20.1 nA | 18.5 nA | 21.3 nA |
-| Input stage | MR1, MR2, 2 x M1, 2 x M2 | 79.3 nA | 71.1 nA | 85.9 nA |
-| Second stage | 6 x M13 in M5 | 60.9 nA | 54.6 nA | 62.6 nA |
-| Output M7/M8 | M9/8 | 33.3 nA | 29.4 nA | 34.8 nA |
-| Output M9/M10 | 4 x M6 in M10 | 262.2 nA | 229.1 nA | 279.5 nA |
-| Sampler drivers | | 0.03 nA | 0.01 nA | 1.13 nA |
-| Awake power of the IP | | 228.0 nW | 191.4 nW | 254.8 nW |
+| Bias, with the ibias pin | 2 x M11, 2 x M12/M13 | 20.1 nA | 18.5 nA | 20.9 nA |
+| Input stage | MR1, MR2, 2 x M1, 2 x M2 | 79.0 nA | 71.1 nA | 74.2 nA |
+| Second stage | 6 x M13 in M5 | 60.8 nA | 54.6 nA | 65.3 nA |
+| Output M7/M8 | M9/8 | 33.2 nA | 29.4 nA | 36.2 nA |
+| Output M9/M10 | 4 x M6 in M10 | 261.4 nA | 228.5 nA | 289.6 nA |
+| Sampler drivers | | 0.03 nA | 0.005 nA | 1.13 nA |
+| Awake power of the IP | | 227.6 nW | 191.2 nW | 256.2 nW |
 
 ### Wake-up
 
-The bias sets the wake-up. When en rises, vbn charges the gates of M11, M12, MC1 and MC2 (four
-100 um2 devices) from the 10 nA of ibias, and vbp follows through M12. In the cycle bench with vin
-0.30 V, vbn is within 2 mV of its final value 25 to 31 us after en and vbp 28 to 39 us after en
-over the three corners. Until vbp arrives, the second stage's load M5 is off, so M6 holds n2 at
-vss, M8, M7 and M9 are off and M10 alone pulls vout down from its parked vdd (to 0.41 V at tt and
-0.26 V at slow, where the pull-down lasts longest). Once vbp comes down, n2 rises, M9 turns on
-hard and vout rises again (to vdd about 25 us after en at tt and 15 us at fast, to 0.42 V about
-35 us after en at slow). The closed loop then slews vout down to hn, which is tracking vin, and
-the output is within 2 mV 57 to 60 us after en at tt. At slow hn itself charges slowly from 0 V through S1 and S2, and at fast
-with vin 0.38 V the last excursion is the step when track falls at 80 us, so wake_time reads
-77.8 us and 87.9 us there, with 22 and 12 us left before ready rises at 100 us. We added no
-start-up boost, because the bias is settled at least 40 us before the sample at every corner.
+The bias sets the wake-up. When en rises, vbn charges the gates of the eight 1/50 units of M11,
+M12, MC1 and MC2 from the 10 nA of ibias, and is within 2 mV of its final value 28 to 35 us after
+en over the three corners (cycle bench, vin 0.30 V). vbp, vg1 and vg2 start from vdd, where their
+clamps held them, and are pulled down by M12, MC1 and MC2 once vbn arrives: vbp settles 33 to
+58 us after en and vg1 and vg2 39 to 64 us after en. Until the replicas conduct, M1 and M2 are off,
+n1 stays near vss and M10 off, so vout stays within 35 mV of its parked vdd. It then slews once
+down to hn, which is tracking vin: it leaves vdd 12 to 56 us after en and is within 2 mV 52 to
+75 us after en at vin 0.30 V. At slow with vin 0.38 V the slew ends in a slow first-order tail,
+and wake_time reads 91.4 us there, with 8.6 us left before ready rises at 100 us. At fast with
+vin 0.38 V the last excursion is the step when track falls at 80 us (88.1 us).
+
+The clamps cost the wake-up about 8 us at tt and 14 us at slow against the earlier circuit whose
+nodes floated asleep, because vg1 and vg2 now start from vdd and are discharged by the 10 nA
+replica sinks. We added no start-up boost, because the worst margin to ready is still 8.6 us and
+the bias is settled before the sample at every corner.
 
 ### Held error
 
@@ -153,62 +218,82 @@ referred to the gate of M2 and then divided by eta to the body, with the kit's m
 | Sinks MC1 against MC2 | 100 and 100 um2 | 0.55 mV |
 | Sum | | 0.89 mV |
 
-With eta = 0.21 this is 4.2 mV of sigma at the body, 12.7 mV at 3 sigma. The 200-sample run
-(mc) reads 3.9 to 4.1 mV of sigma at tt:
+With eta = 0.207 this is 4.3 mV of sigma at the body, 12.9 mV at 3 sigma. The 200-sample run
+(mc) reads 4.3 to 4.6 mV of sigma at tt:
 
 | Corner | vin | Samples | Mean | Sigma | abs(mean) + 3 sigma |
 |---|---|---|---|---|---|
-| tt | 0.30 V | 200 | 1.12 mV | 3.88 mV | 12.75 mV |
-| tt | 0.38 V | 200 | 1.17 mV | 4.12 mV | 13.53 mV |
-| slow | 0.30 V | 30 | 2.25 mV | 3.75 mV | 13.51 mV |
-| slow | 0.38 V | 30 | 1.92 mV | 3.92 mV | 13.69 mV |
-| fast | 0.30 V | 30 | 2.42 mV | 3.30 mV | 12.32 mV |
-| fast | 0.38 V | 30 | 2.57 mV | 3.92 mV | 14.32 mV |
+| tt | 0.30 V | 200 | 1.39 mV | 4.30 mV | 14.30 mV |
+| tt | 0.38 V | 200 | 1.49 mV | 4.56 mV | 15.16 mV |
+| slow | 0.30 V | 30 | 2.86 mV | 4.44 mV | 16.17 mV |
+| slow | 0.38 V | 30 | 1.31 mV | 4.59 mV | 15.08 mV |
+| fast | 0.30 V | 30 | 2.38 mV | 3.93 mV | 14.18 mV |
+| fast | 0.38 V | 30 | 3.04 mV | 4.69 mV | 17.10 mV |
 
-The mean of 1 to 2.6 mV is the pedestal, the drift over 200 us of hold with the input stepped
-down 20 %, and the systematic offset. The rest of the budget:
+The sigma is about a tenth above that of the circuit before the clamps and the split bias units
+(3.9 to 4.1 mV). A 200-sample DC run of the follower's offset on the schematic at tt (a deck outside
+the project's benches, run once) gives 3.99 mV of sigma with the split units, 4.24 mV with single
+2/50 devices and 3.94 mV with the pMOS sources on vdd, so neither change adds mismatch that such a
+run resolves (about 5 % of sigma for 200 samples).
+
+The mean of 1.3 to 3 mV is the pedestal, the drift over 200 us of hold with the input stepped
+down 20 %, and the systematic offset. The drift is largest at fast with vin 0.38 V, where the gate
+current of the dummy Sd draws hn down by about 1.7 mV in 200 us (the droop row reads 8.5 mV over
+1 ms there). The leakage of the n1 and nd sleep clamps while awake, 148 and 157 pA at fast, cancels
+through the mirror to about 0.05 mV. The rest of the budget:
 
 | Term | Budget | Figure |
 |---|---|---|
-| Offset (3 sigma), pedestal, droop over 200 us, tracking residue | 15 + 3 + 2 + 1.5 mV | 14.3 mV at worst, abs(mean) + 3 sigma (mc) |
-| Noise, 3 sigma | 1 mV | 2.2 mV at worst, an estimate from .noise (noise bench) |
+| Offset (3 sigma), pedestal, droop over 200 us, tracking residue | 15 + 3 + 2 + 1.5 mV | 17.1 mV at worst, abs(mean) + 3 sigma (mc) |
+| Noise, 3 sigma | 1 mV | 2.1 mV at worst, an estimate from .noise (noise bench) |
 | Finite loop gain | 0.1 mV | 0.04 mV at 79 dB, already in the mc figure |
 | Reserve | 2.4 mV | |
-| Sum | 25 mV | 16.5 mV with the noise added in full |
+| Sum | 25 mV | 19.2 mV with the noise added in full |
 
 The output noise is twice its share. It is the follower's noise over 1 Hz to 10 MHz in hold with
 10 pF, an estimate from `.noise` (ngspice has no periodic noise analysis), plus the kT/C of C_H
 (0.14 mV at 3 sigma). Most of it is a floor of about 2.5 uV per root hertz up to 30 kHz from the
 input stage and bias, since the bulk-driven pair's transconductance is only eta times a gate's and
-the replicas add their noise at the pair's gates. Four times the input-stage current, with C_C1
-four times larger to keep the loop, brings it only to 1.50 mV at tt for 344 nW (failure 20 has
-the three attempts), so we keep it and let the reserve cover it (`noise_budget` in
-`signoff/pending`).
+the replicas add their noise at the pair's gates (1.75 to 2.09 mV over the corners, sign-off
+run). Four times the input-stage current, with C_C1 four times larger to keep the loop, brings it
+only to 1.50 mV at tt for 344 nW (failure 20 has the three attempts), so we keep it and let the
+reserve cover it (`noise_budget` in `signoff/pending`).
 
 ### Core layout
 
 `layout/ota.py` draws the OTA as one flat cell from the kit's PCells and wires it by hand
-(`doc/ota_layout.png`, written by the script). The cell is 97.1 um x 79.5 um, 7722 um2.
+(`doc/ota_layout.png`, written by `make gds`). The cell is 99.95 um x 89.0 um, 8897 um2, with two
+blocks of device columns and a band of Metal3 bus lines between them, over no device. Every
+Metal2 trunk runs in a channel between columns, so no metal above Metal1 lies over any gate, and
+only the dummies carry Metal1 over theirs (a check of the drawn GDS). The logic lines (en and the
+three enb nets) take the bottom of the bus band and leave their gates on the source side of each
+column, beside the rails, so no channel carries both a logic trunk and nd, n1, vg1 or vg2. The
+extraction gives 0.085 fF from en to nd and 0.088 fF from en to n1.
 
 ![OTA layout](doc/ota_layout.png)
 
 | Group | Arrangement |
 |---|---|
-| M2A, MR2, M2B | stacked in that order, each in its own n-well and tap (inn, inp, inn), centres 5.755 um apart each way, dummies above and below |
-| M1A, MR1, M1B | one vdd well, MR1 in the middle on a 9 um pitch, dummies at both ends |
-| Long nMOS column | dummy, M11, M12, MC1, MC2, dummy, substrate tie, dummy, M3A, M4A, M4B, M3B, dummy |
+| M2A, MR2, M2B | stacked in that order, each in its own n-well and tap (inn, inp, inn), dummies above and below |
+| M1A, MR1, M1B | one vdd well, MR1 in the middle, dummies at both ends beside the well taps |
+| vbn units (lower long column) | dummy, M11A, M12A, MC1A, MC2A, MC2B, MC1B, M12B, M11B, dummy: one mirrored array of 1/50 units, so M11, M12, MC1 and MC2 share one centroid with MC1 and MC2 in the middle |
+| Loads (same column) | dummy, M3A, M4A, M4B, M3B, dummy, then Msp on the top row |
+| Clamps of n1 and nd | side by side between two dummies in their own column, at least 9 um from any well |
 | M5A to M5F with M13, M9A to M9H with M7, M10A to M10D with M6 | units in columns, the reference device in the middle, dummies at the ends |
-| C_C1, C_C2 | cap_cmim, top plates on n1 through TopMetal1 |
+| C_C1, C_C2 | cap_cmim, C_C1 above C_C2, top plates on n1 through TopMetal1 |
 
-The script also measures two of the kit's rules on what it drew. The farthest N+ lies 9.0 um
-from a substrate tie (LU.b allows 20 um), and the closest metal beside a wide line is 0.45 um on
-Metal1 and 0.60 um on Metal5 (0.22 and 0.24 um are needed). It computes each signal well's
-junction capacitance from the kit's ddnwpsub model at 0.34 V (20.2 fF for MR2's well on hn and
-2 x 22.2 fF for the M2A/B wells on vout), which `abide_hold.spice` carries.
+The script also measures two of the kit's rules on what it drew. It grows the substrate ties in
+0.5 um octagonal steps, as the kit's deck does, and the farthest N+ lies 10.0 um from a tie (LU.b
+allows 20 um). It prints that the n-wells of M2A and M2B are tied to inn and MR2's to inp, not to
+vdd. The closest metal beside a wide line is 0.45 um on Metal1 and 0.60 um on Metal5 (0.22 and
+0.24 um are needed). It computes each signal well's junction capacitance from the kit's ddnwpsub
+model at 0.34 V (20.2 fF for MR2's well on hn and 2 x 22.2 fF for the M2A/B wells on vout), which
+`abide_hold.spice` carries. Each build gives the kit's PCell library a temporary folder of its
+own, so builds can run at once (signoff builds the planted faults in parallel).
 
-`make core` runs `signoff run signoff/ota.toml`: zero DRC errors, an LVS match, 471.6 fF of
-extracted wiring, and phase margins of 73.6, 79.8 and 63.4 degrees on the extracted OTA at tt,
-slow and fast. Its verdict is SIGNOFF PASS.
+`make core` runs `signoff run signoff/ota.toml`: zero DRC errors, an LVS match of 69 devices,
+667.9 fF of extracted wiring, and phase margins of 79.0, 84.5 and 71.7 degrees on the extracted
+OTA at tt, slow and fast. Its verdict is SIGNOFF PASS.
 
 ### Model
 
@@ -249,24 +334,23 @@ sign-off run:
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Wake-up with track high, transistors | 60.4 us | 69.7 us | 49.7 us |
-| Wake-up with track high, model | 64.7 us | 81.2 us | 53.6 us |
-| wake_time (sequencer), transistors / model | 60.1 / 66.2 us | 77.8 / 83.5 us | 87.9 / 83.8 us |
-| Held error at 0.30 V, transistors / model | 1.19 / 1.21 mV | 2.48 / 2.64 mV | 2.64 / 2.57 mV |
-| Held error at 0.38 V, transistors / model | 1.25 / 1.30 mV | 2.15 / 2.28 mV | 2.85 / 2.72 mV |
-| Droop over 1 ms at 0.30 V, transistors / model | | | 3.55 / 3.34 mV |
+| Wake-up with track high, transistors | 69.4 us | 87.7 us | 56.1 us |
+| Wake-up with track high, model | 73.0 us | 91.1 us | 59.2 us |
+| wake_time (sequencer), transistors / model | 68.5 / 74.6 us | 91.4 / 93.6 us | 88.1 / 83.8 us |
+| Held error at 0.30 V, transistors / model | 1.15 / 1.17 mV | 2.93 / 3.08 mV | 2.46 / 2.42 mV |
+| Held error at 0.38 V, transistors / model | 1.23 / 1.27 mV | 1.37 / 1.41 mV | 3.11 / 3.01 mV |
+| Droop over 1 ms at 0.30 V, transistors / model | | | 1.50 / 1.33 mV |
+| Droop over 1 ms at 0.38 V, transistors / model | | | 8.51 / 9.33 mV |
 
-At slow the circuit's wake-up run starts from ngspice's transient operating point (`sleep_op_slow`
-in `signoff/pending`), and the ota and sampler wake with vout pulled to 0.26 V before the bias
-arrives, while the OTA alone, whose sleep state converges, stays above 0.34 V. The model, built
-from the OTA alone, wakes 17 % later there.
+The circuit's sleep state converges at every corner, so its wake-up runs start from it, and the
+model wakes 3.8 % later than the circuit at slow and 5.5 % at fast.
 
 `make model` runs the model bench at tt and then `model/record.py`, which runs the model that the
 bench characterised through a transfer (81 inputs from 0.30 to 0.38 V) and 1,000 conversions with
 seeded random inputs, back to back from the previous held value, each with the input stepped down
 20 % after sampling, into `build/model/record/summary.txt`. The model's offset, pedestal and droop
 are straight lines in hn, so its transfer is a straight line by construction. In the record at tt
-(`make model`) the held error is 1.21 to 1.30 mV over the transfer and over the 1,000 conversions
+(`make model`) the held error is 1.17 to 1.27 mV over the transfer and over the 1,000 conversions
 alike, so a conversion keeps nothing from the one before.
 
 ### Sequencer and its flow
@@ -299,17 +383,16 @@ Nothing that the flow builds is committed.
 The project needs `signoff`, the sign-off command installed on the design machine, and judges
 itself with it alone: only a last line of SIGNOFF PASS is signed off. `signoff/ota.toml` (the
 drawn core) and `signoff/abide_hold.toml` (every row of the specification and the project's own)
-both end in SIGNOFF PASS. `signoff/pending` keeps the project's open items with their reasons:
-the sleep operating point at slow, which ngspice finds only through its transient fallback
-(signoff notes it on each such run), and the noise over its share (a stretch row).
+both end in SIGNOFF PASS. `signoff/pending` keeps the project's one open item with its reason:
+the noise over its share (a stretch row).
 
 Each configuration plants faults in a copy of the project, and each is caught:
 
 | Fault | Patch | Caught by |
 |---|---|---|
 | M2A/B and MR2 drawn in one shared n-well | `tests/faults/shared_input_well.patch` | LVS of `signoff/ota.toml` (inp and inn shorted) |
-| C_C1 sized 7 x 7 um, a tenth, in schematic and layout alike | `tests/faults/small_compensation.patch` | `phase_margin` of `signoff/abide_hold.toml` (-57.6 degrees at fast) |
-| The dummy beside the reference diode M11 wired as a second reference unit, in schematic and layout alike, so every mirrored current is about half | `tests/faults/reference_two_units.patch` | `model_own_wake`: the model, characterised from the faulty blocks, wakes in 140.7 us at slow |
+| C_C1 sized 7 x 7 um, a tenth, in schematic and layout alike | `tests/faults/small_compensation.patch` | `phase_margin` of `signoff/abide_hold.toml` (-37.5 degrees at fast) |
+| The dummies beside the reference units M11A and M11B wired as two more reference units, in schematic and layout alike, so every mirrored current is about half | `tests/faults/reference_two_units.patch` | `model_own_wake`: the model, characterised from the faulty blocks, wakes in 155.2 us at slow |
 | The sequencer's track count one cycle short | `tests/faults/short_track.patch` | `logic_bench` (172 failed checks) |
 
 ## Commands
@@ -328,10 +411,11 @@ Each configuration plants faults in a copy of the project, and each is caught:
 | `make check` | the test command of CI: the project's tests, then `signoff run` on each configuration, then prints `signoff/pending` |
 
 `make test` and `make signoff` run the two halves of `make check`. CI (`.ci/run`) installs what
-the project uses and calls `make check`. On a clean clone of commit 1d8f02b with 8 cores and an
-empty HOME it took 3 min 4 s. `make corners` and `make crossings` fail when any row, stretch rows too, is missed, after
-every corner has run. The datasheet (`doc/datasheet.rst`) is written by `make datasheet` from the
-runs that it names, and is committed with its plots.
+the project uses and calls `make check`. `make corners` and `make crossings` fail when any row,
+stretch rows too, is missed, after every corner has run. The datasheet (`doc/datasheet.rst`) is
+written by `make datasheet` from the runs that it names, and is committed with its plots. The
+committed one still gives the circuit before the sleep clamps, the source rail and the redrawn
+core, from the runs of commit f2cfc69 that it names; the figures of this README supersede it.
 
 ## Sizing
 
