@@ -1063,8 +1063,8 @@ def sleep_text(values, config_rows, corners):
         raise DatasheetError("values.csv has no sleep current or sleep forward bias at tt")
     return (f"At {TYPICAL} and {corners[TYPICAL]['temp']:g} C the power-down current into vdd and ibias is "
             f"{number(max(currents))} nA, and the largest source-to-well forward bias of the "
-            f"input devices is {number(max(forwards))} mV. Both rows are run at {TYPICAL} "
-            "alone.")
+            f"input devices is {number(max(forwards))} mV, both read in the settled sleep state. "
+            f"The specification sets the power-down current at {TYPICAL} alone.")
 
 
 def gather(args):
