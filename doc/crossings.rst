@@ -64,7 +64,7 @@ and 0.38 V, and cycle runs at 0.30 and 0.38 V.
 Results
 -------
 
-Every figure below comes from one run of ``make crossings`` on 2026-12-25 at commit edea336,
+Every figure below comes from one run of ``make crossings`` on 2026-12-25 at commit a9ba64d,
 with the OTA extracted from its drawn layout and the sampler from its schematic (the kit's junction
 areas and estimated wire loads). Rows marked "specification" carry the specification's limit, the others are
 the project's own rows. A miss is in bold.
@@ -85,124 +85,124 @@ the project's own rows. A miss is in bold.
    * - dc_gain (dB), output at 0.34 V
      - at least 70
      - specification
-     - 88.6
-     - 75.7
-     - 86.3
-     - 86.2
-     - 86.3
-     - 86.3
+     - 88.4
+     - 75.8
+     - 86.1
+     - 86.0
+     - 86.1
+     - 86.1
    * - phase_margin (deg)
      - at least 45
      - specification
-     - 78.0
-     - 66.0
-     - 73.4
-     - 73.9
-     - 77.0
-     - 69.1
+     - 81.6
+     - 75.5
+     - 79.2
+     - 78.9
+     - 81.6
+     - 75.6
    * - gbw (kHz)
      - at least 25
      - specification
-     - 30.7
-     - 33.4
-     - 32.6
+     - 30.3
+     - 32.4
      - 32.1
-     - 29.9
-     - 35.4
+     - 31.6
+     - 29.4
+     - 34.8
    * - wake_time (us), vin 0.30 V
      - at most 120
      - specification
-     - 76.5
-     - 85.9
-     - 59.3
-     - 58.7
-     - 61.6
-     - 59.0
+     - 69.2
+     - 85.1
+     - 68.1
+     - 68.9
+     - 71.2
+     - 65.9
    * - wake_time (us), vin 0.38 V
      - at most 120
      - specification
+     - 80.5
+     - 88.6
+     - 65.2
+     - 67.7
      - 69.6
-     - 88.2
-     - 84.0
-     - 55.6
-     - 58.6
-     - 55.0
+     - 63.6
    * - awake_power (nW)
      - at most 400
      - specification
-     - 224.5
-     - 224.2
-     - 227.5
-     - 227.7
-     - 228.0
-     - 228.0
+     - 224.7
+     - 229.3
+     - 227.9
+     - 226.6
+     - 227.6
+     - 227.6
    * - sleep_current (nA)
      - at most 1
      - specification
-     - 0.134
-     - **7.575 missed**
-     - 0.403
-     - 0.467
-     - 0.361
-     - 0.352
+     - 0.005
+     - **7.042 missed**
+     - 0.222
+     - 0.306
+     - 0.181
+     - 0.181
    * - dc_gain_typ (dB), stretch
      - at least 80
      - specification
-     - 88.6
-     - **75.7 missed**
-     - 86.3
-     - 86.2
-     - 86.3
-     - 86.3
+     - 88.4
+     - **75.8 missed**
+     - 86.1
+     - 86.0
+     - 86.1
+     - 86.1
    * - gain_margin (dB), vin 0.30 V
      - at least 6
      - project
-     - 9.45
-     - 7.45
-     - 8.56
-     - 8.78
-     - 9.35
-     - 7.89
+     - 12.14
+     - 11.77
+     - 11.89
+     - 11.94
+     - 12.52
+     - 11.21
    * - gain_margin (dB), vin 0.34 V
      - at least 6
      - project
-     - 9.68
-     - 7.74
-     - 8.81
-     - 9.01
-     - 9.60
-     - 8.13
+     - 12.39
+     - 12.06
+     - 12.15
+     - 12.20
+     - 12.78
+     - 11.47
    * - gain_margin (dB), vin 0.38 V
      - at least 6
      - project
-     - 9.90
-     - 8.11
-     - 9.06
-     - 9.25
-     - 9.85
-     - 8.38
+     - 12.63
+     - 12.47
+     - 12.43
+     - 12.47
+     - 13.06
+     - 11.75
    * - low_end_flat (dB)
      - at most 0.5
      - project
-     - 0.048
-     - 0.003
-     - 0.029
-     - 0.029
-     - 0.032
-     - 0.026
+     - 0.047
+     - 0.001
+     - 0.028
+     - 0.028
+     - 0.031
+     - 0.025
    * - track_residue (mV), vin 0.30 V
      - within 1.5
      - project
-     - -0.114
-     - -0.073
+     - -0.106
+     - -0.076
      - -0.036
-     - -0.015
-     - -0.021
+     - -0.014
+     - -0.020
      - -0.024
    * - track_residue (mV), vin 0.38 V
      - within 1.5
      - project
-     - -0.023
+     - -0.020
      - -0.139
      - -0.076
      - -0.033
@@ -220,30 +220,30 @@ the project's own rows. A miss is in bold.
    * - ready_after_settle (us), vin 0.30 V
      - at least 0
      - project
-     - 23.5
-     - 14.1
-     - 40.7
-     - 41.3
-     - 38.4
-     - 41.0
+     - 30.8
+     - 14.9
+     - 31.9
+     - 31.1
+     - 28.8
+     - 34.1
    * - ready_after_settle (us), vin 0.38 V
      - at least 0
      - project
+     - 19.5
+     - 11.4
+     - 34.8
+     - 32.3
      - 30.4
-     - 11.8
-     - 16.0
-     - 44.4
-     - 41.4
-     - 45.0
+     - 36.4
    * - sleep_forward_bias (mV)
      - at most 230
      - project
-     - 185.0
-     - 133.1
-     - 159.6
-     - 159.7
-     - 159.7
-     - 159.5
+     - 179.5
+     - 45.6
+     - 64.4
+     - 69.4
+     - 67.5
+     - 67.5
 
 Misses
 ------
@@ -251,24 +251,25 @@ Misses
 Two rows are missed, both at ff_hot_low and both outside the conditions at which the
 specification sets them.
 
-The power-down current is 7.57 nA against 1 nA. The specification sets that limit at the typical
-corner and 27 C only, and the miss is not particular to the crossing. The same supply bench at the
-locked fast corner (``make corners``, same netlists) gives 7.85 nA.
+The power-down current is 7.04 nA against 1 nA. The specification sets that limit at the typical
+corner and 27 C only, and the miss is not particular to the crossing: the leakage of the short
+series switches and clamps at 70 C sets it, and the same supply bench at the locked fast corner
+(sign-off run, same netlists) gives 7.37 nA.
 
 The stretch row ``dc_gain_typ`` asks 80 dB at the typical corner. It is printed here because the
-crossing run judges every row of its benches at the crossing, and ff_hot_low gives 75.7 dB. The
+crossing run judges every row of its benches at the crossing, and ff_hot_low gives 75.8 dB. The
 binding ``dc_gain`` row (70 dB) is met there.
 
 Other findings
 --------------
 
-At ff_hot_low the open-loop gain falls to 69.6 dB with the output at 0.38 V (openloop bench, gain
+At ff_hot_low the open-loop gain falls to 69.7 dB with the output at 0.38 V (openloop bench, gain
 margin run at vin 0.38 V). The ``dc_gain`` row is defined with the output at 0.34 V, where it is
-75.7 dB, so this is no miss, but it is the smallest margin of the run.
+75.8 dB, so this is no miss, but it is the smallest margin of the run.
 
-At ss_cold_high the sleep operating point of the cycle and supply decks falls back to a transient
-one ("Transient op started" in their logs), as it does at the locked slow corner (listed in
-``signoff/pending``). The figures of those runs are still read from the waveforms.
+Every run starts from its operating point: no log of this run notes ngspice's transient fallback.
+The supply bench needs its start hints on the floating wells hn and mid at ss_cold_high as at the
+locked slow corner.
 
-The tightest timing is at ff_hot_low, with a wake time of 88.2 us and ready rising 11.8 us after
-the output has settled (vin 0.38 V). The smallest gain margin is 7.5 dB, also at ff_hot_low.
+The tightest timing is at ff_hot_low, with a wake time of 88.6 us and ready rising 11.4 us after
+the output has settled (vin 0.38 V). The smallest gain margin is 11.2 dB, at tt_bcs.

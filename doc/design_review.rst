@@ -47,7 +47,7 @@ the shortest benches at the crossing corners (``doc/crossings.rst``).
      - PMU reference leg with real compliance, off with en (``benches/fixture.inc``); start hint
        for the sleep operating point (failure 13).
      - ``sleep_current`` at tt; signoff notes every run whose operating point fell back. Slow
-       still falls back (failures 13 and 19): listed in ``signoff/pending``.
+       fell back until every OTA node was clamped asleep (V2, failure 24); no run does now.
    * - R5
      - Open-loop bench with a 1 GH inductor resonating at 9 Hz, so the DC gain read is wrong.
      - medium

@@ -500,7 +500,7 @@ def test_supply_sleep_state(tmp_path):
 @pytest.mark.parametrize("hn_peak, vout_peak, vg2_peak", [(0.12, 0.08, 0.06), (0.08, 0.12, 0.06),
                                                           (0.06, 0.08, -0.06)])
 def test_supply_forward_takes_larger(tmp_path, hn_peak, vout_peak, vg2_peak):
-    # vg2 above sp forward-biases MR2's drain junction on hn: 0.44 + 0.06 - (0.5 - 0.06)
+    # in the last case vg2 at 0.56 V over hn at 0.44 V forward-biases MR2's drain junction by 120 mV
     write_case(tmp_path, supply_case(hn_peak, vout_peak, vg2_peak))
     expected = max(hn_peak, vout_peak, hn_peak - vg2_peak) * 1e3
     assert figures("supply", tmp_path)["sleep_forward_mv"] == pytest.approx(expected, abs=1e-3)

@@ -413,20 +413,19 @@ Each configuration plants faults in a copy of the project, and each is caught:
 `make test` and `make signoff` run the two halves of `make check`. CI (`.ci/run`) installs what
 the project uses and calls `make check`. `make corners` and `make crossings` fail when any row,
 stretch rows too, is missed, after every corner has run. The datasheet (`doc/datasheet.rst`) is
-written by `make datasheet` from the runs that it names, and is committed with its plots. The
-committed one still gives the circuit before the sleep clamps, the source rail and the redrawn
-core, from the runs of commit f2cfc69 that it names; the figures of this README supersede it.
+written by `make datasheet` from the runs that it names, and is committed with its plots.
 
 ## Sizing
 
 The input current comes from the dynamic-range equation (15) of Kulej and Khateb (section III.D),
 with the range set at 55 dB. The bulk bench measures the bulk-driven device M2A at its operating
-point on the extracted core at tt: eta = 0.210, g_mb = 0.085 uA/V at 14.7 nA and n_p = 1.40.
-With those, equation (15) asks 8.2 nA at f_GBW = 40 kHz. We keep I_D1 = 15 nA because g_mb, not
-noise, sets the GBW here.
+point on the extracted core at tt, with its source on sp: eta = 0.207, g_mb = 0.083 uA/V at
+14.5 nA and n_p = 1.40 (sign-off run). With the figures of the core before the source rail
+(eta = 0.210, g_mb = 0.085 uA/V at 14.7 nA), equation (15) asked 8.2 nA at f_GBW = 40 kHz, and
+the new ones differ by under 3 %. We keep I_D1 = 15 nA because g_mb, not noise, sets the GBW here.
 
 C_C1 was checked again against equation (5) of the same paper (section III), with C_C2 replaced by
-C_C2 + C_o2. From the extraction, n2 carries 35 fF of wiring to other nets and 8 fF to n1, and
+C_C2 + C_o2. From the extraction of the core before the sleep clamps, n2 carries 35 fF of wiring to other nets and 8 fF to n1, and
 the operating point adds 38 fF of M8's gate and about 20 fF of drain junctions, so C_C2 + C_o2 is
 about 0.21 pF. With g_m1 = 2 g_mb = 0.17 uA/V, g_m2 = 1.4 uA/V (M6), g_m3 = 6.4 uA/V (M8 through
 the 1:8 mirror) and 10 pF, equation (5) gives C_C1 = 0.33 pF for 60 degrees and 0.47 pF for
@@ -442,13 +441,13 @@ are in `doc/failures.rst`, and the review findings with their tests in `doc/desi
 |---|---|---|
 | openloop | `benches/openloop.sp` | dc_gain_db, lf_flat_db, gbw_khz, phase_margin_deg, loop_ugf_khz, gain_margin_db |
 | bulk | `benches/bulk.sp` | eta, gmb_ua_v, gm_ua_v, id_na, np, junction_as_um2 |
-| supply | `benches/supply.sp` | awake_nw, sleep_na, sleep_forward_mv, and each branch's current (bias_na, input_na, second_na, m7_m8_na, m9_m10_na, sampler_na) |
+| supply | `benches/supply.sp` | awake_nw; sleep_na and sleep_forward_mv in the settled sleep state, sleep_after_na 50 us after en falls, sleep_mid_forward_mv; each node's sleep voltage (sleep_NODE_mv), each clamp's current asleep (clamp_NODE_pa) and the input-stage clamps' awake (awake_clamp_NODE_pa); each branch's current (bias_na, input_na, second_na, m7_m8_na, m9_m10_na, sampler_na) |
 | cycle | `benches/cycle.sp` | settle_us, ready_us, ready_margin_us, residue_mv |
 | hold | `benches/hold.sp` | error_mv, forward_mv |
 | droop | `benches/droop.sp` | droop_mv |
 | leakage | `benches/leakage.sp` | leakage_pa of MR2's drawn well, from the kit's diode model |
 | noise | `benches/noise.sp` | out_noise_est_3sigma_mv, ktc_noise_3sigma_mv, total_noise_est_3sigma_mv, estimates from .noise |
-| model | `model/bench.py` (command) | wake_error_pct, circuit_wake_us, model_wake_us, model_settle_us, model_ready_margin_us, model_error_low_mv, model_error_high_mv, model_droop_mv, and the model's parameters |
+| model | `model/bench.py` (command) | wake_error_pct, circuit_wake_us, model_wake_us, model_settle_us, model_ready_margin_us, model_error_low_mv, model_error_high_mv, model_droop_mv (worst of model_droop_low_mv and model_droop_high_mv), and the model's parameters |
 | logic | `logic/run.sh` (command, no corners) | failures |
 | flow | `flow/run.sh` and `flow/figures.py` (command, no corners) | setup_slack_ns, hold_slack_ns, violations |
 
@@ -457,7 +456,7 @@ The conversion benches (cycle, hold, droop) run the sequencer in ngspice through
 mirror leg that turns off with en, and 10 pF on vout. hn starts at 0 V, the far end from every
 input. `benches/figures.py` reads each bench's output and prints its figures; its tests are in
 `tests/test_figures.py` and `tests/test_noise_figures.py`, and those of `benches/mc.py` and
-`layout/rules.py` in `tests/test_mc.py` and `tests/test_layout_rules.py`. The model bench, the
+`layout/rules.py` in `tests/test_mc.py` and `tests/test_layout_rules.py`, and the parallel layout builds in `tests/test_layout_builds.py`. The model bench, the
 model's equations and `model/record.py` are tested in `tests/test_model_bench.py`, the logic
 bench's count in `tests/test_logic_bench.py`, `flow/figures.py` in `tests/test_flow_figures.py`
 and the datasheet script in `tests/test_datasheet.py`.
