@@ -411,7 +411,8 @@ Each configuration plants faults in a copy of the project, and each is caught:
 | `make check` | the test command of CI: the project's tests, then `signoff run` on each configuration, then prints `signoff/pending` |
 
 `make test` and `make signoff` run the two halves of `make check`. CI (`.ci/run`) installs what
-the project uses and calls `make check`. `make corners` and `make crossings` fail when any row,
+the project uses and calls `make check`. Two runs on clean clones of commit 16c1666 with 8 cores
+and an empty HOME took 3 min 9 s and 2 min 54 s. `make corners` and `make crossings` fail when any row,
 stretch rows too, is missed, after every corner has run. The datasheet (`doc/datasheet.rst`) is
 written by `make datasheet` from the runs that it names, and is committed with its plots.
 
