@@ -189,8 +189,9 @@ Each failure met while the schematic was brought up, with its cause and its fix.
     Asleep, n1, n2, nd, ns, n7, vg1 and vg2 were held only by off devices, so at slow no sleep
     operating point existed and every start hint and Newton limit of failures 13 and 19 only moved
     the problem. Fix: a clamp on every node. A first draft clamped the nodes between a long device
-    and its series switch (ns, s8, s10, s12) to vss, across the switch. A leak table of the kit's
-    devices at zero gate drive (0.5 V across) showed why that is wrong: a 2/50 nMOS leaks 81 pA at
+    and its series switch (ns, s8, s10, s12) to vss, across the switch. A DC run of single kit
+    devices at zero gate drive (0.5 V across, a study deck outside the project's benches) showed
+    why that is wrong: a 2/50 nMOS leaks 81 pA at
     tt and 0.78 nA at ff and 70 C, a 1/6.25 one 110 pA and 1.8 nA, against 14 pA and 0.56 nA for a
     1/0.13 switch, because the kit's short devices have the higher threshold. Those nodes now
     go to vdd, so only the switch sees the supply. The sleep current is 0.181 nA at tt, 0.005 nA at
@@ -208,8 +209,8 @@ Each failure met while the schematic was brought up, with its cause and its fix.
 
 26. Droop quoted at its best input
     The droop row ran at vin 0.30 V, where hn in fact rises at fast (3.55 mV over 1 ms). At
-    0.38 V it falls 8.2 mV. A run with a sense source on every terminal of hn (DC in the hold
-    state, fast, 0.38 V) found 22.6 pA leaving through the gate oxide of the dummy Sd, which is on
+    0.38 V it falls 8.2 mV. A study deck outside the project's benches, with a sense source on every terminal of hn (DC
+    in the hold state, schematic cells, fast, 0.38 V), found 22.6 pA leaving through the gate oxide of the dummy Sd, which is on
     in hold with its gate at 0 V, against 3.6 pA into hn from MR2's forward source junction and
     4.4 pA from S2's gate overlap (its gate at vdd). At 0.30 V the junction carries 14.8 pA and wins.
     These are the model's own currents; gmin does not reach them. Fix: both inputs are read, and

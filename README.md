@@ -103,7 +103,8 @@ there. The dummy switch Sd is on in hold with its gate at 0 V and its channel at
 oxide passes a current out of hn that grows with hn (22.6 pA at 0.38 V, 12.6 pA at 0.30 V, fast).
 MR2's source junction on hn, forward-biased by sp - hn, and the gate overlap of S2, whose gate is
 at vdd, feed current in, and they grow as hn falls (8 pA at 0.38 V, 20 pA at 0.30 V). These
-figures come from a DC run in the hold state with a sense source on every terminal of hn,
+figures come from a DC run in the hold state with a sense source on every terminal of hn (a
+study deck outside the project's benches, schematic cells and the fast corner's models),
 against the circuit before the source rail sp was lowered, which cut MR2's part by a third. On
 typical models at the same supply and temperature the droop is 2.76 mV (stretch row `droop`,
 vin 0.30 V). The junction of MR2's drawn well to the substrate leaks another 0.39 pA at 70 C by
@@ -122,8 +123,8 @@ Power-down is plain gating, and every node of the OTA has a defined voltage whil
 nodes go to the rail that turns their devices off: n1, nd and n2 to vss, vbp, vg1, vg2 and n7 to
 vdd. A node between a long device and its series switch (ns under MC1 and MC2, s8 under M8, s10
 under M10, s12 under M12, and the source rail sp) goes to vdd, so the long device sees no voltage
-and only the short switch stands across the supply. Our leak table of the kit's nMOS at zero drive
-with 0.5 V across reads 81 pA for a 2/50 device and 110 pA for a 1/6.25 one at tt, against 14 pA
+and only the short switch stands across the supply. A DC run of single kit devices at zero drive with
+0.5 V across (a study deck outside the project's benches, tt models) reads 81 pA for a 2/50 device and 110 pA for a 1/6.25 one at tt, against 14 pA
 for a 1/0.13 switch, so a clamp to vss there would have cost more than the switch saves. The
 pMOS clamps take the 1.2 V en and are hard off while awake. The nMOS clamps take their block's
 0.5 V enb, and the two on n1 and nd are identical, so their leakage while awake, 3.5 and 3.8 pA at
