@@ -11,9 +11,12 @@ Xpmu vpmu en legout pmu_leg
 Vib legout ibias 0
 
 * 100 kHz bench clock, reset, start
-* The first rising clock edge after start is at 15 us, so en rises there.
+* The reset synchroniser releases at the edge of 15 us and the start synchroniser takes the
+* edges of 25 and 35 us, so en rises at the edge of 45 us.
 Vclk clk 0 PULSE(0 {vdd_dig} 5u 5n 5n 4.995u 10u)
-Vrst rst_n 0 PWL(0 0 1u 0 1.005u {vdd_dig})
+* rst_n falls at 0.1 us, because held low from time zero it would give Icarus no falling edge
+* and the synchronisers would start unknown.
+Vrst rst_n 0 PWL(0 {vdd_dig} 0.1u {vdd_dig} 0.105u 0 1u 0 1.005u {vdd_dig})
 Vstart start 0 PWL(0 0 10u 0 10.005u {vdd_dig})
 Xseq clk rst_n start en track hold ready sequencer
 

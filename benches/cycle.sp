@@ -4,7 +4,7 @@ abide-hold cycle: wake-up and settling with the sequencer
 
 Vs vs 0 {vin}
 
-.tran 0.1u 230u 0 0.5u
+.tran 0.1u 260u 0 0.5u
 .control
 set wr_singlescale
 set wr_vecnames

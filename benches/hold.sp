@@ -2,10 +2,10 @@ abide-hold hold: held error with the input stepped down after sampling
 .include conversion.inc
 .param vin=0.34
 
-* track falls at 95 us, hold rises at 105 us
-Vs vs 0 PWL(0 {vin} 110u {vin} 111u {0.8*vin})
+* track falls at 125 us, hold rises at 135 us
+Vs vs 0 PWL(0 {vin} 140u {vin} 141u {0.8*vin})
 
-.tran 0.1u 310u 0 0.5u
+.tran 0.1u 340u 0 0.5u
 .control
 set wr_singlescale
 set wr_vecnames

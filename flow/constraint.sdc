@@ -11,9 +11,11 @@ set_timing_derate -late 1.05
 set_max_fanout 8 [current_design]
 
 # Ports
-# The PMU's 1.2 V registers on this clock launch start and rst_n and capture ready, and en, track
-# and hold go to the sampler's gate drivers (about 10 fF with the wire). We give the outside 30% of
-# the period and no hold credit, counted from the mean clock arrival at our registers.
+# start and rst_n go to two-flop synchronisers, so they may change at any phase, but we still
+# budget them as if launched by the PMU on this clock to keep the wire to the first stage short.
+# ready is captured by the PMU, and en, track and hold go to the sampler's gate drivers (about
+# 10 fF with the wire). The outside gets 30% of the period and no hold credit, counted from the
+# mean clock arrival at our registers.
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 

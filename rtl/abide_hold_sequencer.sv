@@ -1,10 +1,11 @@
 `timescale 1ns / 1ps
 
 // This block sequences one conversion of the abide-hold buffer from the 100 kHz PMU clock.
-// When a clock edge sees start high, the buffer is enabled and tracks for TRACK_CYCLES,
-// rests for GAP_CYCLES with track and hold both low, holds for SETTLE_CYCLES and then
-// raises ready until start falls. Start going low returns the sequencer to IDLE at the
-// next edge, and rst_n clears every output at once without waiting for the clock.
+// start passes a two-flop synchroniser, and the buffer is enabled at the third clock edge that
+// sees it high. It then tracks for TRACK_CYCLES, rests for GAP_CYCLES with track and hold both
+// low, holds for SETTLE_CYCLES and raises ready until the synchronised start falls. rst_n clears
+// every output at once without the clock and is released through a two-flop reset synchroniser,
+// so both inputs may come from another clock domain.
 module abide_hold_sequencer #(
     parameter int TRACK_CYCLES  = 8,
     parameter int GAP_CYCLES    = 1,
@@ -38,12 +39,40 @@ module abide_hold_sequencer #(
     logic [COUNT_WIDTH-1:0] count;
     logic [COUNT_WIDTH-1:0] count_next;
 
+    // Reset synchroniser
+    logic reset_meta_n;
+    logic reset_sync_n;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            reset_meta_n <= 1'b0;
+            reset_sync_n <= 1'b0;
+        end else begin
+            reset_meta_n <= 1'b1;
+            reset_sync_n <= reset_meta_n;
+        end
+    end
+
+    // Start synchroniser
+    logic start_meta;
+    logic start_sync;
+
+    always_ff @(posedge clk or negedge reset_sync_n) begin
+        if (!reset_sync_n) begin
+            start_meta <= 1'b0;
+            start_sync <= 1'b0;
+        end else begin
+            start_meta <= start;
+            start_sync <= start_meta;
+        end
+    end
+
     // Next state
     always_comb begin
         state_next = state;
         count_next = count;
 
-        if (!start) begin
+        if (!start_sync) begin
             state_next = IDLE;
             count_next = '0;
         end else begin
@@ -75,8 +104,8 @@ module abide_hold_sequencer #(
     end
 
     // State and output registers
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_sync_n) begin
+        if (!reset_sync_n) begin
             state <= IDLE;
             count <= '0;
             en    <= 1'b0;

@@ -26,13 +26,19 @@ TIMING_TOLERANCE = 0.1 * US
 SIMULATION_TIMEOUT = 30
 
 # Stimulus of the case deck
-FULL_START = 12 * US
-EARLY_START = 172 * US
-EARLY_STOP = 212 * US
-RESET_START = 232 * US
-RESET_ASSERT = 362 * US
-RESET_RELEASE = 382 * US
-END = 400 * US
+POWER_UP_RESET = 0.1 * US
+FULL_START = 10 * US
+FULL_STOP = 182 * US
+EARLY_START = 222 * US
+EARLY_STOP = 282 * US
+RESET_START = 322 * US
+RESET_ASSERT = 462 * US
+RESET_RELEASE = 482 * US
+END = 500 * US
+
+# Clock edges from start rising to en rising. The first start waits for the synchronised
+# release of reset at 15 us.
+START_EDGES = [4, 3, 3]
 
 
 # Waveform helpers
@@ -174,7 +180,7 @@ def edges(columns, vdd_dig, name, rising):
 
 # Sequencer behaviour
 
-def test_enable_rises_on_first_clock_edge(run):
+def test_enable_rises_after_synchroniser(run):
     vdd_dig, columns = run
     starts = edges(columns, vdd_dig, "start", True)
     clocks = edges(columns, vdd_dig, "clk", True)
@@ -182,13 +188,13 @@ def test_enable_rises_on_first_clock_edge(run):
 
     assert len(starts) == 3
     assert len(enables) == 3
-    for start, enable in zip(starts, enables):
-        assert 0 < enable - start < PERIOD
+    for start, enable, count in zip(starts, enables, START_EDGES):
+        assert (count - 1) * PERIOD < enable - start < count * PERIOD
+        assert len(between(clocks, start, enable)) == count
         clock = max(instant for instant in clocks if instant <= enable)
-        assert clock > start
         assert 0 <= enable - clock < CLOCK_TO_OUTPUT
 
-    expected = [15 * US, 175 * US, 235 * US]
+    expected = [45 * US, 245 * US, 345 * US]
     for enable, answer in zip(enables, expected):
         assert enable == pytest.approx(answer, abs=CLOCK_TO_OUTPUT)
 
@@ -196,7 +202,7 @@ def test_enable_rises_on_first_clock_edge(run):
 @pytest.mark.parametrize("conversion_start", [FULL_START, RESET_START], ids=["full", "reset"])
 def test_phase_timing(run, conversion_start):
     vdd_dig, columns = run
-    window = conversion_start, conversion_start + 140 * US
+    window = conversion_start, conversion_start + 180 * US
     enable = between(edges(columns, vdd_dig, "en", True), *window)
     track_end = between(edges(columns, vdd_dig, "track", False), *window)
     hold_start = between(edges(columns, vdd_dig, "hold", True), *window)
@@ -220,15 +226,15 @@ def test_track_rises_with_enable(run):
 def test_conversion_ends_when_start_falls(run):
     vdd_dig, columns = run
     stop = edges(columns, vdd_dig, "start", False)[0]
-    assert stop == pytest.approx(152 * US, abs=CLOCK_TO_OUTPUT)
+    assert stop == pytest.approx(FULL_STOP, abs=CLOCK_TO_OUTPUT)
     for name in OUTPUTS:
-        window = stop, stop + PERIOD
+        window = stop, stop + 3 * PERIOD
         falls = between(edges(columns, vdd_dig, name, False), *window)
         if name == "track":
             assert falls == []
         else:
             assert len(falls) == 1
-            assert falls[0] == pytest.approx(155 * US, abs=CLOCK_TO_OUTPUT)
+            assert falls[0] == pytest.approx(205 * US, abs=CLOCK_TO_OUTPUT)
 
 
 def test_early_start_fall_returns_to_idle(run):
@@ -239,7 +245,7 @@ def test_early_start_fall_returns_to_idle(run):
     for name in ("en", "track"):
         falls = between(edges(columns, vdd_dig, name, False), *window)
         assert len(falls) == 1
-        assert falls[0] == pytest.approx(215 * US, abs=CLOCK_TO_OUTPUT)
+        assert falls[0] == pytest.approx(305 * US, abs=CLOCK_TO_OUTPUT)
         assert falls[0] > EARLY_STOP
 
     for name in ("hold", "ready"):
@@ -251,8 +257,9 @@ def test_reset_clears_outputs_at_once(run):
     vdd_dig, columns = run
     time = columns["time"]
     resets = edges(columns, vdd_dig, "rst_n", False)
-    assert len(resets) == 1
-    reset = resets[0]
+    assert len(resets) == 2
+    assert resets[0] == pytest.approx(POWER_UP_RESET, abs=CLOCK_TO_OUTPUT)
+    reset = resets[1]
     assert reset == pytest.approx(RESET_ASSERT, abs=CLOCK_TO_OUTPUT)
 
     next_clock = min(instant for instant in edges(columns, vdd_dig, "clk", True) if instant > reset)
@@ -273,13 +280,13 @@ def test_reset_clears_outputs_at_once(run):
 
 @pytest.mark.parametrize(
     "name, instant",
-    [("en", 140 * US), ("track", 50 * US), ("hold", 140 * US), ("ready", 140 * US)],
+    [("en", 170 * US), ("track", 80 * US), ("hold", 170 * US), ("ready", 170 * US)],
 )
 def test_output_levels(run, name, instant):
     vdd_dig, columns = run
     time, values = columns["time"], columns[f"v({name})"]
     assert value_at(time, values, instant) == pytest.approx(vdd_dig, rel=0.01)
-    assert value_at(time, values, 165 * US) == pytest.approx(0, abs=0.01 * vdd_dig)
+    assert value_at(time, values, 215 * US) == pytest.approx(0, abs=0.01 * vdd_dig)
     assert max(values) < 1.01 * vdd_dig
     assert min(values) > -0.01 * vdd_dig
 
