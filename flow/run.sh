@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Sequencer through the stock ORFS flow, RTL to 6_final
+# Sequencer through the stock ORFS flow, RTL to 6_final and its DRC
 set -euo pipefail
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
@@ -33,5 +33,8 @@ for corner in slow fast; do
   TIMING_CORNER=$corner orfs run RUN_SCRIPT="$root/flow/corner_timing.tcl" \
     RUN_LOG_NAME_STEM="6_timing_$corner"
 done
+
+# The flow's own DRC of the final GDS (deck sg13g2_minimal)
+orfs drc
 
 echo "flow/run.sh: finished in $out"
