@@ -229,10 +229,13 @@ def settle_time(t, y, start, band=2e-3, final_after=200e-6):
                  * (times[i + 1] - times[i]))
 
 
-def wake_up(path):
-    """en rising to vout within 2 mV of its value 200 us later, in us."""
+def wake_up(path, after=None):
+    """en rising to vout within 2 mV of its value 200 us later, in us.
+
+    The first rising edge of en is timed, or the first at or after the time after (in s).
+    """
     w = Waves(path, scale="time")
-    t_en = edge(w, "v(en)", rising=True)
+    t_en = edge(w, "v(en)", rising=True, after=after)
     return (settle_time(w.time(), w.real("v(vout)"), t_en) - t_en) * 1e6
 
 

@@ -46,5 +46,10 @@ step "$out/reset_test.build.log" \
     logic/reset_test.sv rtl/abide_hold_sequencer.sv
 step "$out/reset_test.log" timeout 60 vvp -n "$out/reset_test.vvp"
 
-grep -h '^FAIL' "$out/tb_sequencer.log" "$out/reset_test.log" | head -n 20 || true
-"$python" logic/failures.py "$out/tb_sequencer.log" "$out/reset_test.log"
+# Icarus test of the model alone, with X and Z on its controls
+step "$out/model_test.build.log" \
+    iverilog -g2012 -Wall -s model_test -o "$out/model_test.vvp" logic/model_test.sv model/abide_hold_model.sv
+step "$out/model_test.log" timeout 60 vvp -n "$out/model_test.vvp"
+
+grep -h '^FAIL' "$out/tb_sequencer.log" "$out/reset_test.log" "$out/model_test.log" | head -n 20 || true
+"$python" logic/failures.py "$out/tb_sequencer.log" "$out/reset_test.log" "$out/model_test.log"

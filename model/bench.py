@@ -29,7 +29,13 @@ VIN_WAKE = 0.34
 VIN_LOW = 0.30
 VIN_HIGH = 0.38
 WAKE_RUN_US = 250
-CONVERSION_RUN_US = 1130
+SLEEPS_US = (10, 100)   # sleep between the two wake-ups of ip_sleep.sp
+# en rises at the third clock edge after start (45 us), ready 100 us later, and the droop is read
+# 1 ms after ready
+CONVERSION_RUN_US = 1160
+# bias lines of the OTA, drained to their rails by the sleep clamps
+BIAS_LINES = ("vbn", "vbp", "vg1", "vg2")
+DRAINED = 0.1           # share of its swing that a bias line keeps when it counts as drained
 
 
 # measures of the block runs
@@ -87,6 +93,39 @@ def tail_tau(t, y, start, stop):
     return (last_above(0.1) - last_above(0.5)) / math.log(5)
 
 
+def bias_decay(t, lines, start, stop):
+    """Time constant of the bias draining after en falls, from the slowest of its lines.
+
+    Each line is timed from start until it is last more than DRAINED of its swing away from its
+    value at stop, the swing being taken from 1 us before start. The slowest time is that of an
+    exponential which keeps the same share at the same moment.
+    """
+    if not lines:
+        raise FigureError("no bias line to read")
+    slowest = 0.0
+    for name, y in lines.items():
+        awake = value_at(t, y, start - 1e-6, f"{name} awake")
+        asleep = value_at(t, y, stop, f"{name} asleep")
+        swing = abs(awake - asleep)
+        if swing < 10e-3:
+            raise FigureError(f"{name} moves {swing * 1e3:.3g} mV when en falls")
+        level = DRAINED * swing
+        times, values = window(t, y, start, stop, name)
+        distance = np.abs(values - asleep)
+        away = np.nonzero(distance > level)[0]
+        if away.size == 0:
+            raise FigureError(f"{name} is drained as en falls")
+
+        # the window ends on the value at stop, so a sample after the last one away exists
+        i = int(away[-1])
+        drained = times[i] + (distance[i] - level) / (distance[i] - distance[i + 1]) \
+            * (times[i + 1] - times[i])
+        if drained - start > 0.5 * (stop - start):
+            raise FigureError(f"{name} is still draining {(stop - start) * 1e6:.3g} us after en falls")
+        slowest = max(slowest, drained - start)
+    return slowest / math.log(1 / DRAINED)
+
+
 def tracked_charge(t, source, node, start, stop):
     """Charge through the source resistance between start and stop."""
     times, current = window(t, (source - node) / R_SOURCE, start, stop, "charge")
@@ -123,24 +162,36 @@ def hold_node(path):
 
 
 def follower(path, vdd):
-    """Wake delay, slew and tail time constant of the OTA follower."""
+    """Wake delay, slew, tail time constant and bias decay of the OTA follower."""
     w = Waves(path, scale="time")
     t = w.time()
     out = w.real("v(out)")
     inp = w.real("v(inp)")
     t_en = edge(w, "v(en)", rising=True)
+    t_off = edge(w, "v(en)", rising=False, after=t_en)
     t_step = step_time(t, inp, SMALL_STEP)
     settled = t_en + 200e-6
     if settled >= t_step:
         raise FigureError(f"{path}: the input steps before the follower has settled")
+    if t_step >= t_off:
+        raise FigureError(f"{path}: en falls before the input steps")
 
     final = value_at(t, out, settled, "v(out)")
     delay, slew = descent(t, out, t_en, vdd, final)
+    lines = {name: w.real(name) for name in BIAS_LINES}
     return {
         "wake_delay_s": delay,
         "slew_v_per_s": slew,
-        "tau_follower_s": tail_tau(t, out, t_step, float(t[-1])),
+        # the en edge kicks the output, so the tail ends 1 us before it
+        "tau_follower_s": tail_tau(t, out, t_step, t_off - 1e-6),
+        "bias_decay_s": bias_decay(t, lines, t_off, float(t[-1])),
     }
+
+
+def second_wake(path):
+    """en rising after the first sleep to vout within 2 mV of its value 200 us later, in us."""
+    asleep = edge(Waves(path, scale="time"), "v(en)", rising=False)
+    return figures.wake_up(path, after=asleep)
 
 
 def worst(cycles):
@@ -181,15 +232,21 @@ def prepare(folder):
             shutil.copy(given, folder / name)
 
 
-def spice(folder, deck, vin=None, tag=None):
-    name = tag or deck
+def deck_text(deck, name, values):
+    """A deck with its .param lines set to values, writing name.dat."""
     text = (DECKS / f"{deck}.sp").read_text()
-    if vin is not None:
-        text, count = re.subn(r"^\.param vin=\S+$", f".param vin={vin}", text, flags=re.MULTILINE)
+    for key, value in values.items():
+        text, count = re.subn(rf"^\.param {key}=\S+$", f".param {key}={value}", text,
+                              flags=re.MULTILINE)
         if count != 1:
-            raise FigureError(f"{deck}.sp has no single .param vin line")
-        text = text.replace(f"{deck}.dat", f"{name}.dat")
-    (folder / f"{name}.sp").write_text(text)
+            raise FigureError(f"{deck}.sp has no single .param {key} line")
+    return text.replace(f"{deck}.dat", f"{name}.dat")
+
+
+def spice(folder, deck, tag=None, **values):
+    """Run one deck with its .param lines set to values, as tag.sp when a tag is given."""
+    name = tag or deck
+    (folder / f"{name}.sp").write_text(deck_text(deck, name, values))
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
                             text=True, timeout=600)
     log = result.stdout + result.stderr
@@ -205,16 +262,17 @@ def parameters(folder, vdd):
     """Every model parameter, measured at this corner."""
     spice(folder, "ota_follower")
     ota = follower(folder / "ota_follower.dat", vdd)
-    switch = figures.printed(spice(folder, "switch", VIN_WAKE), "switch_ohm")
+    switch = figures.printed(spice(folder, "switch", vin=VIN_WAKE), "switch_ohm")
     if switch <= 0:
         raise FigureError(f"switch resistance reads {switch} ohm")
-    spice(folder, "ip_hold", VIN_LOW, "ip_hold_low")
-    spice(folder, "ip_hold", VIN_HIGH, "ip_hold_high")
+    spice(folder, "ip_hold", "ip_hold_low", vin=VIN_LOW)
+    spice(folder, "ip_hold", "ip_hold_high", vin=VIN_HIGH)
     low = hold_node(folder / "ip_hold_low.dat")
     high = hold_node(folder / "ip_hold_high.dat")
     return {
         "VDD_V": vdd,
         "WAKE_DELAY_S": ota["wake_delay_s"],
+        "BIAS_DECAY_S": ota["bias_decay_s"],
         "SLEW_V_PER_S": ota["slew_v_per_s"],
         "TAU_FOLLOWER_S": ota["tau_follower_s"],
         "R_SOURCE_OHM": R_SOURCE,
@@ -248,11 +306,13 @@ def compile_model(folder, image=None):
     return image
 
 
-def run_model(image, mode, vin, run_us):
+def run_model(image, mode, vin, run_us, sleep_us=None):
     folder = image.parent
-    path = folder / f"model_{mode}_{vin}.dat"
+    extra = [] if sleep_us is None else [f"+sleep_us={sleep_us}"]
+    tag = mode if sleep_us is None else f"{mode}_{sleep_us}us"
+    path = folder / f"model_{tag}_{vin}.dat"
     subprocess.run(["vvp", "-n", str(image), f"+mode={mode}", f"+vin={vin}",
-                    f"+run_us={run_us}", f"+out={path}"],
+                    f"+run_us={run_us}", f"+out={path}"] + extra,
                    check=True, timeout=600, cwd=folder, stdout=subprocess.DEVNULL)
     return path
 
@@ -267,9 +327,17 @@ def main():
     image = compile_model(folder)
 
     # wake-up with track held high, one measure for both
-    spice(folder, "ip_wake", VIN_WAKE)
+    spice(folder, "ip_wake", vin=VIN_WAKE)
     circuit_wake = figures.wake_up(folder / "ip_wake.dat")
     model_wake = figures.wake_up(run_model(image, "wake", VIN_WAKE, WAKE_RUN_US))
+
+    # wake-up again after a sleep, en and track falling and rising together
+    rewakes = {}
+    for sleep in SLEEPS_US:
+        tag = f"ip_sleep_{sleep}us"
+        spice(folder, "ip_sleep", tag, vin=VIN_WAKE, sleep=f"{sleep}u")
+        model = run_model(image, "sleep", VIN_WAKE, 2 * WAKE_RUN_US + 10 + sleep, sleep)
+        rewakes[sleep] = (second_wake(folder / f"{tag}.dat"), second_wake(model))
 
     # the model's own conversions, read as the cycle, hold and droop benches read the circuit
     low = run_model(image, "conversion", VIN_LOW, CONVERSION_RUN_US)
@@ -279,6 +347,10 @@ def main():
     print(f"wake_error_pct = {(model_wake - circuit_wake) / circuit_wake * 100:.4g}")
     print(f"circuit_wake_us = {circuit_wake:.4g}")
     print(f"model_wake_us = {model_wake:.4g}")
+    for sleep, (circuit, model) in rewakes.items():
+        print(f"wake_after_{sleep}us_error_pct = {(model - circuit) / circuit * 100:.4g}")
+        print(f"circuit_wake_after_{sleep}us_us = {circuit:.4g}")
+        print(f"model_wake_after_{sleep}us_us = {model:.4g}")
     print(f"model_settle_us = {settle:.4g}")
     print(f"model_ready_margin_us = {margin:.4g}")
     print(f"model_error_low_mv = {figures.held_error(figures.Waves(low, scale='time')):.4g}")
@@ -290,6 +362,7 @@ def main():
 
     # parameters, for the record
     print(f"wake_delay_us = {values['WAKE_DELAY_S'] * 1e6:.4g}")
+    print(f"bias_decay_ns = {values['BIAS_DECAY_S'] * 1e9:.4g}")
     print(f"slew_mv_per_us = {values['SLEW_V_PER_S'] * 1e-3:.4g}")
     print(f"tau_follower_us = {values['TAU_FOLLOWER_S'] * 1e6:.4g}")
     print(f"offset_low_mv = {values['OFFSET_LOW_V'] * 1e3:.4g}")

@@ -1,9 +1,10 @@
 `timescale 1ns / 1ps
 
-// Runs the model with the sequencer as the transistor benches run the circuit. "wake" and
-// "conversion" write the waveform as an ngspice wrdata table, so that one set of measures reads
-// both: in "wake" en and track rise together at 10 us and stay high, in "conversion" start rises
-// at 10 us and the input steps down 20 % at 110 us as in the hold bench. "transfer" and "random"
+// Runs the model with the sequencer as the transistor benches run the circuit. "wake", "sleep"
+// and "conversion" write the waveform as an ngspice wrdata table, so that one set of measures
+// reads both: in "wake" en and track rise together at 10 us and stay high, in "sleep" they fall
+// together at 260 us and rise again after +sleep_us, and in "conversion" start rises at 10 us and
+// the input steps down 20 % 5 us after hold rises, as in the hold bench. "transfer" and "random"
 // run conversions back to back, the input stepped evenly from 0.30 to 0.38 V or drawn from a
 // seeded generator, and write one line for each. MODEL_PARAMS comes from model_params.svh, which
 // the model bench writes into its run folder.
@@ -20,6 +21,7 @@ module tb_model;
     real    vs;
     real    vout;
     real    run_us;
+    real    sleep_us;
     real    sampled;
     real    en_at;
     real    ready_at;
@@ -88,18 +90,21 @@ module tb_model;
 
     initial begin
         if (!$value$plusargs("mode=%s", mode) || !$value$plusargs("out=%s", path))
-            give_up("give +mode=wake|conversion|transfer|random and +out=FILE");
-        wake_mode = (mode == "wake");
-        rst_n     = 1'b0;
+            give_up("give +mode=wake|sleep|conversion|transfer|random and +out=FILE");
+        wake_mode = (mode == "wake" || mode == "sleep");
+        // Nonblocking, so that rst_n steps from X to 0 after the sequencer waits on its edge.
+        rst_n    <= 1'b0;
         start     = 1'b0;
         wake_en   = 1'b0;
         file      = $fopen(path, "w");
         if (file == 0)
             give_up($sformatf("can't write %s", path));
 
-        if (mode == "wake" || mode == "conversion") begin
+        if (mode == "wake" || mode == "sleep" || mode == "conversion") begin
             if (!$value$plusargs("vin=%f", vin_v) || !$value$plusargs("run_us=%f", run_us))
                 give_up("give +vin=V and +run_us=T");
+            if (mode == "sleep" && (!$value$plusargs("sleep_us=%f", sleep_us) || sleep_us <= 0))
+                give_up("give +sleep_us=T above 0");
             single();
         end else if (mode == "transfer" || mode == "random") begin
             if (!$value$plusargs("count=%d", count) || !$value$plusargs("seed=%d", seed)
@@ -123,9 +128,14 @@ module tb_model;
                 #9000;
                 if (wake_mode) begin
                     wake_en = 1'b1;
+                    if (mode == "sleep") begin
+                        #250000 wake_en = 1'b0;
+                        #(sleep_us * 1e3) wake_en = 1'b1;
+                    end
                 end else begin
                     start = 1'b1;
-                    #100000 vs = 0.8 * vin_v;
+                    @(posedge hold);
+                    #5000 vs = 0.8 * vin_v;
                 end
             end
         join_none

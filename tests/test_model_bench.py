@@ -2,6 +2,7 @@
 
 import math
 import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -116,7 +117,120 @@ def test_hold_node_fails_on_a_missing_column(tmp_path):
         bench.hold_node(path)
 
 
-# follower and the printed figures
+# bias decay, follower and the second wake-up
+
+def drain(t, start, awake, asleep, tau):
+    return asleep + (awake - asleep) * np.exp(-np.clip(t - start, 0, None) / tau)
+
+
+def test_bias_decay_is_the_slowest_line_in_either_order():
+    t = np.linspace(0, 12 * US, 12001)
+    for fast, slow in ((40e-9, 90e-9), (90e-9, 40e-9)):
+        lines = {"vbn": drain(t, 2 * US, 0.167, 0.0, fast),
+                 "vg1": drain(t, 2 * US, 0.195, 0.5, slow)}
+        assert bench.bias_decay(t, lines, 2 * US, 12 * US) == pytest.approx(90e-9, rel=0.02)
+        reversed_lines = dict(reversed(list(lines.items())))
+        assert bench.bias_decay(t, reversed_lines, 2 * US, 12 * US) == pytest.approx(90e-9, rel=0.02)
+
+
+def test_bias_decay_refuses_a_line_that_stays_or_still_drains():
+    t = np.linspace(0, 12 * US, 12001)
+    for line in (np.full_like(t, 0.5), drain(t, 2 * US, 0.2, 0.5, 4 * US)):
+        with pytest.raises(FigureError):
+            bench.bias_decay(t, {"vbn": drain(t, 2 * US, 0.167, 0.0, 40e-9), "vg2": line},
+                             2 * US, 12 * US)
+    with pytest.raises(FigureError):
+        bench.bias_decay(t, {}, 2 * US, 12 * US)
+
+
+def follower_run(path):
+    """OTA follower waking at 10 us, a 5 mV step at 260 us, asleep at 340 us."""
+    t = np.unique(np.concatenate((np.linspace(0, 350 * US, 35001),
+                                  np.linspace(339 * US, 341 * US, 2001))))
+    out = wake_curve(t, 10 * US, 40 * US, 20e3, 2 * US, 0.5, 0.34)
+    step = t >= 260 * US
+    out[step] = 0.335 + 0.005 * np.exp(-(t[step] - 260 * US) / (6 * US))
+    # en falling kicks the output up, and the park switch takes it back to vdd
+    asleep = t >= 340 * US
+    out[asleep] = 0.5 - 0.165 * np.exp(-(t[asleep] - 340 * US) / (0.3 * US))
+    en = np.where((t >= 10 * US) & (t < 340 * US), 1.2, 0.0)
+    inp = np.where(step, 0.335, 0.34)
+    lines = {"vbn": drain(t, 340 * US, 0.167, 0.0, 40e-9), "vbp": drain(t, 340 * US, 0.227, 0.5, 30e-9),
+             "vg1": drain(t, 340 * US, 0.195, 0.5, 70e-9), "vg2": drain(t, 340 * US, 0.198, 0.5, 20e-9)}
+    return write_table(path, ["time", "v(out)", "v(inp)", "v(en)", *lines],
+                       [t, out, inp, en, *lines.values()])
+
+
+def test_follower_reads_the_tail_before_en_falls_and_the_bias_decay(tmp_path):
+    got = bench.follower(follower_run(tmp_path / "ota_follower.dat"), 0.5)
+    assert got["wake_delay_s"] == pytest.approx(40 * US, rel=0.01)
+    assert got["slew_v_per_s"] == pytest.approx(20e3, rel=0.01)
+    assert got["tau_follower_s"] == pytest.approx(6 * US, rel=0.01)
+    assert got["bias_decay_s"] == pytest.approx(70e-9, rel=0.02)
+
+
+def test_follower_fails_without_the_bias_lines(tmp_path):
+    t = np.linspace(0, 350 * US, 3501)
+    path = write_table(tmp_path / "ota_follower.dat", ["time", "v(out)", "v(inp)", "v(en)"],
+                       [t, np.full_like(t, 0.34), np.full_like(t, 0.34),
+                        np.where((t >= 10 * US) & (t < 340 * US), 1.2, 0.0)])
+    with pytest.raises(FigureError):
+        bench.follower(path, 0.5)
+
+
+def two_wakes(path, first_us, second_us, sleep_us):
+    """en high from 10 us for 250 us and again after the sleep; vout settles in each at a step.
+
+    Every edge falls halfway between two samples.
+    """
+    t = np.arange(0, 510 + sleep_us + 0.05, 0.1) * US + 0.05 * US
+    again = (260 + sleep_us) * US
+    en = np.where(((t > 10 * US) & (t < 260 * US)) | (t > again), 1.2, 0.0)
+    vout = np.full_like(t, 0.5)
+    vout[(t > (10 + first_us) * US) & (t < 260 * US)] = 0.34
+    vout[t > again + second_us * US] = 0.34
+    return write_table(path, ["time", "v(vout)", "hn", "v(en)", "v(track)"], [t, vout, vout, en, en])
+
+
+def test_second_wake_times_the_wake_after_the_sleep_in_either_order(tmp_path):
+    for first, second in ((60.0, 45.0), (45.0, 60.0)):
+        path = two_wakes(tmp_path / "sleep.dat", first, second, 10)
+        assert wake_up(path) == pytest.approx(first, abs=0.1)
+        assert bench.second_wake(path) == pytest.approx(second, abs=0.1)
+
+
+def test_wake_up_times_the_first_en_edge_at_or_after_a_time(tmp_path):
+    path = two_wakes(tmp_path / "sleep.dat", 60.0, 45.0, 100)
+    assert wake_up(path, after=0) == pytest.approx(60.0, abs=0.1)
+    assert wake_up(path, after=11 * US) == pytest.approx(45.0, abs=0.1)
+    with pytest.raises(FigureError):
+        wake_up(path, after=361 * US)
+
+
+def test_second_wake_fails_without_a_second_wake(tmp_path):
+    path = two_wakes(tmp_path / "sleep.dat", 60.0, 45.0, 10)
+    lines = path.read_text().splitlines()
+    # cut the run 100 us after en rises again, short of the 200 us that the final value needs
+    keep = [line for line in lines[1:] if float(line.split()[0]) <= 370 * US]
+    path.write_text("\n".join([lines[0], *keep]) + "\n")
+    with pytest.raises(FigureError):
+        bench.second_wake(path)
+    t = np.linspace(0, 500 * US, 501)
+    once = write_table(tmp_path / "once.dat", ["time", "v(vout)", "v(en)"],
+                       [t, np.full_like(t, 0.34), np.where(t >= 10 * US, 1.2, 0.0)])
+    with pytest.raises(FigureError):
+        bench.second_wake(once)
+
+
+def test_deck_text_sets_each_parameter_and_names_the_data_file():
+    text = bench.deck_text("ip_sleep", "ip_sleep_100us", {"vin": 0.3, "sleep": "100u"})
+    assert ".param vin=0.3\n" in text and ".param sleep=100u\n" in text
+    assert "wrdata ip_sleep_100us.dat" in text and "ip_sleep.dat" not in text
+    with pytest.raises(FigureError):
+        bench.deck_text("ip_wake", "ip_wake", {"sleep": "10u"})
+
+
+# printed figures
 
 def test_printed_reads_one_value_and_refuses_the_rest():
     assert figures.printed("x\nswitch_ohm = 5.2e4\n", "switch_ohm") == pytest.approx(5.2e4)
@@ -146,7 +260,8 @@ def model_image(tmp_path_factory):
         pytest.fail("iverilog is not on PATH")
     folder = tmp_path_factory.mktemp("model")
     bench.write_parameters(folder, {
-        "VDD_V": 0.5, "WAKE_DELAY_S": 30e-6, "SLEW_V_PER_S": 20e3, "TAU_FOLLOWER_S": 5e-6,
+        "VDD_V": 0.5, "WAKE_DELAY_S": 30e-6, "BIAS_DECAY_S": 10e-6, "SLEW_V_PER_S": 20e3,
+        "TAU_FOLLOWER_S": 5e-6,
         "OFFSET_LOW_V": 1e-3, "OFFSET_HIGH_V": 1e-3, "R_SOURCE_OHM": 1e6, "R_SWITCH_OHM": 0.0, "C_HOLD_F": 2e-12,
         "PEDESTAL_LOW_V": 2e-3, "PEDESTAL_HIGH_V": 4e-3, "DROOP_LOW_V_PER_S": -5.0,
         "DROOP_HIGH_V_PER_S": -5.0, "HOLD_START_V": 0.34})
@@ -162,9 +277,26 @@ def test_model_wakes_as_its_equations_say(model_image):
     assert wake_up(path) == pytest.approx(expected, abs=0.5)
 
 
+def test_model_wakes_sooner_after_a_short_sleep(model_image):
+    _, image = model_image
+    # the bias keeps exp(-0.5) of its charge after 5 us, and the delay is shortened by that share
+    slew_and_tail = (0.5 - (0.341 + 20e3 * 5e-6)) / 20e3 * 1e6 + 5 * math.log(0.1 / 2e-3)
+    path = bench.run_model(image, "sleep", 0.34, 520, 5)
+    assert bench.second_wake(path) == pytest.approx(30 * (1 - math.exp(-0.5)) + slew_and_tail, abs=0.5)
+    path = bench.run_model(image, "sleep", 0.34, 610, 100)
+    assert bench.second_wake(path) == pytest.approx(30 + slew_and_tail, abs=0.5)
+
+
+def test_model_steps_the_input_five_microseconds_after_hold(model_image):
+    _, image = model_image
+    w = figures.Waves(bench.run_model(image, "conversion", 0.30, bench.CONVERSION_RUN_US), scale="time")
+    t_hold = figures.edge(w, "v(hold)", rising=True)
+    assert bench.step_time(w.time(), w.real("v(vs)"), -0.06) == pytest.approx(t_hold + 5 * US, abs=0.2 * US)
+
+
 def test_model_holds_with_its_offset_pedestal_and_droop(model_image):
     _, image = model_image
-    path = bench.run_model(image, "conversion", 0.30, 1130)
+    path = bench.run_model(image, "conversion", 0.30, bench.CONVERSION_RUN_US)
     # pedestal 2 mV at 0.30 V, offset 1 mV, droop -5 V/s over 200 us of hold
     assert figures.held_error(figures.Waves(path, scale="time")) == pytest.approx(2 + 1 - 5 * 200e-3, abs=0.1)
     assert figures.droop(path)["droop_mv"] == pytest.approx(5.0, rel=0.02)
@@ -206,3 +338,43 @@ def test_record_conversions_follow_the_equations(model_image, tmp_path):
     errors = (table[:, 3] - table[:, 2]) * 1e3
     assert errors == pytest.approx([2.0, 3.0, 4.0], abs=0.1)
     assert table[:, 4] == pytest.approx([100.0, 100.0, 100.0])
+
+
+# the model's own test in the logic bench
+
+MODEL_TEST = ROOT / "logic" / "model_test.sv"
+MODEL = ROOT / "model" / "abide_hold_model.sv"
+
+
+def model_test(folder, model_text):
+    """failures = N of logic/model_test.sv run against the given model source."""
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("iverilog or vvp is not on PATH")
+    source = folder / "abide_hold_model.sv"
+    source.write_text(model_text)
+    image = folder / "model_test.vvp"
+    subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "model_test", "-o", str(image),
+                    str(MODEL_TEST), str(source)], check=True, timeout=120)
+    result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=120)
+    return figures.printed(result.stdout, "failures")
+
+
+def test_model_test_passes_on_the_model(tmp_path):
+    assert model_test(tmp_path, MODEL.read_text()) == 0
+
+
+@pytest.mark.parametrize("old, new", [
+    # offset, pedestal and droop extrapolated past the characterised inputs
+    ("        if (bounded < INPUT_MIN_V)", "        if (1'b0)"),
+    # an unknown en read as low
+    ("        if ($isunknown(en))\n", "        if (1'b0)\n"),
+    # an unknown track or hold freezing hn
+    ("        if ($isunknown(track) || $isunknown(hold)) begin\n            hold_node = NOT_A_NUMBER;",
+     "        if (1'b0) begin\n            hold_node = NOT_A_NUMBER;"),
+    # a bias that does not drain while asleep
+    ("            bias = bias * DRAIN_GAIN;", "            bias = bias;"),
+], ids=["extrapolated", "en X low", "hn frozen", "bias kept"])
+def test_model_test_catches_a_broken_model(tmp_path, old, new):
+    text = MODEL.read_text()
+    assert text.count(old) == 1
+    assert model_test(tmp_path, text.replace(old, new)) > 0

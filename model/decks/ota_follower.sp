@@ -1,4 +1,4 @@
-abide-hold model: OTA follower waking up, then a small step
+abide-hold model: OTA follower waking up, a small step, then asleep
 .include header.spice
 .include cells.spice
 .include fixture.inc
@@ -9,17 +9,22 @@ Vpmu vpmu 0 {vdd}
 Xpmu vpmu en legout pmu_leg
 Vib legout ibias 0
 
-* en rises at 10 us, the input steps down 5 mV at 260 us
-Ven en 0 PWL(0 0 10u 0 10.005u {vdd_dig})
+* en rises at 10 us, the input steps down 5 mV at 260 us, en falls at 340 us
+Ven en 0 PWL(0 0 10u 0 10.005u {vdd_dig} 340u {vdd_dig} 340.005u 0)
 Vinp inp 0 PWL(0 {vin} 260u {vin} 260.005u {vin-5m})
 Xota vdd 0 ibias en inp out out ota
 CL out 0 10p
 
-.tran 0.1u 340u 0 0.2u
+.tran 0.1u 350u 0 0.2u
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata ota_follower.dat v(out) v(inp) v(en)
+* Inner nets of the OTA go by the extracted cell's flat names (xin_vg1 for xin.vg1).
+let vbn = v(xota.vbn)
+let vbp = v(xota.vbp)
+let vg1 = v(xota.xin_vg1)
+let vg2 = v(xota.xin_vg2)
+wrdata ota_follower.dat v(out) v(inp) v(en) vbn vbp vg1 vg2
 .endc
 .end
