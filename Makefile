@@ -38,7 +38,7 @@ typ: views
 
 # every bench at the three corners, nominal devices
 CORNERS := tt slow fast
-BENCHES := openloop bulk supply cycle hold droop leakage noise model
+BENCHES := openloop bulk supply cycle hold droop leakage noise psrr supply_step asleep model
 
 # A missed row, stretch rows too, makes the target fail after every corner has run.
 corners: views

@@ -584,6 +584,180 @@ def noise(path):
     }
 
 
+def one_value(w, name):
+    values = w.real(name)
+    if np.any(values <= 0) or np.ptp(values) > 1e-9 * values.max():
+        raise FigureError(f"{name} is not one positive value")
+    return float(values[0])
+
+
+# inputs held by the supply benches' copies of the IP, as suffixes of their vectors
+HELD_INPUTS = ("low", "mid", "high")
+REJECTION_SPOTS = {"10hz": 10.0, "1khz": 1e3, "10khz": 1e4, "100khz": 1e5}
+FIXTURE_SHARE = 0.01  # largest admittance of the DC fixture on hn, against C_H's
+
+
+def psrr(path):
+    """Supply rejection in hold, -20 log10 |vout / vdd| in dB, for each held input."""
+    w = Waves(path, scale="frequency")
+    f = w.scale
+    if f.size < 2 or f[0] <= 0 or np.any(np.diff(f) <= 0):
+        raise FigureError("frequency is not positive and increasing")
+    rail = w.complex("v(vdd)")
+    if np.any(rail == 0):
+        raise FigureError("v(vdd) is zero somewhere in the sweep")
+
+    # The inductor that sets hn's DC point admits (f0 / f)^2 of what C_H does, so the sweep
+    # must start where that is small.
+    resonance = 1 / (2 * math.pi * math.sqrt(one_value(w, "fixture_inductance")
+                                             * one_value(w, "hold_cap")))
+    share = (resonance / f[0]) ** 2
+    if share > FIXTURE_SHARE:
+        raise FigureError(
+            f"the fixture loads hn at {f[0]:g} Hz ({share * 100:.3g} % of C_H's admittance); "
+            f"start the sweep at {10 * resonance:.3g} Hz or above")
+
+    figures = {"band_low_hz": float(f[0]), "band_high_hz": float(f[-1]),
+               "fixture_hz": resonance}
+    worst = []
+    for name in HELD_INPUTS:
+        ratio = np.abs(w.complex(f"v(vout{name})") / rail)
+        if np.any(ratio == 0):
+            raise FigureError(f"v(vout{name}) is zero somewhere in the sweep")
+        rejection = -20 * np.log10(ratio)
+        for label, frequency in REJECTION_SPOTS.items():
+            figures[f"rejection_{label}_{name}_db"] = float(rejection[sweep_index(f, frequency)])
+        i = int(np.argmin(rejection))
+        figures[f"worst_{name}_db"] = float(rejection[i])
+        figures[f"worst_{name}_hz"] = float(f[i])
+        worst.append((float(rejection[i]), float(f[i])))
+    figures["worst_db"], figures["worst_hz"] = min(worst)
+    return figures
+
+
+STEP_BASELINE = 50e-6  # straight line fitted to the output before each step
+STEP_GUARD = 1e-6  # between that fit and the step's midpoint
+STEP_SPAN = 300e-6  # after the step's midpoint, to its lasting shift
+STEP_BAND = 1e-3
+
+
+def rail_steps(t, vdd):
+    """The rail's step away from its first level and back: size in V and both midpoints."""
+    start = float(vdd[0])
+    step = float(vdd[np.argmax(np.abs(vdd - start))]) - start
+    if abs(step) < 1e-3:
+        raise FigureError("v(vdd) does not step")
+    level = start + step / 2
+    away = crossings(t, vdd, level, rising=step > 0)
+    back = crossings(t, vdd, level, rising=step < 0)
+    if len(away) != 1 or len(back) != 1 or back[0] < away[0]:
+        raise FigureError("v(vdd) must step once away from its first level and once back")
+    return step, float(away[0]), float(back[0])
+
+
+def step_response(t, y, when, what):
+    """Peak, lasting shift and settling time within 1 mV of y after a step at when.
+
+    Each is read against the straight line fitted to y over the 50 us before the
+    step, so a droop that was already running is not counted.
+    """
+    times, values = window(t, y, when - STEP_BASELINE, when - STEP_GUARD, what)
+    slope, offset = np.polyfit(times - when, values, 1)
+    times, values = window(t, y, when, when + STEP_SPAN, what)
+    residue = values - (offset + slope * (times - when))
+    shift = float(residue[-1])
+    peak = float(residue[np.argmax(np.abs(residue))])
+
+    outside = np.nonzero(np.abs(residue - shift) > STEP_BAND)[0]
+    if outside.size == 0:
+        return peak, shift, 0.0
+    i = int(outside[-1])
+    bound = shift + math.copysign(STEP_BAND, residue[i] - shift)
+    settled = times[i] + (bound - residue[i]) / (residue[i + 1] - residue[i]) * (
+        times[i + 1] - times[i])
+    return peak, shift, float(settled - when)
+
+
+def supply_step(path):
+    w = Waves(path, scale="time")
+    t = w.time()
+    step, away, back = rail_steps(t, w.real("v(vdd)"))
+    t_ready = edge(w, "v(ready)", rising=True, after=wake(w))
+
+    # Both steps, each with its fit before and its span after, lie in one hold after ready.
+    first, last = away - STEP_BASELINE, back + STEP_SPAN
+    if first < t_ready:
+        raise FigureError(
+            f"the rail steps {(away - t_ready) * 1e6:.6g} us after ready rises, "
+            f"needs at least {STEP_BASELINE * 1e6:.6g} us")
+    if away + STEP_SPAN > back - STEP_BASELINE:
+        raise FigureError(
+            f"the rail steps back {(back - away) * 1e6:.6g} us after it steps away, "
+            f"needs at least {(STEP_SPAN + STEP_BASELINE) * 1e6:.6g} us")
+    if last > t[-1]:
+        raise FigureError(
+            f"the run ends {(t[-1] - back) * 1e6:.6g} us after the rail steps back, "
+            f"needs {STEP_SPAN * 1e6:.6g} us")
+    if not any(a <= first and b >= last for a, b in high_intervals(w, "v(hold)")):
+        raise FigureError("v(hold) is not high from the fit before the first step to the end")
+
+    steps = {"up": away, "down": back} if step > 0 else {"down": away, "up": back}
+    figures = {"first_step_mv": step * 1e3, "step_after_ready_us": (away - t_ready) * 1e6}
+    responses = []
+    for name in HELD_INPUTS:
+        vout = w.real(f"v(vout{name})")
+        hn = w.real(f"hn{name}")
+        for direction, when in steps.items():
+            peak, shift, settle = step_response(t, vout, when, f"v(vout{name})")
+            figures[f"{direction}_peak_{name}_mv"] = peak * 1e3
+            figures[f"{direction}_shift_{name}_mv"] = shift * 1e3
+            figures[f"{direction}_settle_{name}_us"] = settle * 1e6
+            figures[f"{direction}_hn_shift_{name}_mv"] = step_response(t, hn, when, f"hn{name}")[1] * 1e3
+            responses.append((peak, shift, settle))
+
+    figures["peak_mv"] = max((peak for peak, _, _ in responses), key=abs) * 1e3
+    figures["shift_mv"] = max((shift for _, shift, _ in responses), key=abs) * 1e3
+    figures["settle_us"] = max(settle for _, _, settle in responses) * 1e6
+    return figures
+
+
+SLEEP_INPUTS = ("low", "high")
+SLEEP_TIMES = {"10us": 10e-6, "100us": 100e-6, "1ms": 1e-3}
+HELD_BEFORE = 1e-6  # the held value is read this long before en falls
+
+
+def asleep(path):
+    """The held sample after en falls: hn's change from its held value and vout, in mV."""
+    w = Waves(path, scale="time")
+    t = w.time()
+    t_ready = edge(w, "v(ready)", rising=True, after=wake(w))
+    t_sleep = edge(w, "v(en)", rising=False, after=t_ready)
+
+    last = t_sleep + max(SLEEP_TIMES.values())
+    if any(t_sleep < a < last for a, _ in high_intervals(w, "v(en)")):
+        raise FigureError("v(en) rises again within 1 ms of sleep")
+    if any(a > t_ready for a, _ in high_intervals(w, "v(track)")):
+        raise FigureError("v(track) rises again after ready")
+    if not any(a <= t_ready and b >= t_sleep - HELD_BEFORE
+               for a, b in high_intervals(w, "v(hold)")):
+        raise FigureError("v(hold) is not high from ready until en falls")
+
+    figures = {"sleep_after_ready_us": (t_sleep - t_ready) * 1e6}
+    for name in SLEEP_INPUTS:
+        hn = w.real(f"hn{name}")
+        vout = w.real(f"v(vout{name})")
+        held = value_at(t, hn, t_sleep - HELD_BEFORE, f"hn{name}")
+        figures[f"hn_held_{name}_mv"] = held * 1e3
+        figures[f"vout_held_{name}_mv"] = value_at(
+            t, vout, t_sleep - HELD_BEFORE, f"v(vout{name})") * 1e3
+        for label, delay in SLEEP_TIMES.items():
+            figures[f"hn_change_{label}_{name}_mv"] = (
+                value_at(t, hn, t_sleep + delay, f"hn{name}") - held) * 1e3
+            figures[f"vout_{label}_{name}_mv"] = value_at(
+                t, vout, t_sleep + delay, f"v(vout{name})") * 1e3
+    return figures
+
+
 BENCHES = {
     "openloop": openloop,
     "supply": supply,
@@ -592,6 +766,9 @@ BENCHES = {
     "droop": droop,
     "bulk": bulk,
     "noise": noise,
+    "psrr": psrr,
+    "supply_step": supply_step,
+    "asleep": asleep,
 }
 
 
