@@ -383,3 +383,176 @@ another run.
      - medium
      - nd and ns are clamped with the others (V2). The trim DAC's branches follow with the trim.
      - No transient fallback at any corner; the supply bench lists every node's sleep voltage.
+
+Sequencer, model, flow and datasheet
+------------------------------------
+
+Rows V11 to V17 are the rest of the review of the landed IP, and T4 came from the review of the
+revised plan. Figures are from ``make signoff`` unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V11
+     - The model had no memory of sleep. Before the sleep clamps, the circuit woke in 47.7 us at
+       tt after 10 us asleep, and the model in 65.8 us, because it always woke from a cold bias.
+     - medium
+     - The model keeps a bias charge that drains while en is low with BIAS_DECAY_S, measured from
+       the OTA alone as en falls. With the clamps the circuit keeps no bias either: every bias
+       line is at its rail within 0.25 us at tt and 3.1 us at slow, and after 10 us asleep the
+       circuit wakes in 71.3 us, 1.9 us later than from the benches' cold start, because its hold
+       node starts at the sample and not at 0 V.
+     - Project rows ``model_wake_after_10us`` and ``model_wake_after_100us``, within 15 % at tt:
+       2.4 % each (71.3 against 73.0 us). ``model_wake`` stays the cold start (5.3 %).
+   * - V12
+     - With en unknown the model drove vout from 0.5 V to 6 mV, an offset extrapolated far below
+       0.30 V, and an unknown track or hold froze hn.
+     - medium
+     - An X or Z on en, track or hold makes vout NaN, and on track or hold makes hn NaN too. The
+       model recovers in a stated way once the controls are known. Offset, pedestal and droop
+       keep their end values outside the characterised inputs.
+     - ``logic/model_test.sv`` in Icarus, part of ``logic_bench`` (41 checks, none failed), and
+       ``tests/test_model_bench.py``, which runs it on four broken copies of the model that must
+       each fail.
+   * - V13
+     - No synchroniser. A start edge that the state flops take and the count flops miss leaves
+       the state in TRACK with count 0, so ready rises 30 us after en on a stale sample.
+     - high
+     - Two-flop synchroniser on start. rst_n asserted asynchronously and released through two
+       flops, whose output clears every other flop. en rises at the third edge that sees start.
+     - Logic bench: start raised and dropped at 23 points of the clock period, a whole-track
+       check at every ready, reset in every state released at several phases; the reset test with
+       start X, 0 and 1 (19,306 checks, none failed). ``ready_time`` (100 us) and
+       ``ready_after_settle`` (8.6 us at worst) at every corner and input.
+   * - V14
+     - The flow's violation figure read only the detailed router, while the flow's own DRC on the
+       routed and filled block reports 15 density rules, and the antenna count was not read.
+     - low
+     - ``flow/run.sh`` runs the flow's ``make drc``, and ``flow/figures.py`` prints its total,
+       its count for each rule and the antenna count beside the router's violations.
+     - Flow bench: 0 router violations, 0 antenna violations, 15 DRC markers, one for each of 15
+       density rules, which stand because a block of 95 um can't meet them alone (README).
+   * - V15
+     - The datasheet had no supply-rejection figure, though the rail is the PMU's regulator and a
+       step on it moves vout while holding.
+     - medium
+     - Bench ``psrr`` (rejection from vdd to vout in hold over 10 Hz to 1 MHz, hn held at its DC
+       value through 1 TH) and bench ``supply_step`` (25 mV steps of the rail in hold, 1 us
+       edges). No limit is set.
+     - ``make corners`` at tt, slow and fast. 24 dB from 10 Hz to 1 kHz at tt, at worst 1 to
+       3 dB near 60 kHz; a 25 mV step moves vout by 15 to 17 mV, which settles within 1 mV in 18
+       to 23 us and leaves 0.7 to 2.0 mV (README, datasheet).
+   * - V16
+     - While en is low the held sample is not kept, and nothing told the integrator.
+     - low
+     - The datasheet says what becomes of the sample, from a run.
+     - Bench ``asleep`` in ``make corners``: hn steps up 8 to 10 mV as en falls and drifts, by 90
+       to 150 mV over 1 ms at fast; vout parks at vdd.
+   * - V17
+     - The datasheet named a commit older than its sources, some captions did not say which
+       netlists they came from, and it listed no digital pins. The README had no set-up section.
+     - low
+     - The datasheet is regenerated from the runs of the commit that it names, with a digital
+       interface section and the netlists and run in every caption. The README has a set-up
+       section with PDK_ROOT, FLOW_HOME, PYTHON_EXE and the tools that ``.ci/run`` checks.
+     - ``make datasheet``, which refuses runs of other sources; reading of the datasheet and the
+       README.
+   * - T4
+     - With the synchroniser, start to en takes two to three cycles, so start to ready is up to
+       130 us, and a start low for less than three cycles may be missed, with ready staying high
+       on the old sample.
+     - medium
+     - ``ready_time`` stays counted from en. The datasheet gives start to ready (120 to 130 us)
+       and the minimum low time of start (three cycles, 30 us).
+     - Logic bench: lows shorter than three cycles in every state, each ignored entirely or
+       followed by a whole conversion, and a low of exactly three cycles always taking en low.
+
+Later work
+----------
+
+These findings are answered by the hard macro and the offset trim, which are not built yet. Each
+stays open until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V8
+     - The core can't be placed: its ports are labels without pin shapes, the kit cells' own pin
+       shapes are left in, inp sits in the middle of the cell, and vdd and vss reach no edge.
+     - high
+     - Open, with the hard macro: ports as pin shapes at the edges, rails, the kit cells' pin
+       shapes removed, the hold node on a shielded track.
+     - signoff's LEF check on the macro.
+   * - V9
+     - No fill exclusion, so the chip's fill would land asymmetrically over the matched devices
+       and the hold node, outside the extracted view.
+     - medium
+     - Open, with the hard macro: no-fill marking over the matched devices, the hold node and the
+       capacitors, with the densities stated.
+     - The macro's review and its density figures.
+   * - T5
+     - A trim DAC inside ``ota`` that the core layout does not draw would fail LVS, or leave the
+       extracted OTA without a DAC.
+     - medium
+     - Open, with the offset trim: the DAC drawn in the OTA cell, its units interleaved between
+       dummies.
+     - LVS of ``ota``; a code sweep on the extracted OTA, monotonic with no step above 1.2 mV.
+
+Review of the circuit repairs
+-----------------------------
+
+The IP after the circuit repairs was read with its measured figures. U1 is the fault of V13 and
+T4 seen from another edge. U2 to U4 concern the tolerances of the PMU that the IP will meet, and
+stay open until that work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - U1
+     - start fed the state, count, en and track flops directly, so an edge in the setup window
+       could leave the state in TRACK with count 0 and raise ready 20 us after en on the sleep
+       state's hn.
+     - high
+     - The synchronisers of V13.
+     - Logic bench, as V13, with its whole-track check at every ready.
+   * - U2
+     - Asleep the bias clamps ibias to vss, so a PMU leg that stays on while en is low drives
+       10 nA into the clamp, and an off leg still leaks into it (826 pA of the 7.37 nA at fast).
+     - medium
+     - Open, with the PMU tolerances: ibias held at vdd while asleep.
+     - A supply case with the PMU leg left on asleep.
+   * - U3
+     - GBW and the wake-up scale with ibias, and ready is a count of clock periods, but the
+       benches use exactly 10 nA and 100 kHz. At slow the GBW row fails below 9.1 nA, and a clock
+       9.4 % fast raises ready before vout settles.
+     - medium
+     - Open, with the PMU tolerances: ibias within 20 % and the clock within 10 % stated, and the
+       rows kept there.
+     - gbw, wake_time and ready_after_settle at slow with ibias 20 % low and the clock 10 % fast;
+       awake power at tt with ibias 20 % high.
+   * - U4
+     - Nothing bounds the hold: at fast with vin 0.38 V the dummy switch's gate oxide takes
+       22.6 pA out of hn, so the held error passes 25 mV after about 1 ms, and ready stays high.
+     - medium
+     - Open, with the PMU tolerances: the longest hold within 25 mV at each corner in the
+       datasheet, and ready falling after a maximum hold count.
+     - Held error against hold time at each corner; the logic bench checks that ready falls at
+       the count.

@@ -221,3 +221,12 @@ Each failure met while the schematic was brought up, with its cause and its fix.
     The script grew the substrate ties with square corners, so an N+ square 26.9 um from a tie on
     the diagonal read 19.5 um and passed, where the kit's deck flags it. Fix: 0.5 um octagonal
     steps, as the deck sizes its ties, with a test of that case.
+
+28. Co-simulated reset held low from time zero
+    With the two-flop synchronisers in the sequencer, the cycle bench read ready 120 us after en
+    and a tracking residue of -26.7 mV at tt: en and track pulsed high from 15 to 25 us and rose
+    again at 35 us. The bench held rst_n low from time zero, so under d_cosim Icarus saw no
+    falling edge on it, the reset synchroniser started unknown, and the unknown start
+    synchroniser let the state machine leave IDLE. Fix: every deck that runs the sequencer drives
+    rst_n high at time zero and low from 0.1 us to 1 us, and the model's Icarus testbench asserts
+    it with a nonblocking assignment. en then rises at 45 us, as the synchronisers give.

@@ -64,8 +64,8 @@ row has several inputs, the worst is given.
 | droop (stretch), tt models at 70 C and 0.525 V | at most 20 mV over 1 ms | 2.76 mV | | | sign-off |
 | model_wake, model against transistors | within 15 % | 5.3 % | (3.8 %) | (5.5 %) | sign-off |
 | logic_bench, failed checks | 0 | 0 | | | sign-off |
-| flow_setup_slack, slow and fast Liberty | at least 0 ns | 6997.8 ns | | | sign-off |
-| flow_hold_slack, slow and fast Liberty | at least 0 ns | 0.112 ns | | | sign-off |
+| flow_setup_slack, slow and fast Liberty | at least 0 ns | 6998.8 ns | | | sign-off |
+| flow_hold_slack, slow and fast Liberty | at least 0 ns | 0.106 ns | | | sign-off |
 | flow_violations | 0 | 0 | | | sign-off |
 
 The awake power and sleep current in brackets are outside the specification's conditions (it sets
@@ -91,11 +91,13 @@ Rows of the project's own configuration, from the design review:
 | droop_fast, worst of vin 0.30 and 0.38 V | at most 20 mV over 1 ms | | | 8.51 mV | sign-off |
 | hold_well_leakage, vin 0.30 V | at most 20 pA | 0.0017 pA | 0.00006 pA | 0.39 pA | sign-off |
 | noise_share (stretch) | at most 1 mV, 3 sigma | 1.89 mV | 1.75 mV | 2.09 mV | sign-off |
-| model_own_wake, worst of vin 0.30 and 0.38 V | at most 120 us | 74.6 us | 93.6 us | 83.8 us | sign-off |
-| model_ready_after_settle | at least 0 us | 25.4 us | 6.4 us | 16.2 us | sign-off |
+| model_own_wake, worst of vin 0.30 and 0.38 V | at most 120 us | 74.6 us | 93.6 us | 84.0 us | sign-off |
+| model_ready_after_settle | at least 0 us | 25.4 us | 6.4 us | 16.0 us | sign-off |
 | model_held_error_low, vin 0.30 V | within 25 mV | 1.17 mV | 3.08 mV | 2.42 mV | sign-off |
-| model_held_error_high, vin 0.38 V | within 25 mV | 1.27 mV | 1.41 mV | 3.01 mV | sign-off |
-| model_droop, worst of vin 0.30 and 0.38 V | at most 20 mV over 1 ms | 1.46 mV | 0.86 mV | 9.33 mV | sign-off |
+| model_held_error_high, vin 0.38 V | within 25 mV | 1.30 mV | 1.45 mV | 3.20 mV | sign-off |
+| model_droop, worst of vin 0.30 and 0.38 V | at most 20 mV over 1 ms | 1.48 mV | 0.86 mV | 9.19 mV | sign-off |
+| model_wake_after_10us, model against transistors | within 15 % | 2.4 % | (1.9 %) | (2.7 %) | sign-off |
+| model_wake_after_100us, model against transistors | within 15 % | 2.4 % | (1.4 %) | (2.6 %) | sign-off |
 
 The droop over 1 ms at the fast corner (0.525 V, 70 C) is 8.51 mV at vin 0.38 V, where hn falls,
 and 1.50 mV at 0.30 V, where it rises. hn floats in hold, and three currents of the models meet
@@ -164,7 +166,12 @@ below vdd and mid at 47, 44 and 45 mV below vdd at tt, slow and fast. That puts 
 junction at most 142 mV forward (row `sleep_forward_bias`), with 0.02 pA through it at tt and
 0.9 pA at fast, so no well passes 0.23 V. At 0 C these currents are femtoamperes, and the supply
 bench gives the two wells start hints for Newton's method, which converges to the same state from
-other starts. The held sample is not kept while en is low.
+other starts. The held sample is not kept while en is low. The asleep bench (`make corners`) takes the IP to
+ready, drops start and reads hn and vout for 1 ms with en low: vout parks at vdd within 10 us at tt
+and fast and within about 100 us at slow, and hn steps up by 8 to 10 mV as en falls. It then
+stays within about 2.5 mV of that over 1 ms at tt and slow, while at fast (70 C) it climbs
+towards its sleep level near vdd, by 22 to 24 mV after 100 us and 90 to 150 mV after 1 ms.
+Every conversion therefore starts with track.
 
 The nMOS Msp (1/50 on en, deep in triode) feeds sp from vdd and drops 22 to 23 mV at 80 nA at every
 corner, so the source-to-well junctions of the bulk-driven devices stay further from 0.23 V. vg1
@@ -237,17 +244,36 @@ the project's benches, run once) gives 3.99 mV of sigma with the split units, 4.
 2/50 devices and 3.94 mV with the pMOS sources on vdd, so neither change adds mismatch that such a
 run resolves (about 5 % of sigma for 200 samples).
 
-The mean of 1.3 to 3 mV is the pedestal, the drift over 200 us of hold with the input stepped
-down 20 %, and the systematic offset. The drift is largest at fast with vin 0.38 V, where the gate
-current of the dummy Sd draws hn down by about 1.7 mV in 200 us (the droop row reads 8.5 mV over
-1 ms there). The leakage of the n1 and nd sleep clamps while awake, 148 and 157 pA at fast, cancels
-through the mirror to about 0.05 mV. The rest of the budget:
+The mean is the sum of the systematic terms, which the model bench measures at zero mismatch in
+its hold runs (`model/decks/ip_hold.sp` at 0.30 and 0.38 V, extracted OTA and schematic sampler,
+sign-off run). Each is given at 0.30 / 0.38 V:
+
+| Term | Budget | tt | slow | fast |
+|---|---|---|---|---|
+| Systematic offset, vout minus hn in hold | in the 15 mV of offset | +1.10 / -0.24 mV | +2.98 / +0.27 mV | +0.37 / -0.87 mV |
+| Pedestal, the step of hn as track falls | 3 mV | +0.16 / +1.84 mV | +0.12 / +1.23 mV | +1.81 / +5.93 mV |
+| Droop of hn over 200 us of hold | 2 mV | -0.09 / -0.31 mV | -0.02 / -0.05 mV | +0.33 / -1.91 mV |
+| Sum | | 1.17 / 1.29 mV | 3.08 / 1.45 mV | 2.51 / 3.15 mV |
+| Held error at zero mismatch (hold bench) | | 1.15 / 1.23 mV | 2.93 / 1.37 mV | 2.46 / 3.11 mV |
+
+The droop term is the leak of the hold node. At fast with vin 0.38 V the gate oxide of the dummy
+Sd draws 22.6 pA out of hn (see the droop figures above), which takes 1.9 mV over 200 us, just
+inside its 2 mV share. At the same corner and input the pedestal is 5.9 mV, twice its share, and
+the held error stays at 3.1 mV only because the droop and the negative offset take back 2.8 mV of
+it. Where that pedestal comes from has not been studied yet. The leakage of the
+n1 and nd sleep clamps while awake, 3.5 and 3.8 pA at tt and 148 and 157 pA at fast (supply
+bench, sign-off run), acts like a trim current on the first stage, and because the two clamps
+are alike it cancels through the mirror to 0.3 pA at tt and 9 pA at fast, about 0.05 mV. The
+tracking residue is -0.16 mV at worst (cycle bench, slow, vin 0.30 V). The whole budget:
 
 | Term | Budget | Figure |
 |---|---|---|
-| Offset (3 sigma), pedestal, droop over 200 us, tracking residue | 15 + 3 + 2 + 1.5 mV | 17.1 mV at worst, abs(mean) + 3 sigma (mc) |
+| Offset, 3 sigma | 15 mV | 14.1 mV at worst (3 x 4.69 mV, fast, vin 0.38 V, mc) |
+| Pedestal, droop over 200 us, systematic offset, tracking residue | 3 + 2 + 1.5 mV | 3.04 mV at worst, the mean of the mc run (fast, vin 0.38 V) |
+| Awake leak of the n1 and nd clamps | | 0.05 mV at fast, in the mc figure |
+| Finite loop gain | 0.1 mV | 0.04 mV at 79 dB, in the mc figure |
+| Offset, pedestal, droop, residue, leak and loop gain together | 21.6 mV | 17.1 mV at worst, abs(mean) + 3 sigma (mc) |
 | Noise, 3 sigma | 1 mV | 2.1 mV at worst, an estimate from .noise (noise bench) |
-| Finite loop gain | 0.1 mV | 0.04 mV at 79 dB, already in the mc figure |
 | Reserve | 2.4 mV | |
 | Sum | 25 mV | 19.2 mV with the noise added in full |
 
@@ -259,6 +285,43 @@ the replicas add their noise at the pair's gates (1.75 to 2.09 mV over the corne
 run). Four times the input-stage current, with C_C1 four times larger to keep the loop, brings it
 only to 1.50 mV at tt for 344 nW (failure 20 has the three attempts), so we keep it and let the
 reserve cover it (`noise_budget` in `signoff/pending`).
+
+### Supply rejection
+
+The rail is the PMU's always-on regulator, so ripple and steps on it reach vout while the IP
+holds. The psrr bench runs the follower in hold with 10 pF at three held inputs and reads the
+rejection from vdd to vout, -20 log10 |vout / vdd|. hn floats in hold, so each hold node gets its
+DC value through 1 TH from a source at its input, which resonates with C_H near 0.11 Hz and loads
+hn by about 1e-4 of C_H's admittance at 10 Hz, the bottom of the band read. `make corners`, vin
+0.30 / 0.34 / 0.38 V:
+
+| Frequency | tt | slow | fast |
+|---|---|---|---|
+| 10 Hz | 23.5 / 24.2 / 23.7 dB | 36.1 / 24.9 / 18.5 dB | 4.1 / 7.1 / 8.4 dB |
+| 1 kHz | 24.3 / 24.2 / 24.1 dB | 28.0 / 23.4 / 18.1 dB | 24.2 / 23.8 / 23.6 dB |
+| 10 kHz | 9.9 / 9.8 / 9.7 dB | 9.4 / 9.2 / 8.8 dB | 9.5 / 9.4 / 9.4 dB |
+| 100 kHz | 3.9 / 4.2 / 4.4 dB | 4.7 / 4.9 / 5.2 dB | 2.9 / 3.3 / 3.6 dB |
+| Worst over 10 Hz to 1 MHz | 2.1 dB at 60 kHz | 2.6 dB at 52 kHz | 1.1 dB at 63 kHz |
+
+About 6 % of slow ripple reaches the output at tt. The rejection falls near the loop's unity-gain
+frequency and is worst there, and above about 300 kHz the 10 pF load filters the ripple. At fast
+and below a few hundred hertz the hold node itself follows the rail through its leakage at
+70 C, so the rejection at 10 Hz is only 4 to 8 dB.
+
+The supply_step bench steps the rail by 25 mV with 1 us edges during hold, 105 us after ready, and
+back 400 us later (up first at tt and slow, down first at fast, so that each step stays within
+0.475 to 0.525 V). The reference leg of the PMU steps with it. `make corners`, worst over the
+three inputs:
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Peak excursion of vout | 15.0 to 15.6 mV | 14.6 to 15.0 mV | 16.2 to 16.9 mV |
+| Lasting shift of vout | 1.29 to 1.30 mV | 0.66 to 1.95 mV | 1.82 to 2.03 mV |
+| Of which hn moved | 0.89 to 0.93 mV | 0.70 to 0.72 mV | 1.47 to 1.72 mV |
+| Settled within 1 mV of the new value | 19.9 to 21.2 us | 22.2 to 23.1 us | 17.7 to 19.4 us |
+
+Most of the lasting shift is charge moved onto hn through S2's gate overlap and the well
+junctions, and stepping back undoes it.
 
 ### Core layout
 
@@ -305,79 +368,137 @@ updates every 50 ns:
 
 | State | Equation |
 |---|---|
-| en low | vout = VDD_V |
-| en high, for WAKE_DELAY_S | vout stays at VDD_V |
-| en high, after | vout moves towards hn + offset at first order (TAU_FOLLOWER_S), at most SLEW_V_PER_S |
+| en low | vout = VDD_V, and the bias charge drains as exp(-t / BIAS_DECAY_S) |
+| en high | the bias charge rises at 1 / WAKE_DELAY_S up to 1, and vout stays at VDD_V until it is full |
+| en high, bias full | vout moves towards hn + offset at first order (TAU_FOLLOWER_S), at most SLEW_V_PER_S |
 | track high | hn moves towards vin with the time constant (R_SOURCE_OHM + R_SWITCH_OHM) C_HOLD_F |
 | track falling | hn steps by the pedestal |
 | hold high | hn moves at the droop rate |
 
-Offset, pedestal and droop rate are linear in hn between the two inputs at which they were
-measured (VIN_LOW_V and VIN_HIGH_V). The defaults in the file are the tt figures of the model
-bench. The model bench (`model/bench.py`, a signoff command bench on the cells ota and sampler)
-measures every parameter at the corner that signoff gives, from runs of the blocks through
-signoff's header and netlist (the extracted OTA and the sampler's schematic):
+From a drained bias the wake-up takes WAKE_DELAY_S, and from a charge q it takes
+WAKE_DELAY_S (1 - q). Offset, pedestal and droop rate are linear in hn between the two inputs at
+which they were measured (VIN_LOW_V and VIN_HIGH_V), and keep their end values outside that range,
+so the model never extrapolates them. An X or Z on en, track or hold makes vout NaN, and an
+unknown track or hold makes hn NaN too, because the switches are then in an unknown state. Once
+the controls are known again, vout is VDD_V while en is low or the bias is charging, hn restarts
+from vin at the first step with track high, and a vout left unknown restarts from VDD_V. The
+defaults in the file are the tt figures of the model bench.
+
+The model bench (`model/bench.py`, a signoff command bench on the cells ota and sampler) measures
+every parameter at the corner that signoff gives, from runs of the blocks through signoff's
+header and netlist (the extracted OTA and the sampler's schematic). No parameter is set by a run
+that judges it:
 
 | Deck | Circuit | Parameters |
 |---|---|---|
-| `model/decks/ota_follower.sp` | OTA alone as a follower at 0.34 V, waking, then a 5 mV step down | WAKE_DELAY_S and SLEW_V_PER_S from 10 % to 50 % of the last fall from vdd, TAU_FOLLOWER_S from the step's tail (50 % to 10 %) |
+| `model/decks/ota_follower.sp` | OTA alone as a follower at 0.34 V, waking, then a 5 mV step down, then en falling at 340 us | WAKE_DELAY_S and SLEW_V_PER_S from 10 % to 50 % of the last fall from vdd, TAU_FOLLOWER_S from the step's tail (50 % to 10 %), BIAS_DECAY_S from the slowest of vbn, vbp, vg1 and vg2 to within 10 % of its swing after en falls, divided by ln 10 |
 | `model/decks/switch.sp` | sampler alone, 1 mV across S1 and S2 | R_SWITCH_OHM |
 | `model/decks/ip_hold.sp`, at 0.30 and 0.38 V | ota and sampler awake, a 10 mV input step while tracking, then sample and hold with the input stepped down 20 % | C_HOLD_F from the charge through the 1 MOhm source, pedestal, droop rate of hn over 200 us, offset (vout minus hn) |
-| `model/decks/ip_wake.sp` | ota and sampler waking with track held high | none, the circuit that the model is compared with |
+| `model/decks/ip_wake.sp` | ota and sampler waking with track held high | none, the circuit that `model_wake` compares with |
+| `model/decks/ip_sleep.sp`, asleep for 10 and 100 us | ota and sampler waking with track high, en and track falling together at 260 us and rising again after the sleep | none, the circuit that `model_wake_after_10us` and `model_wake_after_100us` compare with |
 
 The bench then runs the model in Icarus (`model/tb_model.sv`). It wakes the model with track held
-high like `ip_wake.sp`, and runs two conversions with the sequencer at 0.30 and 0.38 V with the
-timing of the cycle, hold and droop benches. The model writes its waveform as an ngspice wrdata
-table, so the same functions of `benches/figures.py` read the model and the transistors:
-`wake_up()` for `model_wake` (en to vout within 2 mV of its value 200 us later), and `cycle()`,
-`hold()` and `droop()` for the model's own rows. Model against transistors, both from the
-sign-off run:
+high like `ip_wake.sp`, puts it to sleep and wakes it again like `ip_sleep.sp`, and runs two
+conversions with the sequencer at 0.30 and 0.38 V with the timing of the cycle, hold and droop
+benches. The model writes its waveform as an ngspice wrdata table, so the same functions of
+`benches/figures.py` read the model and the transistors: `wake_up()` for the three wake-up rows
+(en to vout within 2 mV of its value 200 us later, the second wake-up for the two after a sleep),
+and `cycle()`, `hold()` and `droop()` for the model's own rows. Model against transistors, both
+from the sign-off run:
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Wake-up with track high, transistors | 69.4 us | 87.7 us | 56.1 us |
-| Wake-up with track high, model | 73.0 us | 91.1 us | 59.2 us |
-| wake_time (sequencer), transistors / model | 68.5 / 74.6 us | 91.4 / 93.6 us | 88.1 / 83.8 us |
+| Wake-up with track high, transistors / model | 69.4 / 73.0 us | 87.7 / 91.1 us | 56.1 / 59.2 us |
+| Wake-up after 10 us asleep, transistors / model | 71.3 / 73.0 us | 89.4 / 91.1 us | 57.6 / 59.2 us |
+| Wake-up after 100 us asleep, transistors / model | 71.3 / 73.0 us | 89.9 / 91.1 us | 57.6 / 59.2 us |
+| wake_time (sequencer), transistors / model | 68.5 / 74.6 us | 91.4 / 93.6 us | 88.1 / 84.0 us |
 | Held error at 0.30 V, transistors / model | 1.15 / 1.17 mV | 2.93 / 3.08 mV | 2.46 / 2.42 mV |
-| Held error at 0.38 V, transistors / model | 1.23 / 1.27 mV | 1.37 / 1.41 mV | 3.11 / 3.01 mV |
+| Held error at 0.38 V, transistors / model | 1.23 / 1.30 mV | 1.37 / 1.45 mV | 3.11 / 3.20 mV |
 | Droop over 1 ms at 0.30 V, transistors / model | | | 1.50 / 1.33 mV |
-| Droop over 1 ms at 0.38 V, transistors / model | | | 8.51 / 9.33 mV |
+| Droop over 1 ms at 0.38 V, transistors / model | | | 8.51 / 9.19 mV |
+| BIAS_DECAY_S | 71 ns | 1.0 us | 17 ns |
 
-The circuit's sleep state converges at every corner, so its wake-up runs start from it, and the
-model wakes 3.8 % later than the circuit at slow and 5.5 % at fast.
+The circuit's sleep state converges at every corner, so its wake-up runs start from it. The sleep
+clamps pull every bias line to its rail as soon as en falls (vbn, vbp, vg1 and vg2 are there
+within 0.25 us at tt, 3.1 us at slow and 0.1 us at fast in `ip_sleep.sp`), so after 10 us of
+sleep the bias starts cold again, and the model, whose bias drains with the measured
+BIAS_DECAY_S, keeps nothing either. Before the clamps the circuit kept its bias lines through a
+short sleep and woke in 47.7 us at tt after 10 us asleep, and a model without memory of sleep
+was 38 % late there. What the circuit keeps now is the hold node: the sample, about 10 mV more
+from the switches turning off, and a slow drift (350.9 mV after 100 us at tt from a 340 mV sample,
+367 mV at fast). It therefore wakes 1.5 to 2.1 us later after a sleep than from the benches'
+cold start, whose hold node starts at 0 V. A cold start with hn at 0.35 V (a study deck outside
+the project's benches, tt) takes 71.29 us, the same as after a sleep. The model leaves out vout's
+slower return to vdd at slow, where it is still 10 mV below vdd 10 us after en falls, about 0.5 %
+of the wake-up.
 
 `make model` runs the model bench at tt and then `model/record.py`, which runs the model that the
 bench characterised through a transfer (81 inputs from 0.30 to 0.38 V) and 1,000 conversions with
 seeded random inputs, back to back from the previous held value, each with the input stepped down
-20 % after sampling, into `build/model/record/summary.txt`. The model's offset, pedestal and droop
-are straight lines in hn, so its transfer is a straight line by construction. In the record at tt
-(`make model`) the held error is 1.17 to 1.27 mV over the transfer and over the 1,000 conversions
-alike, so a conversion keeps nothing from the one before.
+20 % after sampling, into `build/model/record/summary.txt`. The transfer is a straight line within
+the characterised range. At 0.38 V the pedestal takes hn 1.8 mV above VIN_HIGH_V, where the end
+values hold, so the line bends there by about 0.01 mV. In the
+record at tt (`make model`) the held error is 1.17 to 1.30 mV over the transfer and over the
+1,000 conversions alike, 0.028 mV at most from a straight line, so a conversion keeps nothing
+from the one before.
+
+`logic/model_test.sv` checks the model alone in Icarus, because Verilator is two-state: X and Z on
+each control give NaN, each recovery gives finite values again, hn outside the characterised
+inputs gives the end values of offset, pedestal and droop, and a 2 us sleep wakes faster than a
+cold start while a 200 us sleep wakes like one. The logic bench counts its failed checks.
 
 ### Sequencer and its flow
 
 `rtl/abide_hold_sequencer.sv` runs each conversion from the 100 kHz PMU clock (see the timing in
-the datasheet). rst_n clears every output at once and must be released in step with clk, and
-start comes from the same clock domain, because the sequencer has no synchroniser of its own. The
-flow times both as inputs with 30 % of the period. TRACK_CYCLES, GAP_CYCLES and SETTLE_CYCLES must
-each be at least 1.
+the datasheet). start may come from a timer or comparator in another clock domain, so it passes a
+two-flop synchroniser, and en and track rise at the third clock edge that sees it high, 20 to
+30 us after start. rst_n clears every output at once without the clock and is released through a
+two-flop reset synchroniser, whose output clears every other flop, the start synchroniser
+included. With the benches' clock (rising at 5 us and every 10 us), rst_n released at 1 us and
+start rising at 10 us, the reset is released at 15 us, the start synchroniser takes the edges at
+25 and 35 us, and en rises at 45 us. Track falls 80 us, hold rises 90 us and ready 100 us after
+en, so `ready_time` is counted from en, the IP's enable, and start to ready is 120 to 130 us.
+When start falls, every output is low 20 to 30 us later.
+
+start must stay low for at least three cycles (30 us) for en to fall before start rises again. A
+shorter low is either missed, and ready then stays high on the old sample, or starts a whole new
+conversion. TRACK_CYCLES, GAP_CYCLES and SETTLE_CYCLES must each be at least 1. In a
+co-simulation deck rst_n must fall after time zero, because held low from the start it gives
+Icarus no falling edge and the synchronisers start unknown (failure 28).
 
 `logic/run.sh` (the logic bench, `make logic`) builds `logic/tb_sequencer.sv` in Verilator with
-`-Wall` and runs the sequencer around the model: every output against a cycle count kept in the
-bench, the length of each state, ready only after vout has settled within 2 mV and stayed there,
-start falling in every state, reset asserted in every state with start low and held high, and
-release. `logic/reset_test.sv` in Icarus fails on any X or Z output during and after reset. The
-bench prints the sum of the failed checks of both as `failures`.
+`-Wall` and runs the sequencer around the model. The bench keeps its own cycle count with both
+synchronisers and checks every output against it, and the length of each state. It raises and
+drops start at 23 points of the clock period (0.1 ns and 1 ns either side of the edge, then every
+0.5 us), tries lows shorter than three cycles in every state, each of which must be ignored
+entirely or give a whole new conversion, and checks that a low of exactly three cycles always
+takes en low. A monitor checks at every ready that the same conversion had a whole track, gap
+and settle. Ready must follow vout's settling within 2 mV, and reset is asserted in every state
+and released at several phases with start low and held high. `logic/reset_test.sv` in Icarus
+runs three copies of the sequencer with start X, 0 and 1 through reset and fails on any X or Z in
+a flop or an output from the first assertion on. With `logic/model_test.sv` (see Model), the
+bench prints the sum of the failed checks of the three as `failures`. In the sign-off run it
+made 19,306 checks and 401 conversions with a settling check, and 30 of the short lows were
+missed and 190 seen.
 
 `flow/run.sh` (the flow bench, `make flow`) takes the sequencer through the stock ORFS flow for
 ihp-sg13g2 with the slow and fast Liberty corners (CORNERS = slow fast), a 5 % derate in
 `flow/constraint.sdc`, and the track and clock-tree settings that the platform needs, on a fixed
-94.6 um x 94.5 um die. It stops at the routed and filled 6_final; the flow's own `make lvs` is
-left out because it fails as installed. `flow/corner_timing.tcl` then times the routed block
-once for each corner with that corner's Liberty alone, and `flow/figures.py` prints the worst
-setup and hold slack and the detailed router's violation count. The setup slack is large
-because the clock is 100 kHz. Both corners use the platform's one nominal parasitic extraction.
-Nothing that the flow builds is committed.
+94.6 um x 94.5 um die. It stops at the routed and filled 6_final, and then runs the flow's own
+`make drc` (KLayout, deck sg13g2_minimal, about 5 s). The flow's own `make lvs` is left out
+because it fails as installed. `flow/corner_timing.tcl` times the routed block once for each
+corner with that corner's Liberty alone, and `flow/figures.py` prints the worst setup and hold
+slack, the detailed router's violation count, the antenna count of the flow's last
+check_antennas, and the flow DRC's total with its count for each rule (`drc_RULE`). The setup
+slack is large because the clock is 100 kHz. Both corners use the platform's one nominal
+parasitic extraction. Nothing that the flow builds is committed.
+
+In the sign-off run the router reports no violation and the antenna check none. The flow's DRC
+reports 15 markers, one for each of 15 density rules: the Activ and GatPoly fill rules (AFil.g/g1,
+AFil.g2/g3, GFil.g), the global and windowed metal densities of Metal1 to Metal5 (M1.j/k to
+M5.j/k, M1Fil.h/k to M5Fil.h/k) and of TopMetal1 and TopMetal2 (TM1.c/d, TM2.c/d). They stand,
+because a block of 95 um can't reach a chip's density by itself: the chip's fill does that over
+the whole die. No other rule fires. The synthesised block has 16 flops in 1417 um2 of cells.
 
 ## Sign-off
 
@@ -394,7 +515,31 @@ Each configuration plants faults in a copy of the project, and each is caught:
 | M2A/B and MR2 drawn in one shared n-well | `tests/faults/shared_input_well.patch` | LVS of `signoff/ota.toml` (inp and inn shorted) |
 | C_C1 sized 7 x 7 um, a tenth, in schematic and layout alike | `tests/faults/small_compensation.patch` | `phase_margin` of `signoff/abide_hold.toml` (-37.5 degrees at fast) |
 | The dummies beside the reference units M11A and M11B wired as two more reference units, in schematic and layout alike, so every mirrored current is about half | `tests/faults/reference_two_units.patch` | `model_own_wake`: the model, characterised from the faulty blocks, wakes in 155.2 us at slow |
-| The sequencer's track count one cycle short | `tests/faults/short_track.patch` | `logic_bench` (172 failed checks) |
+| The sequencer's track count one cycle short | `tests/faults/short_track.patch` | `logic_bench` (2424 failed checks) |
+
+## Set-up
+
+The project needs a machine with these on its PATH: `ngspice` (45, with the kit's OSDI models),
+`iverilog` and `vvp` (Icarus 13), `verilator`, `yosys` (with read_slang built in), `openroad`,
+`klayout`, `magic`, `netgen`, `timeout` and `signoff`, the sign-off command installed on the
+design machine. The project needs `signoff` and judges itself with it alone: only a last line of
+SIGNOFF PASS is signed off. Three variables point at what is installed beside them:
+
+| Variable | What it points at | Default in `.ci/run` |
+|---|---|---|
+| `PDK_ROOT` | the folder that holds the IHP SG13G2 kit as `ihp-sg13g2/` | `/opt/pdk` |
+| `FLOW_HOME` | the ORFS `flow` folder, with its `Makefile` and the `ihp-sg13g2` platform | `/opt/orfs/flow` |
+| `PYTHON_EXE` | a Python 3 that imports the `klayout` module, for the layout script | `python3` |
+
+`.ci/run` checks each tool and both folders and stops with their names if one is missing, installs
+`make` from Debian's packages where it is absent, and installs the Python packages that the
+project imports (numpy, pytest, klayout and matplotlib) with pip. Then two commands build and judge
+everything:
+
+```
+bash .ci/run      # install, then make check
+make check        # tests, signoff run on each configuration, then signoff/pending
+```
 
 ## Commands
 
@@ -449,9 +594,12 @@ are in `doc/failures.rst`, and the review findings with their tests in `doc/desi
 | droop | `benches/droop.sp` | droop_mv |
 | leakage | `benches/leakage.sp` | leakage_pa of MR2's drawn well, from the kit's diode model |
 | noise | `benches/noise.sp` | out_noise_est_3sigma_mv, ktc_noise_3sigma_mv, total_noise_est_3sigma_mv, estimates from .noise |
-| model | `model/bench.py` (command) | wake_error_pct, circuit_wake_us, model_wake_us, model_settle_us, model_ready_margin_us, model_error_low_mv, model_error_high_mv, model_droop_mv (worst of model_droop_low_mv and model_droop_high_mv), and the model's parameters |
+| psrr | `benches/psrr.sp` (no rows) | rejection_FREQ_IN_db at 10 Hz, 1 kHz, 10 kHz and 100 kHz, worst_IN_db and worst_IN_hz over 10 Hz to 1 MHz, for each held input IN (low, mid, high: 0.30, 0.34 and 0.38 V) |
+| supply_step | `benches/supply_step.sp` (no rows) | for each input and each of the two 25 mV steps of the rail in hold: the peak excursion of vout, its lasting shift, the time to settle within 1 mV, and the lasting shift of hn |
+| asleep | `benches/asleep.sp` (no rows) | vout and the change of hn from its held value after 10 us, 100 us and 1 ms with en low, vin 0.30 and 0.38 V |
+| model | `model/bench.py` (command) | wake_error_pct, circuit_wake_us, model_wake_us; wake_after_10us_error_pct and wake_after_100us_error_pct with the circuit's and the model's wake-up after each sleep; model_settle_us, model_ready_margin_us, model_error_low_mv, model_error_high_mv, model_droop_mv (worst of model_droop_low_mv and model_droop_high_mv), and the model's parameters (bias_decay_ns among them) |
 | logic | `logic/run.sh` (command, no corners) | failures |
-| flow | `flow/run.sh` and `flow/figures.py` (command, no corners) | setup_slack_ns, hold_slack_ns, violations |
+| flow | `flow/run.sh` and `flow/figures.py` (command, no corners) | setup_slack_ns, hold_slack_ns, violations (the router's), antenna_violations, drc_total and drc_RULE for each rule of the flow's DRC |
 
 The conversion benches (cycle, hold, droop) run the sequencer in ngspice through d_cosim
 (Icarus), with bridges at vdd_dig and 5 ns edges, vin through 1 MOhm, ibias from a kit pMOS
