@@ -270,6 +270,81 @@ module tb_sequencer;
         hold_rose_ns = $realtime;
     end
 
+    // Latencies from the inputs, least and most over the run, for the datasheet
+    // A start rise counts when start had been low for the least low time, en was low and the reset
+    // long released, a fall when ready was high, and a release when start was already high. Short
+    // drops and resets cut in between are left out, because their own checks cover them.
+    real start_rose_ns;
+    real start_fell_ns;
+    real reset_rose_ns;
+    bit  rise_counts;
+    bit  fall_counts;
+    bit  release_counts;
+    real rise_least_ns;
+    real rise_most_ns;
+    real fall_least_ns;
+    real fall_most_ns;
+    real release_least_ns;
+    real release_most_ns;
+    int  rises_timed;
+    int  falls_timed;
+    int  releases_timed;
+    real shortest_low_ns;
+    int  lows_timed;
+
+    function automatic void widen(input real value, inout real least, inout real most,
+                                  inout int count);
+        if (count == 0 || value < least) least = value;
+        if (count == 0 || value > most) most = value;
+        count++;
+    endfunction
+
+    always begin
+        @(posedge start);
+        start_rose_ns  = $realtime;
+        rise_counts    = !en && rst_n && $realtime - reset_rose_ns > 5 * PERIOD_NS
+                         && $realtime - start_fell_ns >= LEAST_LOW_CYCLES * PERIOD_NS;
+        fall_counts    = 1'b0;
+        release_counts = 1'b0;
+    end
+
+    always begin
+        @(negedge start);
+        start_fell_ns = $realtime;
+        rise_counts   = 1'b0;
+        fall_counts   = ready && rst_n;
+    end
+
+    always begin
+        @(posedge rst_n);
+        reset_rose_ns  = $realtime;
+        release_counts = start && !en;
+    end
+
+    always begin
+        @(negedge rst_n);
+        rise_counts    = 1'b0;
+        fall_counts    = 1'b0;
+        release_counts = 1'b0;
+    end
+
+    always begin
+        @(posedge en);
+        if (rise_counts && start)
+            widen($realtime - start_rose_ns, rise_least_ns, rise_most_ns, rises_timed);
+        if (release_counts && start)
+            widen($realtime - reset_rose_ns, release_least_ns, release_most_ns, releases_timed);
+        rise_counts    = 1'b0;
+        release_counts = 1'b0;
+    end
+
+    always begin
+        @(negedge en);
+        if (fall_counts && !start)
+            widen($realtime - start_fell_ns, fall_least_ns, fall_most_ns, falls_timed);
+        fall_counts = 1'b0;
+    end
+
     // Every ready follows a whole track, gap and settle of one conversion: track rose with en,
     // stayed high for TRACK_CYCLES, and en stayed high throughout.
     always begin
@@ -442,10 +517,13 @@ module tb_sequencer;
         low_edges    = 0;
         start        = 1'b0;
         pause(low_ns);
-        if (low_ns >= LEAST_LOW_CYCLES * PERIOD_NS)
+        if (low_ns >= LEAST_LOW_CYCLES * PERIOD_NS) begin
+            if (lows_timed == 0 || low_ns < shortest_low_ns) shortest_low_ns = low_ns;
+            lows_timed++;
             check(!en && reference == 0,
                   $sformatf("%s: en is %b and the reference at %s when start rose again",
                             where, en, named(reference)));
+        end
         start = 1'b1;
 
         ready_due_ns = en_due_ns + (READY_FROM - 1) * PERIOD_NS;
@@ -575,6 +653,12 @@ module tb_sequencer;
         scenario          = 0;
         en_rose_ns        = -1.0;
         en_fell_ns        = -1.0;
+        reset_rose_ns     = 0.0;
+        start_fell_ns     = 0.0;
+        rises_timed       = 0;
+        falls_timed       = 0;
+        releases_timed    = 0;
+        lows_timed        = 0;
         rst_n = 1'b0;
         start = 1'b0;
         vin   = 0.34;
@@ -629,6 +713,17 @@ module tb_sequencer;
         $display("%0d checks, %0d conversions with a settling check, least margin %0.3f us",
                  checks, settled, least_margin_us);
         $display("%0d short drops missed by every edge, %0d seen", drops_missed, drops_seen);
+        check(rises_timed > 0 && falls_timed > 0 && releases_timed > 0 && lows_timed > 0,
+              $sformatf("latencies timed %0d, %0d, %0d and %0d times", rises_timed, falls_timed,
+                        releases_timed, lows_timed));
+        $display("start rising to en rising: %0.3f to %0.3f us over %0d conversions",
+                 rise_least_ns / 1e3, rise_most_ns / 1e3, rises_timed);
+        $display("start falling to en falling: %0.3f to %0.3f us over %0d conversions",
+                 fall_least_ns / 1e3, fall_most_ns / 1e3, falls_timed);
+        $display("rst_n rising to en rising, start high: %0.3f to %0.3f us over %0d releases",
+                 release_least_ns / 1e3, release_most_ns / 1e3, releases_timed);
+        $display("start low for %0.3f us or more took en low: %0d drops",
+                 shortest_low_ns / 1e3, lows_timed);
         $display("failures = %0d", failures);
         $finish;
     end
