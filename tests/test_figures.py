@@ -54,7 +54,7 @@ def refuses(bench, folder, *extra, **options):
 
 # writing wrdata files
 
-def write_waves(path, scale_name, scale, vectors):
+def write_waves(path, scale_name, scale, vectors, digits=8):
     names = [scale_name]
     columns = [np.asarray(scale, dtype=float)]
     for name, values in vectors.items():
@@ -65,9 +65,9 @@ def write_waves(path, scale_name, scale, vectors):
         else:
             names.append(name)
             columns.append(values.astype(float))
-    lines = [" " + "".join(f"{name:<16}" for name in names)]
+    lines = [" " + "".join(f"{name:<{digits + 8}}" for name in names)]
     for row in zip(*columns):
-        lines.append("".join(f"{value: .8e} " for value in row))
+        lines.append("".join(f"{value: .{digits}e} " for value in row))
     path.write_text("\n".join(lines) + "\n")
 
 

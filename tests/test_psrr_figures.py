@@ -1,67 +1,16 @@
 """Tests of the supply-rejection, supply-step and sleep figures of benches/figures.py."""
 
 import math
-import os
-import re
-import subprocess
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-SCRIPT = ROOT / "benches" / "figures.py"
-
-
-# running the script
-
-def run(bench, folder):
-    return subprocess.run([sys.executable, str(SCRIPT), bench], cwd=folder, env=dict(os.environ),
-                          capture_output=True, text=True, timeout=60)
-
-
-def figures(bench, folder):
-    result = run(bench, folder)
-    assert result.returncode == 0, result.stderr
-    values = {}
-    for line in result.stdout.splitlines():
-        match = re.fullmatch(r"(\w+) = (\S+)", line)
-        assert match, f"stray output line {line!r}"
-        values[match[1]] = float(match[2])
-    return values
-
-
-def refuses(bench, folder):
-    result = run(bench, folder)
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert len(result.stderr.strip().splitlines()) == 1, result.stderr
-    return result.stderr
-
-
-# wrdata files
-
-def write_waves(path, scale_name, scale, vectors):
-    names = [scale_name]
-    columns = [np.asarray(scale, dtype=float)]
-    for name, values in vectors.items():
-        values = np.asarray(values)
-        if np.iscomplexobj(values):
-            names += [name, name]
-            columns += [values.real, values.imag]
-        else:
-            names.append(name)
-            columns.append(values.astype(float))
-    lines = [" " + "".join(f"{name:<22}" for name in names)]
-    for row in zip(*columns):
-        lines.append("".join(f"{value: .12e} " for value in row))
-    path.write_text("\n".join(lines) + "\n")
+from test_figures import figures, refuses, write_waves
 
 
 def write_case(folder, case):
     name, (scale_name, scale, vectors) = case
-    write_waves(folder / name, scale_name, scale, vectors)
+    write_waves(folder / name, scale_name, scale, vectors, digits=12)
 
 
 def cut(case, stop):
