@@ -132,6 +132,6 @@ flow:
 	bash flow/run.sh build/flow
 	$(PYTHON) flow/figures.py build/flow
 
-# datasheet from the last sign-off, make mc and make model; runs no simulation
+# datasheet from the last sign-off, make mc, make model and make corners; runs no simulation
 datasheet:
-	$(PYTHON) doc/datasheet.py
+	$(PYTHON) doc/datasheet.py --corners build/corners

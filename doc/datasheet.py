@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet of abide-hold, written from the sign-off, mismatch and model runs in build/."""
+"""Datasheet of abide-hold, written from the sign-off, mismatch, model and corner runs in build/."""
 
 import argparse
 import csv
@@ -25,6 +25,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 
+import bench as model_bench  # noqa: E402
 import figures  # noqa: E402
 import mc  # noqa: E402
 import record as model_record  # noqa: E402
@@ -34,6 +35,8 @@ CONFIG = "signoff/abide_hold.toml"
 TYPICAL = "tt"
 CLOCK_HZ = 100e3
 SEQUENCER = "rtl/abide_hold_sequencer.sv"
+CORNER_BENCHES = ("psrr", "supply_step", "asleep")
+PLOT_VIN = 0.34
 LAYOUT_PICTURE = "ota_layout.png"
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 NETLISTS = ("schematic", "configured", "layout")
@@ -356,22 +359,60 @@ OWN_SOURCES = {
 }
 
 
+def run_cells(runs, what):
+    """(cell, extracted) of every cell that the runs held, the same in each run."""
+    found = set()
+    for run in runs:
+        path = need_file(Path(run) / "cells.spice", f"cells of {what}")
+        found.add(tuple((name, bool(extracted)) for name, extracted, subckt
+                        in CELL_LINE.findall(path.read_text(errors="replace")) if name == subckt))
+    if not found:
+        raise DatasheetError(f"no runs of {what}")
+    if len(found) != 1:
+        raise DatasheetError(f"the runs of {what} hold different cells")
+    return found.pop()
+
+
+def runs_logic(runs, what):
+    """Whether the runs' decks co-simulate the sequencer's RTL, the same in each run."""
+    found = set()
+    for run in runs:
+        deck = need_file(Path(run) / "run.sp", f"deck of {what}")
+        found.add("d_cosim" in deck.read_text(errors="replace"))
+    if len(found) != 1:
+        raise DatasheetError(f"some runs of {what} simulate the sequencer and some do not")
+    return found.pop()
+
+
+def listed(words):
+    return ", ".join(words[:-1]) + " and " + words[-1] if len(words) > 1 else words[0]
+
+
+def netlist_words(runs, what, logic=None):
+    """The netlists of runs in words, for a caption; logic None reads it from their decks."""
+    runs = list(runs)
+    words = []
+    for name, extracted in run_cells(runs, what):
+        name = CELL_NAMES.get(name, name)
+        words.append(f"the {name} extracted from its layout" if extracted
+                     else f"the {name}'s schematic")
+    if runs_logic(runs, what) if logic is None else logic:
+        words.append("the sequencer's RTL")
+    return listed(words) if words else "the kit's device models alone"
+
+
+def bench_runs(signoff, bench):
+    folder = Path(signoff) / "spec" / bench
+    if not folder.is_dir():
+        raise DatasheetError(f"{relative(folder)}: no such folder")
+    return sorted(path for path in folder.iterdir() if path.is_dir())
+
+
 def bench_source(signoff, bench, netlist):
     """extracted core, schematic or kit model, from the cells each run of the bench held."""
     if bench in OWN_SOURCES:
         return OWN_SOURCES[bench]
-    folder = Path(signoff) / "spec" / bench
-    if not folder.is_dir():
-        raise DatasheetError(f"{relative(folder)}: no such folder")
-    found = set()
-    for run in sorted(folder.iterdir()):
-        path = need_file(run / "cells.spice", f"cells of bench {bench}")
-        cells = tuple((name, bool(extracted)) for name, extracted, subckt
-                      in CELL_LINE.findall(path.read_text(errors="replace")) if name == subckt)
-        found.add(cells)
-    if len(found) != 1:
-        raise DatasheetError(f"the runs of bench {bench} hold different cells")
-    cells = found.pop()
+    cells = run_cells(bench_runs(signoff, bench), f"bench {bench}")
     drawn = [name for name, extracted in cells if extracted]
     schematic = [name for name, extracted in cells if not extracted]
     if bool(schematic) != (netlist == "schematic"):
@@ -496,7 +537,8 @@ def mismatch(runs, signoff):
 PARAMETER = re.compile(r"\.(\w+)\(([^)]*)\)")
 PARAMETERS = {
     "VDD_V": ("supply", 1, "V"),
-    "WAKE_DELAY_S": ("wake delay", 1e6, "us"),
+    "WAKE_DELAY_S": ("wake delay from a drained bias", 1e6, "us"),
+    "BIAS_DECAY_S": ("time constant of the bias draining while en is low", 1e9, "ns"),
     "SLEW_V_PER_S": ("output slew", 1e-3, "mV/us"),
     "TAU_FOLLOWER_S": ("settling time constant of the follower", 1e6, "us"),
     "OFFSET_LOW_V": ("follower offset at the low input", 1e3, "mV"),
@@ -533,19 +575,46 @@ def read_parameters(path):
     return values
 
 
-def read_printed(path, names):
-    path = need_file(path, "model bench output")
+def read_printed(path, names, what):
+    """The figures that a run printed, one line 'name = value' each."""
+    path = need_file(path, what)
     text = path.read_text(errors="replace")
     found = {}
     for name in names:
-        matches = re.findall(rf"^{name} = (\S+)$", text, flags=re.MULTILINE)
-        if len(matches) != 1:
-            raise DatasheetError(f"{relative(path)}: {name} is printed {len(matches)} times")
         try:
-            found[name] = float(matches[0])
-        except ValueError:
-            raise DatasheetError(f"{relative(path)}: {name} = {matches[0]} does not parse") from None
+            found[name] = figures.printed(text, name)
+        except figures.FigureError as error:
+            raise DatasheetError(f"{relative(path)}: {error}") from None
     return found
+
+
+def sleep_wakes(folder, printed):
+    """Wake-up after each sleep of the model bench, transistors and model, read from the data."""
+    folder = Path(folder)
+    wakes = {}
+    for sleep in model_bench.SLEEPS_US:
+        try:
+            circuit = model_bench.second_wake(need_file(folder / f"ip_sleep_{sleep}us.dat",
+                                                        f"circuit wake-up after {sleep} us asleep"))
+            model = model_bench.second_wake(need_file(
+                folder / f"model_sleep_{sleep}us_{model_bench.VIN_WAKE}.dat",
+                f"model wake-up after {sleep} us asleep"))
+        except figures.FigureError as error:
+            raise DatasheetError(str(error)) from None
+        error_pct = (model - circuit) / circuit * 100
+        for name, value in ((f"circuit_wake_after_{sleep}us_us", circuit),
+                            (f"model_wake_after_{sleep}us_us", model),
+                            (f"wake_after_{sleep}us_error_pct", error_pct)):
+            if not math.isclose(value, printed[name], rel_tol=1e-3, abs_tol=1e-2):
+                raise DatasheetError(f"{relative(folder)}: {name} reads {value:.4g}, "
+                                     f"the bench printed {printed[name]:.4g}")
+        wakes[sleep] = {"circuit_us": circuit, "model_us": model, "error_pct": error_pct}
+    return wakes
+
+
+def sleep_names():
+    return [f"{kind}_after_{sleep}us_{unit}" for sleep in model_bench.SLEEPS_US
+            for kind, unit in (("wake", "error_pct"), ("circuit_wake", "us"), ("model_wake", "us"))]
 
 
 def model_run(folder, signoff):
@@ -555,7 +624,11 @@ def model_run(folder, signoff):
     same_circuit(signoff, folder.parents[2], "the model bench run")
     parameters = read_parameters(folder / "model_params.svh")
     printed = read_printed(folder / "command.log",
-                           ["wake_error_pct", "circuit_wake_us", "model_wake_us"])
+                           ["wake_error_pct", "circuit_wake_us", "model_wake_us", "bias_decay_ns"]
+                           + sleep_names(), "model bench output")
+    if not math.isclose(printed["bias_decay_ns"], parameters["BIAS_DECAY_S"] * 1e9, rel_tol=1e-3):
+        raise DatasheetError(f"{relative(folder)}: bias_decay_ns = {printed['bias_decay_ns']:.4g} "
+                             f"printed, BIAS_DECAY_S is {parameters['BIAS_DECAY_S']:.4g} s")
     try:
         circuit = figures.wake_up(need_file(folder / "ip_wake.dat", "circuit wake-up"))
         model = figures.wake_up(need_file(folder / "model_wake_0.34.dat", "model wake-up"))
@@ -566,7 +639,8 @@ def model_run(folder, signoff):
             raise DatasheetError(f"{relative(folder)}: {name} reads {value:.4g}, "
                                  f"the bench printed {printed[name]:.4g}")
     return {"folder": folder, "parameters": parameters, "circuit_wake_us": circuit,
-            "model_wake_us": model, "wake_error_pct": (model - circuit) / circuit * 100}
+            "model_wake_us": model, "wake_error_pct": (model - circuit) / circuit * 100,
+            "sleeps": sleep_wakes(folder, printed)}
 
 
 def model_summary(folder, parameters_path):
@@ -696,6 +770,270 @@ def conversion_edges(path, cycles):
     return w, start, edges
 
 
+# sequencer interface
+
+SEQUENCER_PINS = {
+    "clk": ("input", "PMU clock, {clock}"),
+    "rst_n": ("input", "reset, active low, asserted asynchronously and released through a "
+                       "two-flop synchroniser"),
+    "start": ("input", "high starts a conversion and keeps its sample on vout, low ends it. It "
+                       "passes a two-flop synchroniser, so it may come from another clock domain"),
+    "en": ("output, to the IP", "high wakes the buffer"),
+    "track": ("output, to the IP", "high closes the sampling switch"),
+    "hold": ("output, to the IP", "high ties the switch's middle node to vout"),
+    "ready": ("output", "high while vout holds a settled sample, until start falls"),
+}
+PORT = re.compile(r"\b(input|output)\s+logic\s+(\w+)")
+
+# Lines of the logic bench's log: each latency as least to most over a count of events
+LATENCIES = {
+    "start rising to en rising": re.compile(
+        r"start rising to en rising: (\S+) to (\S+) us over ([1-9][0-9]*) conversions"),
+    "start falling to en falling": re.compile(
+        r"start falling to en falling: (\S+) to (\S+) us over ([1-9][0-9]*) conversions"),
+    "rst_n rising to en rising": re.compile(
+        r"rst_n rising to en rising, start high: (\S+) to (\S+) us over ([1-9][0-9]*) releases"),
+    "least low time": re.compile(
+        r"start low for (\S+) us or more took en low: ([1-9][0-9]*) drops"),
+}
+
+
+def sequencer_ports(path):
+    """Ports of the sequencer's RTL, checked against the pins that the datasheet describes."""
+    path = need_file(path, "sequencer RTL")
+    ports = {name: direction for direction, name in PORT.findall(path.read_text())}
+    described = {name: direction.split(",")[0] for name, (direction, _) in SEQUENCER_PINS.items()}
+    if ports != described:
+        raise DatasheetError(f"{relative(path)}: ports {ports}, "
+                             f"the datasheet describes {described}")
+    return ports
+
+
+def logic_latencies(path):
+    """Latencies that the logic bench measured, in us: {name: (least, most, count)}."""
+    path = need_file(path, "logic bench log")
+    lines = path.read_text(errors="replace").splitlines()
+    found = {}
+    for name, pattern in LATENCIES.items():
+        matches = [pattern.fullmatch(line.strip()) for line in lines]
+        matches = [match for match in matches if match]
+        if len(matches) != 1:
+            raise DatasheetError(f"{relative(path)}: {len(matches)} lines of {name}, expected one")
+        fields = matches[0].groups()
+        try:
+            values = [float(field) for field in fields[:-1]]
+        except ValueError:
+            raise DatasheetError(f"{relative(path)}: {name} is not a number: {fields}") from None
+        if not all(math.isfinite(value) and value >= 0 for value in values):
+            raise DatasheetError(f"{relative(path)}: {name} reads {fields}")
+        if len(values) == 2 and values[0] > values[1]:
+            raise DatasheetError(f"{relative(path)}: {name} runs from {values[0]} to {values[1]}")
+        least, most = (values[0], values[-1])
+        found[name] = (least, most, int(fields[-1]))
+    return found
+
+
+def interface_timing(latencies, edges):
+    """Timing of the sequencer's pins in us, least and most, with the run that gives each."""
+    to_ready = edges["ready rises"] * 1e6
+    rise, fall, release = (latencies[name] for name in (
+        "start rising to en rising", "start falling to en falling", "rst_n rising to en rising"))
+    least_low = latencies["least low time"][0]
+    bench = "logic bench"
+    cycle = f"cycle bench at {TYPICAL}, vin 0.34 V"
+    return [
+        ("en rising to track falling", (edges["track falls"] * 1e6,) * 2, cycle),
+        ("en rising to hold rising", (edges["hold rises"] * 1e6,) * 2, cycle),
+        ("en rising to ready rising", (to_ready,) * 2, cycle),
+        ("start rising to en and track rising", rise[:2], f"{bench}, {rise[2]} conversions"),
+        ("start rising to ready rising", (rise[0] + to_ready, rise[1] + to_ready),
+         f"{bench} and {cycle}"),
+        ("start falling to every output low", fall[:2], f"{bench}, {fall[2]} conversions"),
+        ("least time that start is low", (least_low, least_low),
+         f"{bench}, {latencies['least low time'][1]} lows that took en low"),
+        ("rst_n falling to every output low", None, "reset test"),
+        ("rst_n rising to en rising, start high", release[:2], f"{bench}, {release[2]} releases"),
+    ]
+
+
+# corner runs
+
+def statements(text):
+    """SPICE statements: comments and blank lines dropped, continuations joined, spaces single."""
+    found = []
+    for line in text.splitlines():
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and found:
+            found[-1] += " " + line[1:]
+        else:
+            found.append(line)
+    return [" ".join(statement.split()) for statement in found]
+
+
+def check_deck(deck, run):
+    """Every statement of the bench's deck, its title and includes aside, in the run's in order."""
+    deck = need_file(deck, "bench deck")
+    run = need_file(run, "deck of the run")
+    ours = [statement for statement in statements(deck.read_text().partition("\n")[2])
+            if not statement.lower().startswith(".include")]
+    theirs = iter(statements(run.read_text(errors="replace")))
+    for statement in ours:
+        if not any(other == statement for other in theirs):
+            raise DatasheetError(f"{relative(run)} was not run from {relative(deck)} as it is now: "
+                                 f"no {statement!r} in its order")
+
+
+def subcircuits(text):
+    """{name: statements} of every .subckt in a deck, with d_cosim's link names made equal."""
+    found = {}
+    name = None
+    for statement in statements(text):
+        words = statement.split()
+        if words[0].lower() == ".subckt":
+            name, body = words[1], []
+        if name is not None:
+            body.append(re.sub(r"\./cosim\d+", "./cosim", statement))
+            if words[0].lower() == ".ends":
+                found[name] = body
+                name = None
+    return found
+
+
+def check_subcircuits(run, reference):
+    """The subcircuits that a run and a sign-off run both define must be the same."""
+    ours = subcircuits(need_file(reference, "sign-off deck").read_text(errors="replace"))
+    theirs = subcircuits(need_file(run, "deck of the run").read_text(errors="replace"))
+    if "abide_hold" not in theirs or "abide_hold" not in ours:
+        raise DatasheetError(f"{relative(run)} or {relative(reference)} defines no abide_hold")
+    for name in sorted(set(ours) & set(theirs)):
+        if ours[name] != theirs[name]:
+            raise DatasheetError(f"{relative(run)} is of another circuit: its {name} differs "
+                                 f"from that of {relative(reference)}")
+
+
+def held_inputs(run, names):
+    """{name: vin} of the inputs that a supply bench's deck holds, from its .param lines."""
+    values = {}
+    for statement in statements(need_file(run, "deck of the run").read_text(errors="replace")):
+        if statement.lower().startswith(".param"):
+            for key, value in re.findall(r"\bv(\w+)\s*=\s*([-+0-9.eE]+)", statement):
+                if key in names:
+                    values[key] = float(value)
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise DatasheetError(f"{relative(run)}: no .param for "
+                             + ", ".join("v" + name for name in missing))
+    return {name: values[name] for name in names}
+
+
+BENCH_INPUTS = {"psrr": figures.HELD_INPUTS, "supply_step": figures.HELD_INPUTS,
+                "asleep": figures.SLEEP_INPUTS}
+
+
+def corner_run(runs, corner, bench, signoff, benches=ROOT / "benches"):
+    """The figures that one run of a corner bench printed, checked against its deck and data."""
+    folder = Path(runs) / corner / "spec" / bench / corner
+    if not folder.is_dir():
+        raise DatasheetError(f"{relative(folder)}: no such folder (no {bench} run at {corner})")
+    deck = folder / "run.sp"
+    check_deck(Path(benches) / f"{bench}.sp", deck)
+    check_subcircuits(deck, Path(signoff) / "spec" / "cycle" / f"{corner}_vin_0.34" / "run.sp")
+
+    data = need_file(folder / f"{bench}.dat", f"data of the {bench} run")
+    try:
+        with np.errstate(all="raise"):
+            computed = figures.BENCHES[bench](data)
+    except (figures.FigureError, FloatingPointError) as error:
+        raise DatasheetError(f"{relative(data)}: {error}") from None
+    post = folder / "post.log"
+    printed = read_printed(post, computed, f"figures of the {bench} run")
+    for name, value in computed.items():
+        if not math.isclose(value, printed[name], rel_tol=1e-5, abs_tol=1e-9):
+            raise DatasheetError(f"{relative(post)}: {name} = {printed[name]:.6g}, "
+                                 f"its data gives {value:.6g}")
+    return {"folder": folder, "data": data, "figures": printed,
+            "inputs": held_inputs(deck, BENCH_INPUTS[bench])}
+
+
+def corner_runs(runs, signoff, corners, cycles):
+    """Every corner bench at every corner, each of the sign-off's circuit and the RTL's timing."""
+    found = {bench: {} for bench in CORNER_BENCHES}
+    for corner in corners:
+        if not (Path(runs) / corner).is_dir():
+            raise DatasheetError(f"{relative(Path(runs) / corner)}: no such folder (no corner run "
+                                 f"at {corner})")
+        same_circuit(signoff, Path(runs) / corner, f"the corner run at {corner}")
+        for bench in CORNER_BENCHES:
+            run = corner_run(runs, corner, bench, signoff)
+            if runs_logic([run["folder"]], f"bench {bench}"):
+                conversion_edges(run["data"], cycles)
+            found[bench][corner] = run
+    return found
+
+
+def corners_run_name(folder):
+    if Path(folder).resolve() == (ROOT / "build" / "corners").resolve():
+        return "``make corners``"
+    return f"``signoff sim {CONFIG} {' '.join(CORNER_BENCHES)}`` at each corner"
+
+
+def rejection_curve(path, name):
+    """Supply rejection in dB of one held input over the sweep, as the psrr figures read it."""
+    try:
+        w = figures.Waves(path, scale="frequency")
+        ratio = np.abs(w.complex(f"v(vout{name})") / w.complex("v(vdd)"))
+    except figures.FigureError as error:
+        raise DatasheetError(str(error)) from None
+    if np.any(ratio <= 0) or not np.all(np.isfinite(ratio)):
+        raise DatasheetError(f"{relative(path)}: v(vout{name}) / v(vdd) is zero or not finite")
+    return w.scale, -20 * np.log10(ratio)
+
+
+def plot_input(run):
+    names = [name for name, vin in run["inputs"].items() if math.isclose(vin, PLOT_VIN)]
+    if len(names) != 1:
+        raise DatasheetError(f"{relative(run['folder'])}: no single input at {PLOT_VIN} V")
+    return names[0]
+
+
+def least_rejection(runs):
+    """(dB, Hz, corner, vin) of the least rejection over every corner and input."""
+    return min((run["figures"][f"worst_{name}_db"], run["figures"][f"worst_{name}_hz"], corner, vin)
+               for corner, run in runs.items() for name, vin in run["inputs"].items())
+
+
+def step_rows(runs):
+    """Each corner's response to the rail stepping up and down, the worst of the inputs."""
+    rows = []
+    for corner, run in runs.items():
+        for direction in ("up", "down"):
+            row = {"corner": corner, "direction": direction}
+            for kind, unit in (("peak", "mv"), ("shift", "mv"), ("settle", "us"),
+                               ("hn_shift", "mv")):
+                values = [run["figures"][f"{direction}_{kind}_{name}_{unit}"]
+                          for name in run["inputs"]]
+                row[f"{kind}_{unit}"] = max(values) if kind == "settle" else max(values, key=abs)
+            rows.append(row)
+    return rows
+
+
+def asleep_rows(runs, corners):
+    """The held sample while en is low, for each corner and input, in mV."""
+    rows = []
+    for corner, run in runs.items():
+        found = run["figures"]
+        for name, vin in run["inputs"].items():
+            row = {"corner": corner, "vin": vin, "vdd_mv": corners[corner]["vdd"] * 1e3,
+                   "held_mv": found[f"hn_held_{name}_mv"]}
+            for label in figures.SLEEP_TIMES:
+                row[f"hn_{label}"] = found[f"hn_change_{label}_{name}_mv"]
+                row[f"vout_{label}"] = found[f"vout_{label}_{name}_mv"]
+            rows.append(row)
+    return rows
+
+
 # plots
 
 def new_figure(rows=1):
@@ -732,6 +1070,18 @@ def plot_loop_gain(curves, run):
     for axis in (gain_axis, phase_axis):
         axis.grid(True, which="major", linewidth=0.4)
     gain_axis.set_title("Follower loop gain, 10 pF load", fontsize=9)
+    return finish(figure, run)
+
+
+def plot_rejection(curves, vin, run):
+    figure, (axis,) = new_figure()
+    for corner, (frequency, rejection) in curves.items():
+        axis.semilogx(frequency, rejection, color=CORNER_COLOURS.get(corner), label=corner)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("rejection (dB)")
+    axis.set_title(f"Supply rejection in hold, vin {vin:.2f} V", fontsize=9)
+    axis.grid(True, which="major", linewidth=0.4)
+    axis.legend(fontsize=7)
     return finish(figure, run)
 
 
@@ -850,6 +1200,162 @@ def characteristic_rows(entries):
     return rows
 
 
+def length(count):
+    return f"{count} cycle{'s' * (count != 1)} ({count * 1e6 / CLOCK_HZ:g} us)"
+
+
+def frequency_text(hz):
+    if hz >= 1e6:
+        return f"{hz / 1e6:g} MHz"
+    if hz >= 1e3:
+        return f"{hz / 1e3:g} kHz"
+    return f"{hz:g} Hz"
+
+
+def span(counts, scale=1, unit=""):
+    low, high = (count * scale for count in counts)
+    text = f"{low:g}" if low == high else f"{low:g} to {high:g}"
+    return f"{text} {unit}" if unit else text
+
+
+def interface_section(data):
+    signoff_run = f"signoff run {CONFIG}"
+    lines = heading("Digital interface", "-")
+    lines += [f"The sequencer (``{SEQUENCER}``) drives en, track and hold of the IP from the PMU's "
+              "clock, reset and start. Its pins are 1.2 V logic on vdd_dig, like en, track and "
+              "hold of the IP.", ""]
+    pins = [[name, direction, function.format(clock=frequency_text(CLOCK_HZ))]
+            for name, (direction, function) in SEQUENCER_PINS.items()]
+    lines += table(["Pin", "Direction", "Function"], pins)
+
+    period_us = 1e6 / CLOCK_HZ
+    rows = []
+    for name, times, source in data["timing"]:
+        if times is None:
+            rows.append([name, "none", "at once, without the clock", source])
+            continue
+        rows.append([name, span([time / period_us for time in times]),
+                     span(times, unit="us"), source])
+    lines += table(["Timing", "Clock cycles", "Time", "From"], rows)
+
+    least = data["latencies"]["least low time"][0]
+    lines += [f"start must stay low for at least {least:g} us ({least / period_us:g} cycles) for "
+              "en to fall before start rises again. A shorter low is either missed, and ready "
+              "stays high on the old sample, or it starts a whole new conversion. rst_n clears "
+              "every output at once without the clock, and the sequencer is released two clock "
+              "edges after rst_n rises.", ""]
+    lines += ["The cycle counts are the RTL's parameters (" + ", ".join(
+        f"{name} = {count}" for name, count in data["cycles"].items()) + "). The times from "
+              "start and rst_n are the least and most that the logic bench "
+              f"(row ``logic_bench``, ``{signoff_run}``, ``{relative(data['logic_log'])}``) "
+              "measured on the sequencer's RTL while it drove start at every phase of the clock, "
+              "tried lows of start shorter than the least low time in every state and asserted "
+              "reset in every state. The reset test in Icarus checks that every output is low "
+              "1 ns after rst_n falls.", ""]
+    return lines
+
+
+def power_down_section(data):
+    runs, corners = data["corner_runs"]["asleep"], data["corners"]
+    rows = asleep_rows(runs, corners)
+    lines = heading("Power-down", "-")
+    lines += ["With en low the bias opens the path from ibias, so every stage of the OTA is "
+              "off, and with track and hold low the sampling switch is open. " + data["sleep"], ""]
+
+    parked = max(abs(row["vout_100us"] - row["vdd_mv"]) for row in rows)
+    steps = [row["hn_10us"] for row in rows]
+    moved = []
+    for corner in runs:
+        changes = [row["hn_1ms"] for row in rows if row["corner"] == corner]
+        moved.append(f"{min(changes):+.3g} to {max(changes):+.3g} mV at {corner} "
+                     f"({corners[corner]['temp']:g} C)")
+    lines += ["When start falls, the sequencer drops en and hold together. vout parks at vdd and "
+              f"is within {parked:.2g} mV of it 100 us later at every corner. The hold node "
+              f"floats. It steps by {min(steps):+.3g} to {max(steps):+.3g} mV as en and hold "
+              f"fall, and 1 ms later it has moved by {listed(moved)} from its held value. The "
+              "sample is therefore not kept, and every conversion starts with track.", ""]
+
+    cells = []
+    for row in rows:
+        cells.append([row["corner"], f"{row['vin']:.2f}", f"{row['held_mv']:.1f}"]
+                     + [f"{row[f'hn_{label}']:+.2f}" for label in figures.SLEEP_TIMES]
+                     + [f"{row[f'vout_{label}']:.1f}" for label in figures.SLEEP_TIMES])
+    times = [label.replace("us", " us").replace("ms", " ms") for label in figures.SLEEP_TIMES]
+    lines += table(["Corner", "vin (V)", "hn held (mV)"]
+                   + [f"hn change, {time} (mV)" for time in times]
+                   + [f"vout, {time} (mV)" for time in times], cells)
+    lines += [f"The held value is read {figures.HELD_BEFORE * 1e6:g} us before en falls, and each "
+              "time is counted from en falling. These figures are those printed by the asleep "
+              f"bench on {data['sources']['asleep']} ({data['corners_run']}, "
+              f"``{relative(data['corners_path'])}``).", ""]
+    return lines
+
+
+def rejection_section(data):
+    psrr, steps = data["corner_runs"]["psrr"], data["corner_runs"]["supply_step"]
+    where = f"{data['corners_run']}, ``{relative(data['corners_path'])}``"
+    lines = heading("Supply rejection", "-")
+
+    first = next(iter(psrr.values()))["figures"]
+    at_1khz = [run["figures"][f"rejection_1khz_{name}_db"]
+               for run in psrr.values() for name in run["inputs"]]
+    least, least_hz, least_corner, least_vin = least_rejection(psrr)
+    lines += ["The supply rejection is the rail's small-signal swing over that of vout, in dB, "
+              f"swept from {frequency_text(first['band_low_hz'])} to "
+              f"{frequency_text(first['band_high_hz'])} in hold with en and hold high. Each "
+              "input is held through the 1 MOhm source with 10 pF on vout. hn floats in hold, "
+              "so the bench sets its DC point through an "
+              f"inductor that resonates with C_H near {first['fixture_hz']:.2g} Hz and loads hn "
+              f"by less than {figures.FIXTURE_SHARE * 100:g} % of C_H over the band. At 1 kHz the "
+              f"rejection is {min(at_1khz):.1f} to {max(at_1khz):.1f} dB over the corners and "
+              f"inputs, and its least is {least:.1f} dB at {least_hz / 1e3:.0f} kHz "
+              f"({least_corner}, vin {least_vin:.2f} V).", ""]
+    lines += [f".. figure:: {data['images']['rejection']}", "",
+              f"   Supply rejection in hold at vin {data['plot_vin']:.2f} V at each corner, psrr "
+              f"bench on {data['sources']['psrr']} ({where}).", ""]
+    spots = list(figures.REJECTION_SPOTS.items())
+    rows = []
+    for corner, run in psrr.items():
+        found = run["figures"]
+        for name, vin in run["inputs"].items():
+            rows.append([corner, f"{vin:.2f}"]
+                        + [f"{found[f'rejection_{label}_{name}_db']:.1f}" for label, _ in spots]
+                        + [f"{found[f'worst_{name}_db']:.1f}",
+                           f"{found[f'worst_{name}_hz'] / 1e3:.1f}"])
+    lines += table(["Corner", "vin (V)"]
+                   + [f"{frequency_text(frequency)} (dB)" for _, frequency in spots]
+                   + ["Least (dB)", "At (kHz)"], rows)
+    lines += [f"These figures are those printed by the psrr bench ({where}).", ""]
+
+    sizes = {abs(run["figures"]["first_step_mv"]) for run in steps.values()}
+    if len(sizes) != 1:
+        raise DatasheetError(f"the rail steps differ between corners: {sorted(sizes)} mV")
+    after = [run["figures"]["step_after_ready_us"] for run in steps.values()]
+    first_up = [corner for corner, run in steps.items() if run["figures"]["first_step_mv"] > 0]
+    first_down = [corner for corner in steps if corner not in first_up]
+    order = []
+    if first_up:
+        order.append(f"up at {listed(first_up)}")
+    if first_down:
+        order.append(f"down at {listed(first_down)}")
+    lines += [f"In the rail step bench the rail steps by {sizes.pop():g} mV in hold, "
+              f"{min(after):.0f} us after ready, and back again later. The first step goes "
+              f"{' and '.join(order)}. The peak is the largest excursion of vout from the "
+              f"straight line fitted to it over the {figures.STEP_BASELINE * 1e6:g} us before "
+              f"the step, the lasting shift is its distance from that line "
+              f"{figures.STEP_SPAN * 1e6:g} us after the step, and the settling time is the last "
+              f"time that vout is more than {figures.STEP_BAND * 1e3:g} mV from that shift. The "
+              "hn shift is the lasting shift of the hold node. Each is the worst of the three "
+              "held inputs.", ""]
+    rows = [[row["corner"], row["direction"], f"{row['peak_mv']:+.1f}", f"{row['shift_mv']:+.2f}",
+             f"{row['settle_us']:.1f}", f"{row['hn_shift_mv']:+.2f}"] for row in step_rows(steps)]
+    lines += table(["Corner", "Step", "Peak (mV)", "Lasting shift (mV)", "Settling (us)",
+                    "hn shift (mV)"], rows)
+    lines += [f"These figures are those printed by the supply_step bench on "
+              f"{data['sources']['supply_step']} ({where}).", ""]
+    return lines
+
+
 def document(data):
     report, core = data["report"], data["core"]
     commit, changes = data["tree"]
@@ -910,29 +1416,27 @@ def document(data):
         lines += [f"- ``{name}``: {text}" for name, text in data["unmeasured"].items()]
         lines += [""]
     lines += [f".. figure:: {data['images']['loop_gain']}", "",
-              f"   Loop gain of the follower at each corner (openloop bench, extracted OTA, "
-              f"``{signoff_run}``).", ""]
+              f"   Loop gain of the follower at each corner, openloop bench on "
+              f"{data['sources']['openloop']} (``{signoff_run}``).", ""]
 
     # conversion
     cycles, edges = data["cycles"], data["edges"]
-    period_us = 1e6 / CLOCK_HZ
+    rise = data["latencies"]["start rising to en rising"]
     lines += heading("Conversion", "-")
-    lines += ["The sequencer runs one conversion on the 100 kHz PMU clock. The first clock edge "
-              "that sees start high raises en and track together, so the buffer wakes while the "
-              "hold capacitor tracks the input. Track falls to take the sample, both switches "
-              "rest open for a cycle, and hold then ties the middle node of the T-switch to "
-              "vout. Ready rises one cycle later and stays high until start falls, which "
-              "returns every output low at the next edge.", ""]
-
-    def length(count):
-        return f"{count} cycle{'s' * (count != 1)} ({count * period_us:g} us)"
-
+    lines += [f"The sequencer runs one conversion on the {CLOCK_HZ / 1e3:g} kHz PMU clock. start "
+              f"passes a two-flop synchroniser, so en and track rise together {span(rise[:2])} us "
+              "after start rises, and the buffer wakes while the hold capacitor tracks the input. "
+              "Track falls to take the sample, both switches rest "
+              f"open for {length(cycles['GAP_CYCLES'])}, and hold then ties the middle node of "
+              f"the T-switch to vout. Ready rises {length(cycles['SETTLE_CYCLES'])} later and "
+              "stays high until start falls, and every output is low "
+              f"{span(data['latencies']['start falling to en falling'][:2])} us after that.", ""]
     states = [
-        ["IDLE", "until a clock edge sees start high", "0", "0", "0", "0"],
+        ["IDLE", "until the synchronised start is high", "0", "0", "0", "0"],
         ["TRACK", length(cycles["TRACK_CYCLES"]), "1", "1", "0", "0"],
         ["GAP", length(cycles["GAP_CYCLES"]), "1", "0", "0", "0"],
         ["SETTLE", length(cycles["SETTLE_CYCLES"]), "1", "0", "1", "0"],
-        ["READY", "until start falls", "1", "0", "1", "1"],
+        ["READY", "until the synchronised start is low", "1", "0", "1", "1"],
     ]
     lines += table(["State", "Length", "en", "track", "hold", "ready"], states)
     lines += [f"In the cycle bench at {TYPICAL} with vin 0.34 V, track falls "
@@ -940,15 +1444,12 @@ def document(data):
               f"and ready rises {edges['ready rises'] * 1e6:.1f} us after en. The wake-up "
               "itself is set by the bias, which charges from the 10 nA of ibias.", ""]
     lines += [f".. figure:: {data['images']['conversion']}", "",
-              f"   One conversion at {TYPICAL}, vin 0.34 V (cycle bench, ``{signoff_run}``).", ""]
+              f"   One conversion at {TYPICAL}, vin 0.34 V, cycle bench on "
+              f"{data['sources']['cycle']} (``{signoff_run}``).", ""]
 
-    # power-down
-    lines += heading("Power-down", "-")
-    sleep = data["sleep"]
-    lines += ["With en low the bias opens the path from ibias, so every stage of the OTA is "
-              "off, and with track and hold low the sampling switch is open. vout rests near "
-              "vdd and the hold node keeps no value, so every conversion starts from a fresh "
-              "sample. " + sleep, ""]
+    lines += interface_section(data)
+    lines += power_down_section(data)
+    lines += rejection_section(data)
 
     # mismatch
     lines += heading("Mismatch", "-")
@@ -965,7 +1466,8 @@ def document(data):
               f"{largest['corner']} with vin {largest['vin']:.2f} V, against the "
               f"{number(data['held_limit'])} mV that ``held_error`` allows.", ""]
     lines += [f".. figure:: {data['images']['mismatch']}", "",
-              f"   Held error over mismatch at {TYPICAL} (hold bench, ``make mc``).", ""]
+              f"   Held error over mismatch at {TYPICAL}, hold bench on "
+              f"{data['sources']['mismatch']} (``make mc``).", ""]
 
     # model
     model, summary = data["model"], data["record"]
@@ -984,8 +1486,22 @@ def document(data):
               f"{model['circuit_wake_us']:.1f} us and the model {model['model_wake_us']:.1f} us, "
               f"an error of {model['wake_error_pct']:+.1f} %.", ""]
     lines += [f".. figure:: {data['images']['model_wake']}", "",
-              f"   Wake-up of the model and the transistors at {TYPICAL} (model bench, "
-              f"{data['model_run']}).", ""]
+              f"   Wake-up at {TYPICAL} of the real-number model and of the transistors on "
+              f"{data['sources']['model']}, model bench ({data['model_run']}).", ""]
+    decay = model["parameters"]["BIAS_DECAY_S"]
+    lines += ["While en is low the sleep clamps pull every bias line to its rail, so after a "
+              "sleep of a few microseconds the bias starts cold again. The model drains its bias "
+              f"charge with the time constant BIAS_DECAY_S ({decay * 1e9:.3g} ns at {TYPICAL}) "
+              f"and keeps under 1 % of it {decay * math.log(100) * 1e6:.2g} us after en falls. "
+              "The model bench compares its wake-up with that of the transistors after en and "
+              "track fall together and rise again, with the same measure:", ""]
+    wakes = [["first, from a drained bias", f"{model['circuit_wake_us']:.1f}",
+              f"{model['model_wake_us']:.1f}", f"{model['wake_error_pct']:+.1f}"]]
+    for sleep, wake in model["sleeps"].items():
+        wakes.append([f"after {sleep} us asleep", f"{wake['circuit_us']:.1f}",
+                      f"{wake['model_us']:.1f}", f"{wake['error_pct']:+.1f}"])
+    lines += table(["Wake-up", "Transistors (us)", "Model (us)", "Model against transistors (%)"],
+                   wakes)
     record = summary["figures"]
     lines += [f"``make model`` runs the model through a transfer of "
               f"{int(record['conversions'][0])} inputs from 0.30 to 0.38 V and "
@@ -1003,8 +1519,9 @@ def document(data):
                    [[label, number(record[name][0]), number(record[name][1]), unit]
                     for name, (label, unit) in labels.items()])
     lines += [f".. figure:: {data['images']['held_error']}", "",
-              "   Held error against the input, the model's transfer as a line and the "
-              f"transistors' hold runs as points (``make model`` and ``{signoff_run}``).", ""]
+              "   Held error against the input, the real-number model's transfer as a line "
+              f"(``make model``) and the hold runs on {data['sources']['hold']} as points "
+              f"(``{signoff_run}``).", ""]
 
     # layout
     lines += heading("Layout", "-")
@@ -1026,7 +1543,9 @@ def document(data):
               f"``{relative(core['path'])}``",
               f"- ``make mc``: ``{relative(data['mc_path'])}``",
               f"- model bench: {data['model_run']}, ``{relative(model['folder'])}``",
-              f"- ``make model``: ``{relative(summary['path'])}``", ""]
+              f"- ``make model``: ``{relative(summary['path'])}``",
+              f"- {data['corners_run']}: ``{relative(data['corners_path'])}``, the "
+              f"{listed(list(CORNER_BENCHES))} benches at {listed(list(data['corners']))}", ""]
     return "\n".join(lines)
 
 
@@ -1114,6 +1633,10 @@ def gather(args):
     data["cycles"] = sequencer_cycles(ROOT / SEQUENCER)
     data["waves"], data["start"], data["edges"] = conversion_edges(
         signoff / "spec" / "cycle" / f"{TYPICAL}_vin_0.34" / "cycle.dat", data["cycles"])
+    sequencer_ports(ROOT / SEQUENCER)
+    data["logic_log"] = signoff / "spec" / "logic" / TYPICAL / "logic" / "tb_sequencer.log"
+    data["latencies"] = logic_latencies(data["logic_log"])
+    data["timing"] = interface_timing(data["latencies"], data["edges"])
     data["points"] = held_points(config_rows, values, signoff, corners)
 
     data["mc_path"] = Path(args.mc)
@@ -1125,6 +1648,27 @@ def gather(args):
     data["model"] = model_run(model_folder, signoff)
     data["model_run"] = model_run_name(model_folder, signoff)
     data["record"] = model_summary(args.record, model_folder / "model_params.svh")
+
+    data["corners_path"] = Path(args.corners)
+    data["corners_run"] = corners_run_name(args.corners)
+    data["corner_runs"] = corner_runs(args.corners, signoff, corners, data["cycles"])
+    psrr = data["corner_runs"]["psrr"]
+    names = {plot_input(run) for run in psrr.values()}
+    if len(names) != 1:
+        raise DatasheetError(f"the psrr runs hold {PLOT_VIN} V on different inputs")
+    name = names.pop()
+    data["plot_vin"] = next(iter(psrr.values()))["inputs"][name]
+    data["rejection"] = {corner: rejection_curve(run["data"], name) for corner, run in psrr.items()}
+
+    data["sources"] = {
+        bench: netlist_words(bench_runs(signoff, bench), f"bench {bench}")
+        for bench in ("openloop", "cycle", "hold")}
+    data["sources"]["mismatch"] = netlist_words(
+        bench_runs(Path(args.mc) / TYPICAL, "hold"), f"make mc at {TYPICAL}")
+    data["sources"]["model"] = netlist_words([model_folder], "the model bench", logic=False)
+    for bench, runs in data["corner_runs"].items():
+        data["sources"][bench] = netlist_words([run["folder"] for run in runs.values()],
+                                               f"bench {bench}")
     return data
 
 
@@ -1140,6 +1684,9 @@ def main(argv):
                                         "(default SIGNOFF/spec/model/tt)")
     parser.add_argument("--record", default=str(ROOT / "build/model/record"),
                         help="make model record (default %(default)s)")
+    parser.add_argument("--corners", default=str(ROOT / "build/corners"),
+                        help="make corners runs, one folder for each corner "
+                             "(default %(default)s)")
     parser.add_argument("--out", default=str(ROOT / "doc"),
                         help="folder for datasheet.rst and its plots (default %(default)s)")
     args = parser.parse_args(argv[1:])
@@ -1150,6 +1697,8 @@ def main(argv):
         signoff_run = f"signoff run {CONFIG}"
         images = {
             "loop_gain": plot_loop_gain(data["curves"], signoff_run),
+            "rejection": plot_rejection(data["rejection"], data["plot_vin"],
+                                        data["corners_run"].replace("``", "")),
             "conversion": plot_conversion(data["waves"], data["start"], signoff_run),
             "mismatch": plot_mismatch(data["samples"], "make mc"),
             "model_wake": plot_model_wake(data["model"]["folder"], data["model"],
