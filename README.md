@@ -166,7 +166,9 @@ below vdd and mid at 47, 44 and 45 mV below vdd at tt, slow and fast. That puts 
 junction at most 142 mV forward (row `sleep_forward_bias`), with 0.02 pA through it at tt and
 0.9 pA at fast, so no well passes 0.23 V. At 0 C these currents are femtoamperes, and the supply
 bench gives the two wells start hints for Newton's method, which converges to the same state from
-other starts. The held sample is not kept while en is low. The asleep bench (`make corners`) takes the IP to
+other starts.
+
+The held sample is not kept while en is low. The asleep bench (`make corners`) takes the IP to
 ready, drops start and reads hn and vout for 1 ms with en low: vout parks at vdd within 10 us at tt
 and fast and within about 100 us at slow, and hn steps up by 8 to 10 mV as en falls. It then
 stays within about 2.5 mV of that over 1 ms at tt and slow, while at fast (70 C) it climbs
@@ -506,7 +508,9 @@ The project needs `signoff`, the sign-off command installed on the design machin
 itself with it alone: only a last line of SIGNOFF PASS is signed off. `signoff/ota.toml` (the
 drawn core) and `signoff/abide_hold.toml` (every row of the specification and the project's own)
 both end in SIGNOFF PASS. `signoff/pending` keeps the project's one open item with its reason:
-the noise over its share (a stretch row).
+the noise over its share (a stretch row). The benches psrr, supply_step and asleep have no rows,
+because no limit is set for their figures, so `signoff run` notes them as not run; `make corners`
+runs them at the three corners for the README and the datasheet.
 
 Each configuration plants faults in a copy of the project, and each is caught:
 
@@ -553,7 +557,7 @@ make check        # tests, signoff run on each configuration, then signoff/pendi
 | `make model` | the model bench at tt, then the model's transfer and 1,000 conversions into `build/model/record/` |
 | `make logic` | the sequencer's Verilator bench around the model and the Icarus reset test, into `build/logic/` |
 | `make flow` | the sequencer through the ORFS flow and its slack and violations, into `build/flow/` |
-| `make datasheet` | writes `doc/datasheet.rst` and its plots from the last `make signoff`, `make mc` and `make model`, and fails on a missing run or on a sign-off report of other sources |
+| `make datasheet` | writes `doc/datasheet.rst` and its plots from the last `make signoff`, `make mc`, `make model` and `make corners`, and fails on a missing run or on runs of other sources |
 | `make check` | the test command of CI: the project's tests, then `signoff run` on each configuration, then prints `signoff/pending` |
 
 `make test` and `make signoff` run the two halves of `make check`. CI (`.ci/run`) installs what
@@ -605,7 +609,7 @@ The conversion benches (cycle, hold, droop) run the sequencer in ngspice through
 (Icarus), with bridges at vdd_dig and 5 ns edges, vin through 1 MOhm, ibias from a kit pMOS
 mirror leg that turns off with en, and 10 pF on vout. hn starts at 0 V, the far end from every
 input. `benches/figures.py` reads each bench's output and prints its figures; its tests are in
-`tests/test_figures.py` and `tests/test_noise_figures.py`, and those of `benches/mc.py` and
+`tests/test_figures.py`, `tests/test_noise_figures.py` and `tests/test_psrr_figures.py`, and those of `benches/mc.py` and
 `layout/rules.py` in `tests/test_mc.py` and `tests/test_layout_rules.py`, and the parallel layout builds in `tests/test_layout_builds.py`. The model bench, the
 model's equations and `model/record.py` are tested in `tests/test_model_bench.py`, the logic
 bench's count in `tests/test_logic_bench.py`, `flow/figures.py` in `tests/test_flow_figures.py`
