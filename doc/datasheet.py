@@ -850,7 +850,7 @@ def interface_timing(latencies, edges):
          f"{bench} and {cycle}"),
         ("start falling to every output low", fall[:2], f"{bench}, {fall[2]} conversions"),
         ("least time that start is low", (least_low, least_low),
-         f"{bench}, {latencies['least low time'][1]} lows that took en low"),
+         f"{bench}, {latencies['least low time'][2]} lows that took en low"),
         ("rst_n falling to every output low", None, "reset test"),
         ("rst_n rising to en rising, start high", release[:2], f"{bench}, {release[2]} releases"),
     ]

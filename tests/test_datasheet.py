@@ -195,7 +195,7 @@ def test_interface_timing():
     assert timing["start rising to en and track rising"] == ((20.0, 30.0), "logic bench, 5 conversions")
     assert timing["start rising to ready rising"][0] == pytest.approx((120.0, 130.0))
     assert timing["start falling to every output low"] == ((21.0, 29.0), "logic bench, 4 conversions")
-    assert timing["least time that start is low"][0] == (30.0, 30.0)
+    assert timing["least time that start is low"] == ((30.0, 30.0), "logic bench, 2 lows that took en low")
     assert timing["rst_n falling to every output low"] == (None, "reset test")
     assert timing["rst_n rising to en rising, start high"][0] == (40.0, 50.0)
     assert datasheet.span((2, 3), 10, "us") == "20 to 30 us"
