@@ -1,11 +1,13 @@
 """Tests of the supply-rejection, supply-step and sleep figures of benches/figures.py."""
 
+import functools
 import math
 
 import numpy as np
 import pytest
 
-from test_figures import figures, refuses, write_waves
+import test_figures
+from test_figures import figures, pwl, refuses, time_grid, write_waves
 
 
 def write_case(folder, case):
@@ -30,25 +32,8 @@ def garble(folder, name):
     return middle + 1
 
 
-def pwl(t, *knots):
-    times, values = zip(*knots)
-    return np.interp(t, times, values)
-
-
-def time_grid(stop, step, *knots):
-    """Uniform grid that also holds every knot, so the script's interpolation is exact."""
-    grid = np.unique(np.round(np.concatenate((np.arange(0, stop + step / 2, step), knots)), 12))
-    return grid[grid <= stop * (1 + 1e-9)]
-
-
-def logic(t, *edges, high=1.2, ramp=10e-9):
-    knots = [(0.0, 0.0)]
-    level = 0.0
-    for when in edges:
-        knots.append((when - ramp / 2, level))
-        level = high - level
-        knots.append((when + ramp / 2, level))
-    return pwl(t, *knots)
+# logic with the bridges' 10 ns edges
+logic = functools.partial(test_figures.logic, ramp=10e-9)
 
 
 def ramps(*edges, ramp=10e-9):
