@@ -481,7 +481,9 @@ runs three copies of the sequencer with start X, 0 and 1 through reset and fails
 a flop or an output from the first assertion on. With `logic/model_test.sv` (see Model), the
 bench prints the sum of the failed checks of the three as `failures`. In the sign-off run it
 made 19,306 checks and 401 conversions with a settling check, and 30 of the short lows were
-missed and 190 seen.
+missed and 190 seen. It also measured the latencies that the datasheet gives: start rising to en
+rising 20 to 30 us over 368 conversions, start falling to en falling 20 to 30 us over 337, and
+rst_n rising to en rising with start held high 40 to 50 us over 33 releases.
 
 `flow/run.sh` (the flow bench, `make flow`) takes the sequencer through the stock ORFS flow for
 ihp-sg13g2 with the slow and fast Liberty corners (CORNERS = slow fast), a 5 % derate in
@@ -561,8 +563,8 @@ make check        # tests, signoff run on each configuration, then signoff/pendi
 | `make check` | the test command of CI: the project's tests, then `signoff run` on each configuration, then prints `signoff/pending` |
 
 `make test` and `make signoff` run the two halves of `make check`. CI (`.ci/run`) installs what
-the project uses and calls `make check`. Two runs on clean clones of commit 16c1666 with 8 cores
-and an empty HOME took 3 min 9 s and 2 min 54 s. `make corners` and `make crossings` fail when any row,
+the project uses and calls `make check`. A run on a clean clone of commit 519065d with 8 cores
+and an empty HOME took 3 min 7 s (342 tests, then both configurations). `make corners` and `make crossings` fail when any row,
 stretch rows too, is missed, after every corner has run. The datasheet (`doc/datasheet.rst`) is
 written by `make datasheet` from the runs that it names, and is committed with its plots.
 
