@@ -71,6 +71,17 @@ def write_waves(path, scale_name, scale, vectors, digits=8):
     path.write_text("\n".join(lines) + "\n")
 
 
+def garble(path, field, text):
+    """Put text in one field of the middle line of a wave file; the line's number."""
+    lines = path.read_text().splitlines()
+    middle = len(lines) // 2
+    fields = lines[middle].split()
+    fields[field] = text
+    lines[middle] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    return middle + 1
+
+
 def cut(files, name, t_max):
     """Drop the samples of one wave file after t_max."""
     scale_name, t, vectors = files[name]
@@ -738,14 +749,8 @@ def test_refuses_missing_column(tmp_path, bench):
 def test_refuses_garbled_line(tmp_path, bench):
     build, name, _ = CASES[bench]
     write_case(tmp_path, build())
-    path = tmp_path / name
-    lines = path.read_text().splitlines()
-    middle = len(lines) // 2
-    fields = lines[middle].split()
-    fields[1] = "1.2.3"
-    lines[middle] = " ".join(fields)
-    path.write_text("\n".join(lines) + "\n")
-    assert f"line {middle + 1}" in refuses(bench, tmp_path)
+    line = garble(tmp_path / name, 1, "1.2.3")
+    assert f"line {line}" in refuses(bench, tmp_path)
 
 
 @pytest.mark.parametrize("bench", CASES)

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 import test_figures
-from test_figures import figures, pwl, refuses, time_grid, write_waves
+from test_figures import figures, garble, pwl, refuses, time_grid, write_waves
 
 
 def write_case(folder, case):
@@ -19,17 +19,6 @@ def cut(case, stop):
     name, (scale_name, t, vectors) = case
     keep = t <= stop
     return name, (scale_name, t[keep], {k: v[keep] for k, v in vectors.items()})
-
-
-def garble(folder, name):
-    path = folder / name
-    lines = path.read_text().splitlines()
-    middle = len(lines) // 2
-    fields = lines[middle].split()
-    fields[2] = "0.3.4"
-    lines[middle] = " ".join(fields)
-    path.write_text("\n".join(lines) + "\n")
-    return middle + 1
 
 
 # logic with the bridges' 10 ns edges
@@ -342,7 +331,7 @@ def test_refuses_garbled_line(tmp_path, bench):
     build, _ = CASES[bench]
     case = build()
     write_case(tmp_path, case)
-    line = garble(tmp_path, case[0])
+    line = garble(tmp_path / case[0], 2, "0.3.4")
     assert f"line {line}" in refuses(bench, tmp_path)
 
 
