@@ -422,13 +422,14 @@ from the sign-off run:
 
 The circuit's sleep state converges at every corner, so its wake-up runs start from it. The sleep
 clamps pull every bias line to its rail as soon as en falls (vbn, vbp, vg1 and vg2 are there
-within 0.25 us at tt, 3.1 us at slow and 0.1 us at fast in `ip_sleep.sp`), so after 10 us of
+within 0.25 us at tt, 3.1 us at slow and 0.1 us at fast in `ip_sleep.sp`, read from the model
+bench's waveforms through `signoff sim` at each corner), so after 10 us of
 sleep the bias starts cold again, and the model, whose bias drains with the measured
-BIAS_DECAY_S, keeps nothing either. Before the clamps the circuit kept its bias lines through a
-short sleep and woke in 47.7 us at tt after 10 us asleep, and a model without memory of sleep
-was 38 % late there. What the circuit keeps now is the hold node: the sample, about 10 mV more
-from the switches turning off, and a slow drift (350.9 mV after 100 us at tt from a 340 mV sample,
-367 mV at fast). It therefore wakes 1.5 to 2.1 us later after a sleep than from the benches'
+BIAS_DECAY_S, keeps nothing either. The review of the landed IP had read, on the circuit before
+the clamps, a wake-up of 47.7 us at tt after 10 us asleep against 65.8 us for a model without
+memory of sleep (a run of that circuit, not repeated on this one). What the circuit keeps now is
+the hold node: the sample, about 10 mV more from the switches turning off, and a slow drift
+(350.9 mV after 100 us at tt from a 340 mV sample, 367 mV at fast, in the same runs). It therefore wakes 1.5 to 2.1 us later after a sleep than from the benches'
 cold start, whose hold node starts at 0 V. A cold start with hn at 0.35 V (a study deck outside
 the project's benches, tt) takes 71.29 us, the same as after a sleep. The model leaves out vout's
 slower return to vdd at slow, where it is still 10 mV below vdd 10 us after en falls, about 0.5 %
