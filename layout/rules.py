@@ -1,4 +1,5 @@
-"""Two of the SG13G2 rules measured on a drawn layout (LU.b, wide-metal spacing), and n-well junction capacitance."""
+"""Two of the SG13G2 rules measured on a drawn layout (LU.b, wide-metal spacing), layer densities with the
+no-fill marking, and n-well junction capacitance."""
 
 import math
 from pathlib import Path
@@ -16,6 +17,17 @@ WIDE_RULES = [
     *[(f"M{n}.e", layer, 0.39, 1.0, 0.24) for n, layer in ((2, (10, 0)), (3, (30, 0)), (4, (50, 0)), (5, (67, 0)))],
     *[(f"M{n}.f", layer, 10.0, 10.0, 0.6) for n, layer in ((2, (10, 0)), (3, (30, 0)), (4, (50, 0)), (5, (67, 0)))],
     ("TM2.bR", (134, 0), 5.0, 50.0, 5.0),
+]
+
+# global density: layer, drawn layer, least and most percent (AFil.g and .g1, GFil.g, Mn.j and .k,
+# TM1.c and .d, TM2.c and .d), and the marking that keeps the kit's fill off it
+NO_FILL = 23  # Activ and GatPoly: datatype 23 of the layer
+NO_METAL_FILL = (160, 0)  # NoMetFiller, which the Metal and TopMetal fill scripts leave empty
+DENSITY = [
+    ("Activ", (1, 0), 35, 55, (1, NO_FILL)), ("GatPoly", (5, 0), 15, None, (5, NO_FILL)),
+    *[(f"Metal{n}", layer, 35, 60, NO_METAL_FILL)
+      for n, layer in ((1, (8, 0)), (2, (10, 0)), (3, (30, 0)), (4, (50, 0)), (5, (67, 0)))],
+    ("TopMetal1", (126, 0), 25, 70, NO_METAL_FILL), ("TopMetal2", (134, 0), 25, 70, NO_METAL_FILL),
 ]
 
 # ddnwpsub (diodes.lib) at xd = 0: area, sidewall and corner terms as (C0, grading, built-in volts)
@@ -42,6 +54,13 @@ def read(path):
     if len(tops) != 1:
         raise LayoutError(f"{path}: {len(tops)} top cells, expected one")
     return layout, tops[0]
+
+
+def write(layout, path):
+    """Write a GDS without time stamps, so that the same source always gives the same file."""
+    options = db.SaveLayoutOptions()
+    options.gds2_write_timestamps = False
+    layout.write(str(path), options)
 
 
 def shapes(layout, cell, layer):
@@ -124,6 +143,47 @@ def check(layout, cell):
         figure = f"nothing within {space + 1:g} um" if closest is None else f"closest {closest:.3f} um, {violations} below"
         rows.append((rule, f"{figure} (width > {width:g}, run > {run:g})", f"{space:g} um", violations == 0))
     return rows
+
+
+def mark_no_fill(layout, cell, boxes):
+    """Draw the kit's no-fill marking over each DBox: Activ and GatPoly on datatype 23, the metals on NoMetFiller.
+
+    The metals take NoMetFiller rather than their own datatype 23, because Magic reads the latter
+    as obstructions that hide the wiring's capacitance from its extraction. Magic reads Activ's
+    marking as an obstruction on the plane that also holds poly, where it cuts every gate outside
+    the diffusion from its contact, so GatPoly outside Activ is left out of that marking (no Activ
+    fill lands on poly anyway).
+    """
+    area = db.Region()
+    for each in boxes:
+        area.insert(each.to_itype(layout.dbu))
+    area.merge()
+    poly = shapes(layout, cell, (5, 0)) - shapes(layout, cell, ACTIV)
+    for layer in sorted({marking for *_, marking in DENSITY}):
+        kept = area - poly if layer == (1, NO_FILL) else area
+        cell.shapes(layout.layer(*layer)).insert(kept)
+
+
+def densities(layout, cell):
+    """For each density layer: (name, percent of the cell's box drawn, percent marked no-fill, least, most)."""
+    box_area = cell.bbox().area()
+    if box_area == 0:
+        raise LayoutError(f"cell {cell.name} is empty")
+    rows = []
+    for name, layer, least, most, marking in DENSITY:
+        drawn = shapes(layout, cell, layer).area()
+        marked = shapes(layout, cell, marking).area()
+        rows.append((name, 100 * drawn / box_area, 100 * marked / box_area, least, most))
+    return rows
+
+
+def density_lines(layout, cell):
+    """The densities as printed lines, each beside the kit's global range."""
+    lines = []
+    for name, drawn, marked, least, most in densities(layout, cell):
+        bounds = f"{least} to {most} %" if most is not None else f"at least {least} %"
+        lines.append(f"density {name:<10} drawn {drawn:5.1f} %, no-fill {marked:5.1f} %, global {bounds}")
+    return lines
 
 
 def well_junction_farads(area, perimeter, volts):

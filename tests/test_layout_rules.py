@@ -153,3 +153,60 @@ def test_well_junction_capacitance():
     assert rules.well_junction_farads(4.2 * 11.5, 2 * (4.2 + 11.5), 0.34) == pytest.approx(20.50e-15, abs=0.02e-15)
     assert rules.well_junction_farads(4.2 * 11.5, 2 * (4.2 + 11.5), 0.0) > rules.well_junction_farads(
         4.2 * 11.5, 2 * (4.2 + 11.5), 0.34)
+
+
+# densities and the no-fill marking
+
+def test_densities_known(tmp_path):
+    # a 10 x 10 um cell: Metal1 over a quarter, Metal2 over a tenth, no-fill on the left half
+    path = write(tmp_path / "density.gds", [(ACTIV, 0, 0, 10, 10), (METAL1, 0, 0, 5, 5), (METAL2, 0, 0, 1, 10),
+                                           (METAL2, 0, 5, 1, 6)])
+    layout, cell = rules.read(path)
+    rules.mark_no_fill(layout, cell, [db.DBox(0, 0, 5, 10)])
+    rows = {name: (drawn, marked) for name, drawn, marked, *_ in rules.densities(layout, cell)}
+    assert rows["Activ"] == pytest.approx((100, 50))
+    assert rows["Metal1"] == pytest.approx((25, 50))
+    assert rows["Metal2"] == pytest.approx((10, 50))
+    assert rows["Metal3"] == pytest.approx((0, 50))
+    assert rows["TopMetal2"] == pytest.approx((0, 50))
+
+
+def test_no_fill_layers(tmp_path):
+    # metals on NoMetFiller only; Activ's marking leaves out the poly outside Activ, GatPoly's keeps it
+    path = write(tmp_path / "marking.gds", [(ACTIV, 0, 0, 4, 4), ((5, 0), 1, -2, 2, 6)])
+    layout, cell = rules.read(path)
+    rules.mark_no_fill(layout, cell, [db.DBox(-1, -1, 5, 5)])
+    marked = {layer: rules.shapes(layout, cell, layer).area() * layout.dbu ** 2
+              for layer in [(1, 23), (5, 23), (160, 0), (8, 23), (30, 23), (126, 23)]}
+    assert marked[(160, 0)] == pytest.approx(36)
+    assert marked[(5, 23)] == pytest.approx(36)
+    assert marked[(1, 23)] == pytest.approx(36 - 2)  # poly from y = -1 to 0 and 4 to 5
+    assert marked[(8, 23)] == marked[(30, 23)] == marked[(126, 23)] == 0
+
+
+def test_densities_of_an_empty_cell_fail(tmp_path):
+    layout = db.Layout()
+    cell = layout.create_cell("empty")
+    with pytest.raises(rules.LayoutError):
+        rules.densities(layout, cell)
+
+
+def test_density_lines(tmp_path):
+    path = write(tmp_path / "lines.gds", [(ACTIV, 0, 0, 10, 10), (METAL1, 0, 0, 5, 5)])
+    layout, cell = rules.read(path)
+    lines = rules.density_lines(layout, cell)
+    assert lines[0] == "density Activ      drawn 100.0 %, no-fill   0.0 %, global 35 to 55 %"
+    assert lines[1].endswith("global at least 15 %")
+    assert lines[2].startswith("density Metal1     drawn  25.0 %")
+
+
+def test_written_without_time_stamps(tmp_path):
+    # BGNLIB (record type 0x0102) follows the 6-byte HEADER, and its 12 dates are all zero
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("case")
+    cell.shapes(layout.layer(*METAL1)).insert(db.DBox(0, 0, 1, 1))
+    rules.write(layout, tmp_path / "case.gds")
+    data = (tmp_path / "case.gds").read_bytes()
+    assert data[6:10] == bytes.fromhex("001c0102")
+    assert data[10:34] == bytes(24)
