@@ -1,37 +1,25 @@
 #!/usr/bin/env python3
 """Layout of the abide-hold OTA core as one flat cell `ota`: ota.py OUT.gds [PICTURE.png]."""
 
-import atexit
-import os
-import shutil
 import sys
-import tempfile
 from pathlib import Path
 
-KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout"
-os.environ["KLAYOUT_PATH"] = str(KIT)
-sys.path += [str(KIT / "python"), str(KIT / "python" / "pycell4klayout-api" / "source" / "python")]
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-# The PCell library writes every preprocessed PCell to a fixed name in tempfile.gettempdir() and
-# deletes it after loading, so two builds at once can delete each other's file. We give every build
-# its own folder to avoid that.
-tempfile.tempdir = tempfile.mkdtemp(prefix="ota_pcells_")
-atexit.register(shutil.rmtree, tempfile.tempdir, True)
+import kit  # noqa: E402
+
+kit.load_pcells("ota_pcells_")
 
 import klayout.db as db  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
 import rules  # noqa: E402
 
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
-    "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0), "Via3": (49, 0),
-    "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
-}
-LABEL = 25  # text purpose on every metal
+LAYERS, PIN, LABEL = kit.LAYERS, kit.PIN, kit.LABEL
 PITCH = 0.6  # trunks and bus tracks, 0.3 um wires
-BOTTOM, TOP = 0.0, 54.6  # first rows of the two blocks of columns
+BOTTOM, TOP = 0.0, 56.4  # first rows of the two blocks of columns
 BUS_Y = 45.4  # first bus track, in the band between the blocks
+RAIL = 1.2  # width of the vdd and vss rails
+PIN_SIDE = 0.6  # pin of a signal port, square
+FILL_MARGIN = 1.0  # no-fill marking around a matched group
 WELL_VOLTS = 0.34  # reverse bias of the signal wells at mid input
 LOGIC = {"en", "enb_b", "enb_i", "enb_s"}
 
@@ -50,7 +38,7 @@ CHANNELS = {
                  ("vdd", "R"), ("en", "R")]),
     "cb2": (9.2, [("enb_b", "L"), ("enb_i", "L"), ("enb_s", "L"), ("vbp", "L"), ("s12", "L"), ("vdd", "R")]),
     "chm": (20.4, [("vbp", "L"), ("n2", "L"), ("n2", "R"), ("vbp", "R")]),
-    "ch3": (30.6, [("vdd", "L"), ("vdd", "R"), ("sp", "R"), ("inn", "R"), ("inp", "R")]),
+    "ch3": (30.6, [("vdd", "L"), ("vdd", "R"), ("sp", "R"), ("vss", "R"), ("inp", "R"), ("vss", "R"), ("inn", "R")]),
     "cr": (51.2, [("vbn", "L"), ("vbp", "L"), ("vg1", "L"), ("vg2", "L"), ("nd", "L"), ("n1", "L"), ("vdd", "L"),
                   ("n1", "R"), ("vg1", "R"), ("nd", "R"), ("vg2", "R"), ("ns", "R"), ("sp", "R")]),
     "ch5": (71.6, [("sp", "L"), ("vdd", "L")]),
@@ -60,11 +48,21 @@ CHANNELS = {
     "ce": (90.1, [("vss", "L"), ("s8", "L"), ("s10", "L"), ("en", "L"), ("enb_s", "L")]),
 }
 
-# bus tracks, y = BUS_Y + PITCH * track; nets on one track do not overlap. The logic lines are
+# bus tracks at PITCH, the two rails wider; nets on one track do not overlap. The logic lines are
 # at the bottom of the band and the signal nodes at the top, with the rails and biases between.
-BUS = {"en": 0, "enb_s": 1, "enb_i": 2, "vss": 3, "vdd": 4, "vbn": 5, "out": 5, "vbp": 6, "s8": 6, "ns": 7,
-       "s10": 7, "sp": 8, "n2": 9, "enb_b": 10, "vg1": 10, "n7": 10, "s12": 11, "vg2": 11, "nd": 12, "n1": 13}
-PORTS = ["vdd", "vss", "ibias", "en", "inp", "inn", "out"]
+BUS = {"en": 0, "enb_s": 1, "enb_i": 2, "vss": 3, "vdd": 4, "vbn": 5, "out": 5, "vbp": 6, "s8": 6, "ibias": 6,
+       "ns": 7, "s10": 7, "sp": 8, "n2": 9, "enb_b": 10, "vg1": 10, "n7": 10, "s12": 11, "vg2": 11, "nd": 12,
+       "n1": 13}
+RAILS = ("vss", "vdd")
+
+# Pins on Metal3, at the edges given. inp, inn and out leave at the top in that order, inp between
+# two vss shields. The rails run from the left edge to the right edge, with a pin at each end.
+PORTS = {"vdd": ("left", "right"), "vss": ("left", "right"), "ibias": ("left",), "en": ("left",),
+         "inp": ("top",), "inn": ("top",), "out": ("top",)}
+
+# matched groups kept free of fill, from first to last device with the dummies beside them
+MATCHED = [("M11A", "M11B"), ("M3A", "M3B"), ("M5A", "M5C"), ("M5D", "M5F"), ("M2A", "M2B"), ("M1A", "M1B"),
+           ("M9A", "M9H"), ("M10A", "M10D")]
 
 # columns: x of the left end, first y, mirrored (sources right), device, n-well, row gap,
 # channels left and right, rows (name, w, l, source, gate, drain); "ptap" and "ntap" rows are ties
@@ -152,6 +150,7 @@ top = layout.create_cell("ota")
 trunks = {}  # (channel, index): y of everything attached
 bus_anchors = {}  # net: x of trunks and Metal4 drops on its bus line
 signal_wells = []  # (device, net, a point inside)
+placed = []  # rows of each column: (name, box of device, gate contact and own well)
 
 
 def box(name, x1, y1, x2, y2):
@@ -163,11 +162,7 @@ def cut(name, x, y, size=0.19):
 
 
 def pcell(name, trans, **params):
-    values = {key: str(value) if key == "ng" else f"{value:g}u" for key, value in params.items()}
-    cell = layout.create_cell(name, "SG13_dev", values)
-    if cell.bbox().empty():
-        raise SystemExit(f"the kit's {name} PCell drew nothing for {values}")
-    top.insert(db.DCellInstArray(cell.cell_index(), trans))
+    return kit.place(layout, top, name, trans, **params)
 
 
 def trunk(channel, side, net):
@@ -189,11 +184,17 @@ def stub(channel, side, net, x, y):
     trunks.setdefault((channel, index), []).append(y)
 
 
+def bus_y(net):
+    """Centre of the net's bus line, where each rail takes RAIL - 0.3 more than a track."""
+    track = BUS[net]
+    below = sum(1 for rail in RAILS if BUS[rail] < track) + (0.5 if net in RAILS else 0)
+    return BUS_Y + PITCH * track + (RAIL - 0.3) * below
+
+
 def drop(x, y, net):
     """Metal4 from a Via4 at (x, y) down to the net's bus line."""
-    bus_y = BUS_Y + PITCH * BUS[net]
     cut("Via4", x, y)
-    box("Metal4", x - 0.15, y + 0.15, x + 0.15, bus_y - 0.15)
+    box("Metal4", x - 0.15, y + 0.15, x + 0.15, bus_y(net) - 0.15)
     bus_anchors.setdefault(net, []).append(("Via3", x))
 
 
@@ -203,6 +204,7 @@ def draw_column(x, y, mirrored, device, well, gap, left, right, rows):
     strip_x = x + span + 0.3 if mirrored else x - 1.3
     first = y
     run = None  # first y and top of the rows beside the next tap strip
+    placed.append([])
     for row in rows:
         length = span if len(row) == 1 else row[2] + 0.68
 
@@ -223,7 +225,7 @@ def draw_column(x, y, mirrored, device, well, gap, left, right, rows):
         name, w, l, source = row[:4]
         gate, drain = row[4:6] if name != "-" else (source, source)
         trans = db.DTrans(db.DTrans.M90, at(0), y) if mirrored else db.DTrans(at(0), y)
-        pcell(device, trans, w=w, l=l, ng=1)
+        area = pcell(device, trans, w=w, l=l, ng=1)
 
         # gate contact above the channel, at the drain end (a dummy's or a logic gate's at the source end)
         gate_side = source_side if gate in LOGIC else drain_side
@@ -234,6 +236,7 @@ def draw_column(x, y, mirrored, device, well, gap, left, right, rows):
         box("GatPoly", at(middle - 0.15), y + w + 0.1, at(middle + 0.15), y + w + 0.5)
         box("Cont", at(middle - 0.08), y + w + 0.26, at(middle + 0.08), y + w + 0.42)
         box("Metal1", at(middle - 0.15), y + w + 0.19, at(middle + 0.15), y + w + 0.49)
+        area += db.DBox(at(middle - 0.15), y + w + 0.1, at(middle + 0.15), y + w + 0.5)
 
         # own well and tap, for the bulk-driven rows
         source_y = y + w / 2
@@ -241,6 +244,7 @@ def draw_column(x, y, mirrored, device, well, gap, left, right, rows):
             net = row[6] if len(row) > 6 else "vdd"
             pcell("ntap1", db.DTrans(min(at(-1.3), at(-0.3)), y + 0.4), w=1, l=1)
             box("NWell", at(-1.54), y - 0.31, at(l + 0.99), y + w + 0.31)
+            area += db.DBox(at(-1.54), y - 0.31, at(l + 0.99), y + w + 0.31)
             stub(*source_side, net, at(-0.38), y + 0.9)
             source_y = y + max(w / 2, 1.7)
             if net != "vdd":
@@ -268,6 +272,7 @@ def draw_column(x, y, mirrored, device, well, gap, left, right, rows):
             else:
                 stub(*drain_side, gate, at(middle - 0.15), y + w + 0.34)
         stub(*source_side, source, at(0.23), source_y)
+        placed[-1].append((name, area))
         last_top = y + w
         y += w + gap
 
@@ -283,8 +288,9 @@ for column in COLUMNS:
     draw_column(*column)
 
 # compensation capacitors
+capacitors = []
 for name, side, x, y, bottom, drop_x, drop_y in CAPS:
-    pcell("cmim", db.DTrans(x, y), w=side, l=side)
+    capacitors.append(pcell("cmim", db.DTrans(x, y), w=side, l=side))
     drop(drop_x, drop_y, bottom)
 
 # top-plate strap, over the island and up into C_C1
@@ -294,13 +300,31 @@ box("Metal5", CAP_X + 9.7, TOP + 4.0, CAP_X + 10.8, TOP + 6.0)
 cut("TopVia1", *N1_DROP, size=0.42)
 drop(*N1_DROP, "n1")
 
+# The devices set the top edge. inp and inn run up their trunks to it, inp between two vss
+# shields that start on the vss rail, and out rises beside the capacitors on Metal3.
+devices = top.dbbox()
+top_edge = devices.top
+out_x = devices.right + 0.75
+channel_x, entries = CHANNELS["ch3"]
+top_pins = {"out": out_x}
+for index, (net, _) in enumerate(entries):
+    if net in ("inp", "inn", "vss"):
+        trunks.setdefault(("ch3", index), []).append(top_edge - 0.15)
+    if net in ("inp", "inn"):
+        top_pins[net] = channel_x + PITCH * index
+        cut("Via2", top_pins[net], top_edge - 0.3)
+for net, x in top_pins.items():
+    box("Metal3", x - PIN_SIDE / 2, top_edge - PIN_SIDE, x + PIN_SIDE / 2, top_edge)
+bus_anchors["out"].append(("riser", out_x))
+box("Metal3", out_x - 0.15, bus_y("out") - 0.15, out_x + 0.15, top_edge)
+
 # trunks, and their bus taps
 drawn = []  # (net, x, low, high) of every trunk
 for (channel, index), heights in trunks.items():
     net, _ = CHANNELS[channel][1][index]
     trunk_x = CHANNELS[channel][0] + PITCH * index
     if net in BUS:
-        heights.append(BUS_Y + PITCH * BUS[net])
+        heights.append(bus_y(net))
         bus_anchors.setdefault(net, []).append(("Via2", trunk_x))
     low, high = min(heights) - 0.15, max(heights) + 0.15
     if high - low < 0.6:
@@ -310,33 +334,82 @@ for (channel, index), heights in trunks.items():
             raise SystemExit(f"the {net} trunk at x = {trunk_x:.2f} meets the {other} trunk at x = {other_x:.2f}")
     drawn.append((net, trunk_x, low, high))
     box("Metal2", trunk_x - 0.15, low, trunk_x + 0.15, high)
-    if net in PORTS and net not in BUS:
-        top.shapes(layout.layer(10, LABEL)).insert(db.DText(net, trunk_x, (low + high) / 2))
 
-# bus lines
+# vss shields beside inp over its whole length
+inp_x, inp_low, inp_high = next((x, low, high) for net, x, low, high in drawn if net == "inp")
+for side in (-1, 1):
+    if not any(net == "vss" and abs(x - inp_x - side * PITCH) < 1e-6 and low <= inp_low and high >= inp_high
+               for net, x, low, high in drawn):
+        raise SystemExit(f"inp has no vss shield over its length on its {'left' if side < 0 else 'right'}")
+
+# bus lines, with the rails and the lines of left-edge ports out to the cell's edges
+frame = top.dbbox()
 lines = {}  # track: (net, left, right)
 for net, anchors in bus_anchors.items():
-    bus_y = BUS_Y + PITCH * BUS[net]
+    line_y = bus_y(net)
     xs = [anchor_x for _, anchor_x in anchors]
     left, right = min(xs) - 0.15, max(max(xs), min(xs) + 1.5) + 0.15
+    if net in RAILS or "left" in PORTS.get(net, ()):
+        left = frame.left
+    if net in RAILS:
+        right = frame.right
     for other, other_left, other_right in lines.get(BUS[net], []):
         if left < other_right + 0.21 and other_left < right + 0.21:
             raise SystemExit(f"the {net} and {other} bus lines meet on track {BUS[net]}")
     lines.setdefault(BUS[net], []).append((net, left, right))
-    box("Metal3", left, bus_y - 0.15, right, bus_y + 0.15)
+    half = RAIL / 2 if net in RAILS else 0.15
+    box("Metal3", left, line_y - half, right, line_y + half)
     for via, anchor_x in anchors:
-        cut(via, anchor_x, bus_y)
+        if via == "riser":
+            continue
+        cut(via, anchor_x, line_y)
         if via == "Via3":
-            box("Metal4", anchor_x - 0.15, bus_y - 0.24, anchor_x + 0.15, bus_y + 0.24)
-    if net in PORTS:
-        top.shapes(layout.layer(30, LABEL)).insert(db.DText(net, min(xs), bus_y))
+            box("Metal4", anchor_x - 0.15, line_y - 0.24, anchor_x + 0.15, line_y + 0.24)
 
 top.flatten(True)
 
-# The PCells name their wells and devices in text on drawn layers, which extraction would read as nets.
+# The PCells name their wells and devices in text on drawn layers, which extraction would read as
+# nets, and leave pin shapes of their own on Metal1, GatPoly and NWell, which would become ports.
 for index in layout.layer_indexes():
-    if layout.get_info(index).datatype != LABEL:
+    if layout.get_info(index).datatype == PIN:
+        layout.delete_layer(index)
+    elif layout.get_info(index).datatype != LABEL:
         top.shapes(index).clear(db.Shapes.STexts)
+
+# pins on Metal3, each with its label
+pins = []  # (name, edge, box)
+for net, edges in PORTS.items():
+    for edge in edges:
+        if net in RAILS:
+            line_y = bus_y(net)
+            x = frame.left if edge == "left" else frame.right - RAIL
+            area = db.DBox(x, line_y - RAIL / 2, x + RAIL, line_y + RAIL / 2)
+        elif edge == "left":
+            area = db.DBox(frame.left, bus_y(net) - PIN_SIDE / 2, frame.left + PIN_SIDE, bus_y(net) + PIN_SIDE / 2)
+        else:
+            x = top_pins[net]
+            area = db.DBox(x - PIN_SIDE / 2, top_edge - PIN_SIDE, x + PIN_SIDE / 2, top_edge)
+        box("Metal3", area.left, area.bottom, area.right, area.top)
+        top.shapes(layout.layer(LAYERS["Metal3"][0], PIN)).insert(area)
+        top.shapes(layout.layer(LAYERS["Metal3"][0], PIN)).insert(db.DText(net, area.center().x, area.center().y))
+        pins.append((net, edge, area))
+
+# no fill over the matched groups and the capacitors
+marked = []
+for first, last in MATCHED:
+    rows = next(rows for rows in placed if any(name == first for name, _ in rows))
+    names = [name for name, _ in rows]
+    start, end = names.index(first), names.index(last)
+    if start > 0 and names[start - 1] == "-":
+        start -= 1
+    if end < len(names) - 1 and names[end + 1] == "-":
+        end += 1
+    group = db.DBox()
+    for _, area in rows[start:end + 1]:
+        group += area
+    marked.append(group)
+marked += capacitors
+rules.mark_no_fill(layout, top, [area.enlarged(FILL_MARGIN, FILL_MARGIN) & frame for area in marked])
 
 # measured rules
 failed = False
@@ -350,6 +423,21 @@ for rule, figure, limit, passed in rules.check(layout, top):
         tied = ", ".join(f"{', '.join(names)} ({net})" for net, names in nets.items())
         print(f"{'':<8} n-wells tied to signals, not vdd: {tied}")
 
+# Nothing above Metal1 runs over the input column and its wells; the devices' own stubs are Metal1.
+inputs = db.DBox()
+for _, area in next(rows for rows in placed if any(name == "MR2" for name, _ in rows)):
+    inputs += area
+inputs = db.Region(inputs.to_itype(layout.dbu))
+above = db.Region()
+for name in ("Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"):
+    above += db.Region(top.begin_shapes_rec(layout.layer(*LAYERS[name]))) & inputs
+print(f"{'input':<8} {f'metal above the input column {above.area() * layout.dbu ** 2:.2f} um2':<50} "
+      f"limit {'none':<10} {'met' if above.is_empty() else 'FAILED'}")
+failed |= not above.is_empty()
+
+# densities against the kit's global ranges
+print("\n".join(rules.density_lines(layout, top)))
+
 # signal wells and their junction capacitance
 wells = db.Region(top.begin_shapes_rec(layout.layer(*LAYERS["NWell"]))).merged()
 for name, net, probe_x, probe_y in signal_wells:
@@ -359,24 +447,22 @@ for name, net, probe_x, probe_y in signal_wells:
     farads = rules.well_junction_farads(area, perimeter, WELL_VOLTS)
     print(f"well {name} ({net}): area {area:.2f} um2, perimeter {perimeter:.2f} um, {farads * 1e15:.2f} fF at {WELL_VOLTS} V")
 
+# pins, each at its edge of the finished cell
 box_um = top.dbbox()
+print(f"{'pin':<6} {'layer':<6} {'edge':<6} {'x um':>8} {'y um':>8}")
+for net, edge, area in pins:
+    touches = {"left": area.left <= box_um.left, "right": area.right >= box_um.right, "top": area.top >= box_um.top}
+    print(f"{net:<6} {'30/2':<6} {edge:<6} {area.center().x:8.2f} {area.center().y:8.2f}"
+          f"{'' if touches[edge] else '  FAILED, off the edge'}")
+    failed |= not touches[edge]
 print(f"cell ota {box_um.width():.2f} x {box_um.height():.2f} um, {box_um.area():.0f} um2")
 
 out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout/ota.gds")
 out.parent.mkdir(parents=True, exist_ok=True)
-layout.write(str(out))
+rules.write(layout, out)
 
 # picture of the GDS just written, when one is asked for
 if len(sys.argv) > 2:
-    import klayout.lay as lay
-
-    picture = Path(sys.argv[2])
-    picture.parent.mkdir(parents=True, exist_ok=True)
-    view = lay.LayoutView()
-    view.load_layout(str(out), True)
-    view.load_layer_props(str(KIT / "tech" / "sg13g2.lyp"))
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(str(picture), 900, 800)
+    kit.picture(out, sys.argv[2], 900, 800)
 
 sys.exit(1 if failed else 0)
