@@ -1,5 +1,6 @@
 * abide-hold built from its blocks, a sense source in each block's supply
-* This copy stays the schematic of every block, also where the OTA is simulated from its layout.
+* The OTA's blocks stay their schematics here, also where the OTA is simulated from its layout;
+* the sampler is a listed leaf, so it is the same netlist as in the IP.
 .include ../cells/bias.spice
 .include ../cells/input_stage.spice
 .include ../cells/second_stage.spice

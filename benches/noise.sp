@@ -40,8 +40,14 @@ Lheld held hn 1T
 set wr_singlescale
 set wr_vecnames
 run
+* hn's capacitance in hold, read at 1 kHz with the inductor made small, because an extracted
+* sampler's devices are renumbered and C_H can't be read by name
+alter @lheld[inductance] = 1e-9
+ac lin 1 1k 1k
+let cap = -imag(i(vheld)) / (2 * pi * 1k)
+set hold_cap = $&cap
 setplot noise1
-let hold_cap = onoise_spectrum * 0 + @c.xsampler.xch.c1[capacitance]
+let hold_cap = onoise_spectrum * 0 + $hold_cap
 wrdata noise.dat onoise_spectrum hold_cap
 .endc
 .end

@@ -48,8 +48,18 @@ Lheldhigh heldhigh xhigh.hn 1T
 set wr_singlescale
 set wr_vecnames
 run
-let hold_cap = real(v(vdd)) * 0 + @c.xmid.xsampler.xch.c1[capacitance]
 let fixture_inductance = real(v(vdd)) * 0 + @lheldmid[inductance]
+
+* hn's capacitance at mid input, read at 1 kHz from the mid hold node's source with the
+* inductor made small, because an extracted sampler's devices are renumbered
+alter @lheldmid[inductance] = 1e-9
+alter @vdd[acmag] = 0
+alter @vheldmid[acmag] = 1
+ac lin 1 1k 1k
+let cap = -imag(i(vheldmid)) / (2 * pi * 1k)
+set hold_cap = $&cap
+setplot ac1
+let hold_cap = real(v(vdd)) * 0 + $hold_cap
 wrdata psrr.dat v(vdd) v(voutlow) v(voutmid) v(vouthigh) hold_cap fixture_inductance
 .endc
 .end

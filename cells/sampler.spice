@@ -23,14 +23,6 @@ XS3 vout holdb mid mid sg13_lv_pmos w=4u l=0.5u    $ ties mid to vout in hold, s
 * was 3.8 to 7.3 mV at fast (10 um switches), growing with vin as the channel charge does.
 XSd hn trackd hn mid sg13_lv_pmos w=7u l=0.5u
 
-* hold capacitor and the mid well
+* hold capacitor, hn on its top plate
 XCH hn vss cap_cmim w=36.5u l=36.5u                $ 2.0 pF
-Xw6 mid vss cparasitic c=48.5f                    $ mid well junction, 43 x 2.5 um at 0.34 V, one row
-
-* wire loads
-Xw1 hn vss cparasitic c=6f
-Xw2 mid vss cparasitic c=4f
-Xw3 trackb vss cparasitic c=3f
-Xw4 holdb vss cparasitic c=2f
-Xw5 trackd vss cparasitic c=2f
 .ends sampler

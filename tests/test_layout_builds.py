@@ -1,15 +1,18 @@
-"""Builds of layout/ota.py running at the same time."""
+"""Builds of the layout scripts running at the same time."""
 
 import os
 import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parents[1]
 BUILDS = 6
 
 
-def test_builds_at_once(tmp_path):
+@pytest.mark.parametrize("cell", ["ota", "sampler"])
+def test_builds_at_once(tmp_path, cell):
     pdk_root = os.environ.get("PDK_ROOT")
     assert pdk_root, "PDK_ROOT is not set"
     library = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python" / "sg13g2_pycell_lib"
@@ -25,7 +28,8 @@ def test_builds_at_once(tmp_path):
     for index in range(BUILDS):
         folder = tmp_path / f"build{index}"
         folder.mkdir()
-        command = [python, str(ROOT / "layout" / "ota.py"), str(folder / "ota.gds"), str(folder / "ota.png")]
+        command = [python, str(ROOT / "layout" / f"{cell}.py"), str(folder / f"{cell}.gds"),
+                   str(folder / f"{cell}.png")]
         builds.append((folder, subprocess.Popen(command, cwd=folder, env=env, stdout=subprocess.PIPE,
                                                 stderr=subprocess.STDOUT, text=True)))
 
@@ -41,6 +45,6 @@ def test_builds_at_once(tmp_path):
     for (folder, build), output in zip(builds, outputs):
         assert build.returncode == 0, f"{folder.name} failed:\n{output}"
         assert "LU.b" in output
-        assert (folder / "ota.gds").stat().st_size > 0, f"{folder.name} wrote no GDS"
-        assert (folder / "ota.png").stat().st_size > 0, f"{folder.name} wrote no picture"
+        assert (folder / f"{cell}.gds").stat().st_size > 0, f"{folder.name} wrote no GDS"
+        assert (folder / f"{cell}.png").stat().st_size > 0, f"{folder.name} wrote no picture"
     assert not list(scratch.iterdir()), "a build left its PCell folder behind"
