@@ -6,21 +6,34 @@ SIGNOFF ?= signoff
 PYTHON_EXE ?= python3
 CONFIG := signoff/abide_hold.toml
 CORE_CONFIG := signoff/ota.toml
+SAMPLER_CONFIG := signoff/sampler.toml
+UNMARKED_CONFIG := signoff/ota_unmarked.toml
+MACRO_CONFIG := signoff/macro.toml
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 RTL_DIR := build/rtl
 SEQUENCER := $(RTL_DIR)/abide_hold_sequencer.vvp
 CORE_GDS := build/layout/ota.gds
+SAMPLER_GDS := build/layout/sampler.gds
+UNMARKED_GDS := build/layout/unmarked/ota.gds
+MACRO_GDS := build/layout/abide_hold.gds
+MACRO_LEF := build/layout/abide_hold.lef
+MACRO_PORTS := vdd inout power vss inout ground ibias input analog vin input analog en input signal \
+	track input signal hold input signal vout output analog
 
-.PHONY: all rtl gds views typ corners core test signoff check clean
+.PHONY: all rtl gds views macro_views typ corners core sampler macro test signoff check clean
 
 all: views
 
-# what every simulation needs: the sequencer image and the drawn OTA
+# what every simulation needs: the sequencer image and the drawn leaves
 views: rtl gds
+
+# the hard macro and its LEF
+macro_views: $(MACRO_LEF)
 
 rtl: $(SEQUENCER)
 
-gds: $(CORE_GDS)
+gds: $(CORE_GDS) $(SAMPLER_GDS)
 
 # Icarus image loaded by d_cosim
 $(SEQUENCER): rtl/abide_hold_sequencer.sv
@@ -31,6 +44,28 @@ $(SEQUENCER): rtl/abide_hold_sequencer.sv
 $(CORE_GDS): layout/ota.py layout/rules.py
 	@mkdir -p $(@D)
 	$(PYTHON_EXE) layout/ota.py $@ doc/ota_layout.png
+
+# sampler and hold capacitor, drawn by script
+$(SAMPLER_GDS): layout/sampler.py layout/rules.py
+	@mkdir -p $(@D)
+	$(PYTHON_EXE) layout/sampler.py $@
+
+# the OTA without Activ's no-fill marking, for its extraction
+$(UNMARKED_GDS): layout/unmarked.py $(CORE_GDS)
+	$(PYTHON_EXE) layout/unmarked.py $(CORE_GDS) $@
+
+# hard macro: the drawn leaves placed and wired, its figures in a log beside it, picture in doc/
+$(MACRO_GDS): layout/abide_hold.py layout/rules.py $(CORE_GDS) $(SAMPLER_GDS)
+	$(PYTHON_EXE) layout/abide_hold.py $(CORE_GDS) $(SAMPLER_GDS) $@ doc/macro_layout.png \
+		> $(@D)/abide_hold.log 2>&1 || { cat $(@D)/abide_hold.log; exit 1; }
+	@cat $(@D)/abide_hold.log
+
+# LEF abstract, written by Magic from the macro's GDS
+$(MACRO_LEF): $(MACRO_GDS) layout/lef.tcl
+	rm -f $@
+	LEF_GDS=$< LEF_CELL=abide_hold LEF_OUT=$@ LEF_PORTS="$(MACRO_PORTS)" magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl \
+		> $(@D)/abide_hold.lef.log 2>&1 || { cat $(@D)/abide_hold.lef.log; exit 1; }
+	@grep -q "^MACRO abide_hold" $@ || { cat $(@D)/abide_hold.lef.log; echo "no LEF macro in $@"; exit 1; }
 
 # whole circuit at typical, sequencer acting
 typ: views
@@ -55,12 +90,24 @@ corners: views
 test: rtl
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-# drawn core alone: DRC, LVS, extraction, phase margin
-core: gds
+# drawn core alone: DRC, LVS, extraction, phase margin, marked and unmarked
+core: gds $(UNMARKED_GDS)
 	$(SIGNOFF) run $(CORE_CONFIG)
+	$(SIGNOFF) run $(UNMARKED_CONFIG)
 
-signoff: views
+# drawn sampler alone: DRC, LVS, extraction, switch resistance
+sampler: gds
+	$(SIGNOFF) run $(SAMPLER_CONFIG)
+
+# hard macro: DRC, LVS, extraction, LEF, held error on the whole extracted macro
+macro: views macro_views
+	$(SIGNOFF) run $(MACRO_CONFIG)
+
+signoff: views macro_views $(UNMARKED_GDS)
 	$(SIGNOFF) run $(CORE_CONFIG)
+	$(SIGNOFF) run $(UNMARKED_CONFIG)
+	$(SIGNOFF) run $(SAMPLER_CONFIG)
+	$(SIGNOFF) run $(MACRO_CONFIG)
 	$(SIGNOFF) run $(CONFIG)
 
 check: test signoff

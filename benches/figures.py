@@ -498,6 +498,22 @@ def hold(path):
     }
 
 
+def macro_hold(path):
+    """The hold figures, once mid is shown to be the sampler's own node.
+
+    A deck reaches the well of a flat extracted macro by a node name, and a name that the macro
+    lacks makes a new node with the capacitor alone on it. The sampler's mid follows hn while
+    tracking, and such a node would not.
+    """
+    w = Waves(path, scale="time")
+    t = w.time()
+    before = edge(w, "v(track)", rising=False, after=wake(w)) - 1e-6
+    gap = value_at(t, w.real("mid"), before, "mid") - value_at(t, w.real("hn"), before, "hn")
+    if abs(gap) > 0.02:
+        raise FigureError(f"mid is {gap * 1e3:.1f} mV from hn while tracking, so it is not the sampler's mid")
+    return hold(path)
+
+
 def droop(path):
     w = Waves(path, scale="time")
     t = w.time()
@@ -763,6 +779,7 @@ BENCHES = {
     "supply": supply,
     "cycle": cycle,
     "hold": hold,
+    "macro_hold": macro_hold,
     "droop": droop,
     "bulk": bulk,
     "noise": noise,

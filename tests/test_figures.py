@@ -673,6 +673,33 @@ def test_hold_refuses_track_that_never_falls(tmp_path):
     assert "v(track)" in refuses("hold", tmp_path)
 
 
+# hold on the extracted macro
+
+def macro_case(mid_offset=0.0):
+    files = hold_case()
+    _, t, vectors = files["hold.dat"]
+    vectors["mid"] = vectors["hn"] + mid_offset
+    return files
+
+
+def test_macro_hold_gives_the_hold_figures(tmp_path):
+    write_case(tmp_path, macro_case(-0.015))
+    got = figures("macro_hold", tmp_path, tmp_path / "hold.dat")
+    assert got == pytest.approx({"error_mv": -4.5, "forward_mv": 188}, abs=1e-3)
+
+
+@pytest.mark.parametrize("offset", [0.025, -0.025, -0.36])
+def test_macro_hold_refuses_a_mid_that_does_not_follow(tmp_path, offset):
+    # -0.36 V is a node with nothing but its capacitor, at 0 V
+    write_case(tmp_path, macro_case(offset))
+    assert "mid" in refuses("macro_hold", tmp_path, tmp_path / "hold.dat")
+
+
+def test_macro_hold_refuses_a_file_without_mid(tmp_path):
+    write_case(tmp_path, hold_case())
+    assert "mid" in refuses("macro_hold", tmp_path, tmp_path / "hold.dat")
+
+
 # droop
 
 def test_droop_over_one_millisecond(tmp_path):
