@@ -473,11 +473,12 @@ revised plan. Figures are from ``make signoff`` unless a row names another run.
      - Logic bench: lows shorter than three cycles in every state, each ignored entirely or
        followed by a whole conversion, and a low of exactly three cycles always taking en low.
 
-Later work
+Hard macro
 ----------
 
-These findings are answered by the hard macro and the offset trim, which are not built yet. Each
-stays open until then.
+V8 and V9 are answered by the hard macro. Figures are from ``make signoff`` (``signoff run`` on
+``signoff/ota.toml``, ``signoff/sampler.toml`` and ``signoff/macro.toml``) and from the layout
+scripts' own output.
 
 .. list-table::
    :header-rows: 1
@@ -492,16 +493,42 @@ stays open until then.
      - The core can't be placed: its ports are labels without pin shapes, the kit cells' own pin
        shapes are left in, inp sits in the middle of the cell, and vdd and vss reach no edge.
      - high
-     - Open, with the hard macro: ports as pin shapes at the edges, rails, the kit cells' pin
-       shapes removed, the hold node on a shielded track.
-     - signoff's LEF check on the macro.
+     - Every port of ``ota`` and ``sampler`` is a Metal3 pin shape with its label at the cell's
+       edge, and the kit cells' pin shapes are removed. vdd and vss are rails from edge to edge.
+       inp leaves the OTA at its top edge on its own Metal2 track between two vss shields, with no
+       metal above Metal1 over the input column. ``layout/abide_hold.py`` places both leaves,
+       carries hn from the sampler to inp on that track with its shields, and puts every port of
+       the IP at the macro's edge. Magic writes the LEF.
+     - ``signoff run signoff/macro.toml``: LEF check passed (a PIN on its own net's Metal3 for
+       each of the 8 ports), DRC 0, LVS match, SIGNOFF PASS. Pin tests on fresh builds of both
+       leaves and the macro.
    * - V9
      - No fill exclusion, so the chip's fill would land asymmetrically over the matched devices
        and the hold node, outside the extracted view.
      - medium
-     - Open, with the hard macro: no-fill marking over the matched devices, the hold node and the
-       capacitors, with the densities stated.
-     - The macro's review and its density figures.
+     - The kit's no-fill marking (Activ and GatPoly on datatype 23, the metals on NoMetFiller)
+       over the matched groups, MR2's well, the capacitors, the sampler's switches, C_H and hn's
+       track, and every script prints its densities. Magic reads Activ's marking as an
+       obstruction and extracts 46.4 fF less wiring in the OTA; that stands as the ``tool:`` row
+       ``no_fill_extraction`` in ``signoff/pending``, and the phase margin is judged again on the
+       OTA without that marking (``signoff/ota_unmarked.toml``).
+     - Densities and no-fill shares printed by each script (README, datasheet);
+       ``tests/test_layout_rules.py`` on the marking's layers.
+
+Later work
+----------
+
+T5 is answered by the offset trim, which is not built yet, and stays open until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
    * - T5
      - A trim DAC inside ``ota`` that the core layout does not draw would fail LVS, or leave the
        extracted OTA without a DAC.

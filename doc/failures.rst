@@ -230,3 +230,29 @@ Each failure met while the schematic was brought up, with its cause and its fix.
     synchroniser let the state machine leave IDLE. Fix: every deck that runs the sequencer drives
     rst_n high at time zero and low from 0.1 us to 1 us, and the model's Icarus testbench asserts
     it with a nonblocking assignment. en then rises at 45 us, as the synchronisers give.
+
+29. No-fill marking read by Magic as obstructions
+    The kit's fill leaves out datatype 23 of each layer, so the leaves were first marked with it
+    on every layer. Magic reads those layers as obstruction types on the planes of the layers
+    they mark. On the active plane the Activ marking painted over every gate's poly outside
+    Activ and cut the gates from their contacts, so LVS of the sampler and the OTA failed (79
+    nets in the OTA where there are 23). On the metal planes the markings hid wiring from the
+    extraction: the OTA's wiring read 585.5 fF with them and 712.2 fF without, 13 to 16 fF less
+    on each of out, nd, n1 and n2, and the phase margin rose by 0.7 to 0.9 degrees. Fix: the
+    metals and top metals take NoMetFiller (160/0), which the kit's Metal and TopMetal fill
+    scripts also leave empty and which Magic does not extract, and the Activ marking leaves out
+    the poly outside Activ (``rules.mark_no_fill``).
+
+30. The macro's LVS refused the IP's netlist
+    ``abide_hold.spice`` carries the signal wells' junctions as ``cparasitic`` above the leaves,
+    because Magic extracts no well capacitance. LVS of the macro against it failed: "the
+    schematic holds ideal elements, which can't be drawn". Fix: ``abide_hold_drawn.spice`` is the
+    IP as drawn, the macro's LVS netlist, and ``abide_hold.spice`` stays the simulation netlist;
+    a test holds the two to the same leaves and nets. The macro's bench adds the wells to the
+    extracted macro.
+
+31. Macro pins deeper than the metal under them
+    The first macro drew each top-edge pin 1 um deep over the sampler's pins, which are 0.75 um
+    pads. The kit's deck flagged Pin.f_M3 (pin not enclosed by Metal3) three times and signoff's
+    LEF check found vin, track and hold off their nets' metal. Fix: the macro takes the sampler's
+    own pin shapes at the top edge.

@@ -31,17 +31,19 @@ MR2, which sets the M2 gates, so hn sees no gate leakage and only that well's ju
 
 ## Results
 
-The OTA is simulated from its drawn and extracted layout (`build/layout/ota.gds`, extracted by
-signoff with Magic) in every bench. The sampler is still its schematic, with the kit's junction
-areas and estimated wire loads, and `abide_hold.spice` adds the junction capacitance of the two
-signal wells of the drawn OTA, which the kit's extraction does not give. So rows from the openloop
-and bulk benches are on the extracted core alone, and every other transistor row is on the
-extracted OTA with the schematic sampler. The `model_*` rows other than `model_wake` are figures
-of the real-number model, characterised from those same two netlists at each corner, while
-`model_wake` compares the model with them. The logic rows come from the sequencer's RTL, and the
-flow rows from its routed netlist.
+Both drawn leaves, the OTA and the sampler with its hold capacitor, are simulated from their
+layouts (`build/layout/ota.gds` and `build/layout/sampler.gds`, extracted by signoff with Magic)
+in every bench of `signoff/abide_hold.toml`, and `abide_hold.spice` adds the junction
+capacitance of the three signal wells (inp, inn and mid), which the extraction does not give. So
+rows from the openloop and bulk benches are on the extracted OTA alone, the sampler's row on the
+extracted sampler alone, `macro_held_error` on the whole extracted macro (Hard macro, below), and
+every other transistor row on the two extracted leaves. The `model_*` rows other than
+`model_wake` are figures of the real-number model, characterised from those same two netlists at
+each corner, while `model_wake` compares the model with them. The logic rows come from the
+sequencer's RTL, and the flow rows from its routed netlist.
 
-Runs: **sign-off** is `make signoff` (`signoff run` on `signoff/ota.toml` and on
+Runs: **sign-off** is `make signoff` (`signoff run` on `signoff/ota.toml`,
+`signoff/ota_unmarked.toml`, `signoff/sampler.toml`, `signoff/macro.toml` and
 `signoff/abide_hold.toml`, every row at each corner that it names, 30-sample mismatch runs at
 tt); **corners** is `make corners` (every bench at tt, slow and fast without mismatch); **mc** is
 `make mc`. The same commit gives the same figures in each, because every seed is fixed. Where a
@@ -49,20 +51,20 @@ row has several inputs, the worst is given.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| awake_power | at most 400 nW | 227.6 nW | (191.2) | (256.2) | sign-off |
-| awake_power_mc, every sample of 30 | at most 400 nW | 250.8 nW | | | sign-off |
-| sleep_current | at most 1 nA | 0.181 nA | (0.005) | (7.37) | sign-off |
+| awake_power | at most 400 nW | 227.7 nW | (191.2) | (256.1) | sign-off |
+| awake_power_mc, every sample of 30 | at most 400 nW | 245.0 nW | | | sign-off |
+| sleep_current | at most 1 nA | 0.180 nA | (0.005) | (7.36) | sign-off |
 | dc_gain | at least 70 dB | 86.1 dB | 86.0 dB | 79.2 dB | sign-off |
-| phase_margin | at least 45 deg | 79.0 deg | 84.5 deg | 71.7 deg | sign-off |
+| phase_margin | at least 45 deg | 79.1 deg | 84.5 deg | 71.8 deg | sign-off |
 | gbw | at least 25 kHz | 31.9 kHz | 27.5 kHz | 34.3 kHz | sign-off |
-| wake_time | at most 120 us | 68.5 us | 91.4 us | 88.1 us | sign-off |
-| held_error, abs(mean) + 3 sigma | within 25 mV | 14.6 mV (30) | | | sign-off |
-| held_error, 200 samples at tt | within 25 mV | 15.2 mV | 16.2 mV (30) | 17.1 mV (30) | mc |
-| function_typ, vin 0.34 V | within 25 mV | 0.83 mV | | | sign-off |
-| function_corners | within 25 mV | 1.23 mV | 2.93 mV | 3.11 mV | sign-off |
+| wake_time | at most 120 us | 68.4 us | 91.8 us | 87.6 us | sign-off |
+| held_error, abs(mean) + 3 sigma | within 25 mV | 14.2 mV (30) | | | sign-off |
+| held_error, 200 samples at tt | within 25 mV | 14.6 mV | 15.9 mV (30) | 16.8 mV (30) | mc |
+| function_typ, vin 0.34 V | within 25 mV | 0.85 mV | | | sign-off |
+| function_corners | within 25 mV | 1.19 mV | 2.93 mV | 2.99 mV | sign-off |
 | dc_gain_typ (stretch) | at least 80 dB | 86.1 dB | | | sign-off |
-| droop (stretch), tt models at 70 C and 0.525 V | at most 20 mV over 1 ms | 2.76 mV | | | sign-off |
-| model_wake, model against transistors | within 15 % | 5.3 % | (3.8 %) | (5.5 %) | sign-off |
+| droop (stretch), tt models at 70 C and 0.525 V | at most 20 mV over 1 ms | 2.78 mV | | | sign-off |
+| model_wake, model against transistors | within 15 % | 5.3 % | (3.8 %) | (5.4 %) | sign-off |
 | logic_bench, failed checks | 0 | 0 | | | sign-off |
 | flow_setup_slack, slow and fast Liberty | at least 0 ns | 6998.8 ns | | | sign-off |
 | flow_hold_slack, slow and fast Liberty | at least 0 ns | 0.106 ns | | | sign-off |
@@ -81,26 +83,35 @@ Rows of the project's own configuration, from the design review:
 | eta_measured | at least 0.1 | 0.207 | 0.196 | 0.228 | sign-off |
 | junction_areas | at least 1 um2 | 1.36 um2 | | | sign-off |
 | low_end_flat | at most 0.5 dB | 0.028 dB | 0.035 dB | 0.008 dB | sign-off |
-| gain_margin | at least 6 dB | 11.9 dB | 12.9 dB | 10.9 dB | sign-off |
-| sleep_forward_bias, settled sleep state | at most 230 mV | 67.5 mV | 142.2 mV | 47.9 mV | sign-off |
+| gain_margin | at least 6 dB | 11.8 dB | 12.8 dB | 10.8 dB | sign-off |
+| sleep_forward_bias, settled sleep state | at most 230 mV | 62.1 mV | 115.6 mV | 47.2 mV | sign-off |
 | awake_forward_bias | at most 230 mV | 178.4 mV | 151.3 mV | 202.6 mV | sign-off |
-| awake_forward_bias_mc, mean + 3 sigma of 30 | at most 230 mV | 185.0 mV | | 209.9 mV | sign-off |
-| track_residue | within 1.5 mV | -0.050 mV | -0.162 mV | -0.122 mV | sign-off |
+| awake_forward_bias_mc, mean + 3 sigma of 30 | at most 230 mV | 185.3 mV | | 209.6 mV | sign-off |
+| track_residue | within 1.5 mV | -0.044 mV | -0.177 mV | -0.105 mV | sign-off |
 | ready_time | at most 120 us | 100 us | 100 us | 100 us | sign-off |
-| ready_after_settle | at least 0 us | 31.5 us | 8.6 us | 11.9 us | sign-off |
-| droop_fast, worst of vin 0.30 and 0.38 V | at most 20 mV over 1 ms | | | 8.51 mV | sign-off |
+| ready_after_settle | at least 0 us | 31.6 us | 8.2 us | 12.4 us | sign-off |
+| droop_fast, worst of vin 0.30 and 0.38 V | at most 20 mV over 1 ms | | | 6.86 mV | sign-off |
 | hold_well_leakage, vin 0.30 V | at most 20 pA | 0.0017 pA | 0.00006 pA | 0.39 pA | sign-off |
-| noise_share (stretch) | at most 1 mV, 3 sigma | 1.89 mV | 1.75 mV | 2.09 mV | sign-off |
-| model_own_wake, worst of vin 0.30 and 0.38 V | at most 120 us | 74.6 us | 93.6 us | 84.0 us | sign-off |
-| model_ready_after_settle | at least 0 us | 25.4 us | 6.4 us | 16.0 us | sign-off |
-| model_held_error_low, vin 0.30 V | within 25 mV | 1.17 mV | 3.08 mV | 2.42 mV | sign-off |
-| model_held_error_high, vin 0.38 V | within 25 mV | 1.30 mV | 1.45 mV | 3.20 mV | sign-off |
-| model_droop, worst of vin 0.30 and 0.38 V | at most 20 mV over 1 ms | 1.48 mV | 0.86 mV | 9.19 mV | sign-off |
-| model_wake_after_10us, model against transistors | within 15 % | 2.4 % | (1.9 %) | (2.7 %) | sign-off |
-| model_wake_after_100us, model against transistors | within 15 % | 2.4 % | (1.4 %) | (2.6 %) | sign-off |
+| noise_share (stretch) | at most 1 mV, 3 sigma | 1.89 mV | 1.75 mV | 2.10 mV | sign-off |
+| model_own_wake, worst of vin 0.30 and 0.38 V | at most 120 us | 74.5 us | 93.4 us | 83.9 us | sign-off |
+| model_ready_after_settle | at least 0 us | 25.5 us | 6.6 us | 16.1 us | sign-off |
+| model_held_error_low, vin 0.30 V | within 25 mV | 1.19 mV | 3.09 mV | 2.48 mV | sign-off |
+| model_held_error_high, vin 0.38 V | within 25 mV | 1.25 mV | 1.37 mV | 3.08 mV | sign-off |
+| model_droop, worst of vin 0.30 and 0.38 V | at most 20 mV over 1 ms | 1.14 mV | 0.82 mV | 7.35 mV | sign-off |
+| model_wake_after_10us, model against transistors | within 15 % | 2.5 % | (1.9 %) | (2.7 %) | sign-off |
+| model_wake_after_100us, model against transistors | within 15 % | 2.5 % | (1.4 %) | (2.6 %) | sign-off |
 
-The droop over 1 ms at the fast corner (0.525 V, 70 C) is 8.51 mV at vin 0.38 V, where hn falls,
-and 1.50 mV at 0.30 V, where it rises. hn floats in hold, and three currents of the models meet
+Rows of the drawn leaves' and the macro's configurations, each on its own extracted netlist:
+
+| Row | Configuration | Limit | tt | slow | fast | Run |
+|---|---|---|---|---|---|---|
+| phase_margin (locked), OTA alone | `signoff/ota.toml` | at least 45 deg | 79.1 deg | 84.5 deg | 71.8 deg | sign-off |
+| phase_margin (locked), OTA alone without Activ's no-fill marking | `signoff/ota_unmarked.toml` | at least 45 deg | 78.9 deg | 84.4 deg | 71.6 deg | sign-off |
+| switch_resistance, S1 and S2 in series, worst of vin 0.30 and 0.38 V | `signoff/sampler.toml` | at most 1.8 MOhm | 0.142 MOhm | 1.236 MOhm | 0.026 MOhm | sign-off |
+| macro_held_error, whole macro, worst of vin 0.30 and 0.38 V | `signoff/macro.toml` | within 25 mV | 1.16 mV | 2.93 mV | 2.82 mV | sign-off |
+
+The droop over 1 ms at the fast corner (0.525 V, 70 C) is 6.86 mV at vin 0.38 V, where hn falls,
+and 2.11 mV at 0.30 V, where it rises. hn floats in hold, and three currents of the models meet
 there. The dummy switch Sd is on in hold with its gate at 0 V and its channel at hn, so its gate
 oxide passes a current out of hn that grows with hn (22.6 pA at 0.38 V, 12.6 pA at 0.30 V, fast).
 MR2's source junction on hn, forward-biased by sp - hn, and the gate overlap of S2, whose gate is
@@ -153,17 +164,17 @@ from the IP itself (sign-off run):
 | n2 | vss | 15.4 pA | 1.24 pA | 455 pA |
 | n7 | vdd | 0.24 pA | 0.04 pA | 1.6 pA |
 | s8, s10 | vdd | 14.0, 33.8 pA | 0.15, 0.34 pA | 579, 1317 pA |
-| vout (park switch) | vdd | 15.9 pA | 0.61 pA | 535 pA |
-| Sleep current of the IP | | 0.181 nA | 0.005 nA | 7.37 nA |
+| vout (park switch) | vdd | 15.7 pA | 0.61 pA | 533 pA |
+| Sleep current of the IP | | 0.180 nA | 0.005 nA | 7.36 nA |
 
 The ibias clamp carries the leakage of the PMU's own switched-off reference leg. The current
-50 us after en falls is a few percent above the settled one (0.185 nA at tt), because vout and
+50 us after en falls is a few percent above the settled one (0.183 nA at tt), because vout and
 the wells are still returning.
 
 Two wells float asleep by design: hn, the well of MR2, and mid, the well of the sampler's
-switches. They settle where their junction and gate currents balance, hn at 67, 142 and 48 mV
-below vdd and mid at 47, 44 and 45 mV below vdd at tt, slow and fast. That puts MR2's source
-junction at most 142 mV forward (row `sleep_forward_bias`), with 0.02 pA through it at tt and
+switches. They settle where their junction and gate currents balance, hn at 62, 116 and 47 mV
+below vdd and mid at 46, 45 and 45 mV below vdd at tt, slow and fast. That puts MR2's source
+junction at most 116 mV forward (row `sleep_forward_bias`), with 0.02 pA through it at tt and
 0.9 pA at fast, so no well passes 0.23 V. At 0 C these currents are femtoamperes, and the supply
 bench gives the two wells start hints for Newton's method, which converges to the same state from
 other starts.
@@ -189,12 +200,12 @@ stage current is a count of equal units of the 10 nA bias.
 | Branch | Units | tt | slow | fast |
 |---|---|---|---|---|
 | Bias, with the ibias pin | 2 x M11, 2 x M12/M13 | 20.1 nA | 18.5 nA | 20.9 nA |
-| Input stage | MR1, MR2, 2 x M1, 2 x M2 | 79.0 nA | 71.1 nA | 74.2 nA |
+| Input stage | MR1, MR2, 2 x M1, 2 x M2 | 79.2 nA | 71.0 nA | 74.0 nA |
 | Second stage | 6 x M13 in M5 | 60.8 nA | 54.6 nA | 65.3 nA |
 | Output M7/M8 | M9/8 | 33.2 nA | 29.4 nA | 36.2 nA |
-| Output M9/M10 | 4 x M6 in M10 | 261.4 nA | 228.5 nA | 289.6 nA |
-| Sampler drivers | | 0.03 nA | 0.005 nA | 1.13 nA |
-| Awake power of the IP | | 227.6 nW | 191.2 nW | 256.2 nW |
+| Output M9/M10 | 4 x M6 in M10 | 261.5 nA | 228.5 nA | 289.7 nA |
+| Sampler drivers | | 0.03 nA | 0.01 nA | 1.13 nA |
+| Awake power of the IP | | 227.7 nW | 191.2 nW | 256.1 nW |
 
 ### Wake-up
 
@@ -206,12 +217,12 @@ clamps held them, and are pulled down by M12, MC1 and MC2 once vbn arrives: vbp 
 n1 stays near vss and M10 off, so vout stays within 35 mV of its parked vdd. It then slews once
 down to hn, which is tracking vin: it leaves vdd 12 to 56 us after en and is within 2 mV 52 to
 75 us after en at vin 0.30 V. At slow with vin 0.38 V the slew ends in a slow first-order tail,
-and wake_time reads 91.4 us there, with 8.6 us left before ready rises at 100 us. At fast with
-vin 0.38 V the last excursion is the step when track falls at 80 us (88.1 us).
+and wake_time reads 91.8 us there, with 8.2 us left before ready rises at 100 us. At fast with
+vin 0.38 V the last excursion is the step when track falls at 80 us (87.6 us).
 
 The clamps cost the wake-up about 8 us at tt and 14 us at slow against the earlier circuit whose
 nodes floated asleep, because vg1 and vg2 now start from vdd and are discharged by the 10 nA
-replica sinks. We added no start-up boost, because the worst margin to ready is still 8.6 us and
+replica sinks. We added no start-up boost, because the worst margin to ready is still 8.2 us and
 the bias is settled before the sample at every corner.
 
 ### Held error
@@ -229,61 +240,63 @@ referred to the gate of M2 and then divided by eta to the body, with the kit's m
 | Sum | | 0.89 mV |
 
 With eta = 0.207 this is 4.3 mV of sigma at the body, 12.9 mV at 3 sigma. The 200-sample run
-(mc) reads 4.3 to 4.6 mV of sigma at tt:
+(mc) reads 4.1 to 4.4 mV of sigma at tt:
 
 | Corner | vin | Samples | Mean | Sigma | abs(mean) + 3 sigma |
 |---|---|---|---|---|---|
-| tt | 0.30 V | 200 | 1.39 mV | 4.30 mV | 14.30 mV |
-| tt | 0.38 V | 200 | 1.49 mV | 4.56 mV | 15.16 mV |
-| slow | 0.30 V | 30 | 2.86 mV | 4.44 mV | 16.17 mV |
-| slow | 0.38 V | 30 | 1.31 mV | 4.59 mV | 15.08 mV |
-| fast | 0.30 V | 30 | 2.38 mV | 3.93 mV | 14.18 mV |
-| fast | 0.38 V | 30 | 3.04 mV | 4.69 mV | 17.10 mV |
+| tt | 0.30 V | 200 | 1.50 mV | 4.10 mV | 13.81 mV |
+| tt | 0.38 V | 200 | 1.53 mV | 4.35 mV | 14.59 mV |
+| slow | 0.30 V | 30 | 2.99 mV | 4.30 mV | 15.88 mV |
+| slow | 0.38 V | 30 | 1.37 mV | 4.48 mV | 14.81 mV |
+| fast | 0.30 V | 30 | 2.69 mV | 3.85 mV | 14.22 mV |
+| fast | 0.38 V | 30 | 3.21 mV | 4.54 mV | 16.84 mV |
 
-The sigma is about a tenth above that of the circuit before the clamps and the split bias units
+The sigma is a few percent above that of the circuit before the clamps and the split bias units
 (3.9 to 4.1 mV). A 200-sample DC run of the follower's offset on the schematic at tt (a deck outside
 the project's benches, run once) gives 3.99 mV of sigma with the split units, 4.24 mV with single
 2/50 devices and 3.94 mV with the pMOS sources on vdd, so neither change adds mismatch that such a
 run resolves (about 5 % of sigma for 200 samples).
 
 The mean is the sum of the systematic terms, which the model bench measures at zero mismatch in
-its hold runs (`model/decks/ip_hold.sp` at 0.30 and 0.38 V, extracted OTA and schematic sampler,
-sign-off run). Each is given at 0.30 / 0.38 V:
+its hold runs (`model/decks/ip_hold.sp` at 0.30 and 0.38 V, extracted OTA and sampler, sign-off
+run). Each is given at 0.30 / 0.38 V:
 
 | Term | Budget | tt | slow | fast |
 |---|---|---|---|---|
-| Systematic offset, vout minus hn in hold | in the 15 mV of offset | +1.10 / -0.24 mV | +2.98 / +0.27 mV | +0.37 / -0.87 mV |
-| Pedestal, the step of hn as track falls | 3 mV | +0.16 / +1.84 mV | +0.12 / +1.23 mV | +1.81 / +5.93 mV |
-| Droop of hn over 200 us of hold | 2 mV | -0.09 / -0.31 mV | -0.02 / -0.05 mV | +0.33 / -1.91 mV |
-| Sum | | 1.17 / 1.29 mV | 3.08 / 1.45 mV | 2.51 / 3.15 mV |
-| Held error at zero mismatch (hold bench) | | 1.15 / 1.23 mV | 2.93 / 1.37 mV | 2.46 / 3.11 mV |
+| Systematic offset, vout minus hn in hold | in the 15 mV of offset | +1.10 / -0.24 mV | +2.98 / +0.27 mV | +0.37 / -0.89 mV |
+| Pedestal, the step of hn as track falls | 3 mV | +0.16 / +1.72 mV | +0.12 / +1.13 mV | +1.73 / +5.44 mV |
+| Droop of hn over 200 us of hold | 2 mV | -0.06 / -0.24 mV | -0.01 / -0.04 mV | +0.49 / -1.52 mV |
+| Sum | | 1.19 / 1.24 mV | 3.09 / 1.37 mV | 2.58 / 3.03 mV |
+| Held error at zero mismatch (hold bench) | | 1.17 / 1.19 mV | 2.92 / 1.29 mV | 2.52 / 2.99 mV |
 
 The droop term is the leak of the hold node. At fast with vin 0.38 V the gate oxide of the dummy
-Sd draws 22.6 pA out of hn (see the droop figures above), which takes 1.9 mV over 200 us, just
-inside its 2 mV share. At the same corner and input the pedestal is 5.9 mV, twice its share, and
-the held error stays at 3.1 mV only because the droop and the negative offset take back 2.8 mV of
-it. Where that pedestal comes from has not been studied yet. The leakage of the
+Sd draws current out of hn (see the droop figures above), which takes 1.5 mV over 200 us, inside
+its 2 mV share. At the same corner and input the pedestal is 5.4 mV, nearly twice its share, and
+the held error stays at 3.0 mV only because the droop and the negative offset take back 2.4 mV of
+it. The sampler alone, with vout held at hn by an ideal buffer, gives 3.9 mV there (sampler
+bench, Sampler layout below), so most of the pedestal is the switches' own charge and the rest
+comes with the OTA's answer as track falls; its cause has not been studied further. The leakage of the
 n1 and nd sleep clamps while awake, 3.5 and 3.8 pA at tt and 148 and 157 pA at fast (supply
 bench, sign-off run), acts like a trim current on the first stage, and because the two clamps
 are alike it cancels through the mirror to 0.3 pA at tt and 9 pA at fast, about 0.05 mV. The
-tracking residue is -0.16 mV at worst (cycle bench, slow, vin 0.30 V). The whole budget:
+tracking residue is -0.18 mV at worst (cycle bench, slow, vin 0.30 V). The whole budget:
 
 | Term | Budget | Figure |
 |---|---|---|
-| Offset, 3 sigma | 15 mV | 14.1 mV at worst (3 x 4.69 mV, fast, vin 0.38 V, mc) |
-| Pedestal, droop over 200 us, systematic offset, tracking residue | 3 + 2 + 1.5 mV | 3.04 mV at worst, the mean of the mc run (fast, vin 0.38 V) |
+| Offset, 3 sigma | 15 mV | 13.6 mV at worst (3 x 4.54 mV, fast, vin 0.38 V, mc) |
+| Pedestal, droop over 200 us, systematic offset, tracking residue | 3 + 2 + 1.5 mV | 3.21 mV at worst, the mean of the mc run (fast, vin 0.38 V) |
 | Awake leak of the n1 and nd clamps | | 0.05 mV at fast, in the mc figure |
 | Finite loop gain | 0.1 mV | 0.04 mV at 79 dB, in the mc figure |
-| Offset, pedestal, droop, residue, leak and loop gain together | 21.6 mV | 17.1 mV at worst, abs(mean) + 3 sigma (mc) |
+| Offset, pedestal, droop, residue, leak and loop gain together | 21.6 mV | 16.8 mV at worst, abs(mean) + 3 sigma (mc) |
 | Noise, 3 sigma | 1 mV | 2.1 mV at worst, an estimate from .noise (noise bench) |
 | Reserve | 2.4 mV | |
-| Sum | 25 mV | 19.2 mV with the noise added in full |
+| Sum | 25 mV | 18.9 mV with the noise added in full |
 
 The output noise is twice its share. It is the follower's noise over 1 Hz to 10 MHz in hold with
 10 pF, an estimate from `.noise` (ngspice has no periodic noise analysis), plus the kT/C of C_H
 (0.14 mV at 3 sigma). Most of it is a floor of about 2.5 uV per root hertz up to 30 kHz from the
 input stage and bias, since the bulk-driven pair's transconductance is only eta times a gate's and
-the replicas add their noise at the pair's gates (1.75 to 2.09 mV over the corners, sign-off
+the replicas add their noise at the pair's gates (1.75 to 2.10 mV over the corners, sign-off
 run). Four times the input-stage current, with C_C1 four times larger to keep the loop, brings it
 only to 1.50 mV at tt for 344 nW (failure 20 has the three attempts), so we keep it and let the
 reserve cover it (`noise_budget` in `signoff/pending`).
@@ -325,18 +338,97 @@ three inputs:
 Most of the lasting shift is charge moved onto hn through S2's gate overlap and the well
 junctions, and stepping back undoes it.
 
-### Core layout
+### Hard macro
+
+The IP is delivered as one hard macro, `abide_hold`, 123.0 x 177.0 um (21,772 um2), which a chip
+team places and routes to. `layout/abide_hold.py` places the two drawn leaves, the OTA and the
+sampler, and wires them by hand, and Magic writes its LEF abstract from the GDS (`layout/lef.tcl`).
+`make macro_views` builds the leaves, the macro, its log and its LEF into `build/layout/`; GDS,
+LEF and extracted netlists are never committed. `make macro` builds them and runs `signoff run
+signoff/macro.toml`: zero DRC errors, an LVS match of 80 devices and 8 ports against
+`cells/abide_hold_drawn.spice`, 784.4 fF of extracted wiring, and the LEF check (8 pins, every
+piece of metal under a PIN or an obstruction, 123 by 177.01 um). Its verdict is SIGNOFF PASS.
+
+![Hard macro](doc/macro_layout.png)
+
+The picture is written by `layout/abide_hold.py`. The OTA sits at the bottom between the rails,
+and the sampler above it with its hold capacitor at the bottom, so that its hn pin lies straight
+over the OTA's inp pin. Every port is a pin shape with its label on Metal3 at the macro's edge,
+from the origin at the lower left corner (the script's output and the LEF):
+
+| Pin | Direction | Layer | Edge | Position (um) |
+|---|---|---|---|---|
+| vss | inout, ground | Metal3 | left and right, bottom rail | y 0 to 2 |
+| vdd | inout, power | Metal3 | left and right, bottom rail | y 3 to 5 |
+| en | input | Metal3 | left | y 56.71 |
+| ibias | input, analog | Metal3 | left | y 62.11 |
+| vin | input, analog | Metal3 | top | x 43.31 |
+| track | input | Metal3 | top | x 56.16 |
+| hold | input | Metal3 | top | x 60.96 |
+| vout | output, analog | Metal3 | right | y 103.11 |
+
+vdd and vss are 2 um Metal3 rails along the bottom edge, which the chip's power grid reaches from
+the left and the right, and 2 um Metal4 straps up both sides, with vss outside. Each leaf's rails
+run out to the straps of their net. hn leaves the sampler on its Metal3 pin and runs down to the
+OTA's inp on the OTA's own Metal2 track, between two vss shields at 0.6 um that carry on the
+OTA's shields; the only metal over it is the vss line that ties the two shields. vout runs from
+the OTA's out pin along one Metal3 line above the OTA to the OTA's inn, the sampler's vout pin
+and the macro's right edge, to the right of hn's right shield, so it never crosses hn.
+
+The macro's extraction (`build/signoff/macro/netlists/abide_hold.spice`, read with
+`layout/couplings.py`) gives hn 29.4 fF of wiring: 23.8 fF to vss, 2.70 fF to the M2 gates vg2,
+1.19 fF to mid, 0.80 fF to sp, 0.29 fF to trackd, 0.28 fF to trackb, 0.26 fF to vout and 0.06 fF
+to vdd. C_H (2 pF) and the devices on hn come on top of that. Magic gives no well capacitance,
+so the macro's bench adds the junctions of the three signal wells (20.2 fF on hn, 44.4 fF on vout,
+31.9 fF on mid), as `abide_hold.spice` adds them above the leaves in every other bench.
+`macro_held_error` on the whole extracted macro reads 1.16, 2.93 and 2.82 mV at tt, slow and fast
+(worst of vin 0.30 and 0.38 V), against 1.19, 2.93 and 2.99 mV for `function_corners` on the two
+extracted leaves.
+
+The macro and both leaves carry the kit's no-fill marking over the matched groups, MR2's well,
+the compensation capacitors, the sampler's switches, C_H and hn's track between the leaves:
+Activ and GatPoly on their datatype 23, and the metals and top metals on NoMetFiller (160/0),
+which the kit's Metal and TopMetal fill scripts leave empty. The chip's fill supplies the
+density elsewhere. The macro's densities, drawn and marked, are (the script's output):
+
+| Layer | Drawn | No-fill | Kit's global range |
+|---|---|---|---|
+| Activ | 10.8 % | 27.1 % | 35 to 55 % |
+| GatPoly | 10.7 % | 28.8 % | at least 15 % |
+| Metal1 | 2.8 % | 28.8 % | 35 to 60 % |
+| Metal2 | 3.3 % | 28.8 % | 35 to 60 % |
+| Metal3 | 6.4 % | 28.8 % | 35 to 60 % |
+| Metal4 | 6.7 % | 28.8 % | 35 to 60 % |
+| Metal5 | 9.5 % | 28.8 % | 35 to 60 % |
+| TopMetal1 | 8.7 % | 28.8 % | 25 to 70 % |
+| TopMetal2 | 0.0 % | 28.8 % | 25 to 70 % |
+
+Magic reads Activ's marking as an obstruction and extracts no capacitance to the substrate under
+it, so the marked OTA extracts 666.1 fF of wiring where the same cell without that marking
+extracts 712.5 fF (41.0 fF less on vss, 21.4 fF on vbn, 11.7 fF on nd, 8.2 fF on vdd and 2.5 fF
+or less on vg2, vbp and n1; the sampler loses none). Every bench on the extracted OTA or macro
+reads with that much less, which stands as a `tool:` row in `signoff/pending`. The locked phase
+margin is judged again on the OTA without the marking (`signoff/ota_unmarked.toml`, built by
+`layout/unmarked.py`): 78.9, 84.4 and 71.6 degrees against 79.1, 84.5 and 71.8 degrees with it.
+
+### OTA layout
 
 `layout/ota.py` draws the OTA as one flat cell from the kit's PCells and wires it by hand
-(`doc/ota_layout.png`, written by `make gds`). The cell is 99.95 um x 89.0 um, 8897 um2, with two
+(`doc/ota_layout.png`, written by `make gds`). The cell is 101.0 um x 90.8 um, 9172 um2, with two
 blocks of device columns and a band of Metal3 bus lines between them, over no device. Every
 Metal2 trunk runs in a channel between columns, so no metal above Metal1 lies over any gate, and
 only the dummies carry Metal1 over theirs (a check of the drawn GDS). The logic lines (en and the
 three enb nets) take the bottom of the bus band and leave their gates on the source side of each
-column, beside the rails, so no channel carries both a logic trunk and nd, n1, vg1 or vg2. The
-extraction gives 0.085 fF from en to nd and 0.088 fF from en to n1.
+column, beside the rails, so no channel carries both a logic trunk and nd, n1, vg1 or vg2.
 
 ![OTA layout](doc/ota_layout.png)
+
+Its ports are Metal3 pin shapes with their labels at the cell's edges, and the kit cells' own pin
+shapes are removed. vdd and vss are 1.2 um rails through the bus band from the left edge to the
+right, with a pin at each end; en and ibias leave at the left edge; inp, inn and out at the top.
+inp runs from MR2's well to the top edge on its own Metal2 trunk, between two vss shields that
+start on the vss rail, and inn and out lie to its right. The script checks that the shields run
+the whole length of inp and that no metal above Metal1 lies over the input column.
 
 | Group | Arrangement |
 |---|---|
@@ -354,12 +446,38 @@ allows 20 um). It prints that the n-wells of M2A and M2B are tied to inn and MR2
 vdd. The closest metal beside a wide line is 0.45 um on Metal1 and 0.60 um on Metal5 (0.22 and
 0.24 um are needed). It computes each signal well's junction capacitance from the kit's ddnwpsub
 model at 0.34 V (20.2 fF for MR2's well on hn and 2 x 22.2 fF for the M2A/B wells on vout), which
-`abide_hold.spice` carries. Each build gives the kit's PCell library a temporary folder of its
-own, so builds can run at once (signoff builds the planted faults in parallel).
+`abide_hold.spice` carries, and prints its pins and densities. Each build gives the kit's PCell
+library a temporary folder of its own, so builds can run at once (signoff builds the planted
+faults in parallel), and writes its GDS without time stamps, so the same source gives the same
+file.
 
 `make core` runs `signoff run signoff/ota.toml`: zero DRC errors, an LVS match of 69 devices,
-667.9 fF of extracted wiring, and phase margins of 79.0, 84.5 and 71.7 degrees on the extracted
+666.1 fF of extracted wiring, and phase margins of 79.1, 84.5 and 71.8 degrees on the extracted
 OTA at tt, slow and fast. Its verdict is SIGNOFF PASS.
+
+### Sampler layout
+
+`layout/sampler.py` draws the sampler, 39.4 x 68.2 um (2687 um2), in the same way. S1, S2, the
+dummy Sd and S3 stand side by side in one n-well on mid, 108.9 um2 with a perimeter of 50.8 um,
+whose junction to the substrate is 31.85 fF at 0.34 V by the kit's ddnwpsub model
+(`abide_hold.spice` carries 31.9 fF on mid). The well tap stands beside Sd as S1 stands beside S2,
+so S2 and Sd have the same neighbours. The three gate drivers sit in a well of their own on vdd
+above the switches, with their nMOS over a substrate tie row. C_H is one 36.5 x 36.5 um cap_cmim
+at the bottom of the cell with hn on its top plate (TopMetal1), reached through TopVia1 from a
+Metal5 island, and its Metal5 bottom plate on vss, so that vss shields hn from the substrate and
+the wires below. hn runs from S2 and Sd down a via stack to that island and on Metal3 under the
+bottom plate to its pin at the bottom edge, with no other signal beside or over it. vin, track
+and hold leave at the top edge, hn and vout at the bottom, and vdd and vss are 1 um Metal3 rails
+from edge to edge. The farthest N+ lies 1.12 um from a substrate tie.
+
+`make sampler` runs `signoff run signoff/sampler.toml`: zero DRC errors, an LVS match of 11
+devices and 7 ports, 44.7 fF of extracted wiring, and the project's row `switch_resistance` on the
+extracted sampler alone (`benches/sampler.sp`: S1 and S2 in series from vin to hn with track
+high, vout held at hn by an ideal buffer): 0.142, 1.236 and 0.026 MOhm at tt, slow and fast with
+vin 0.30 V, against 1.8 MOhm for a 12 us track time constant. The same bench prints the sampler's
+own pedestal without a row: 0.33 and 1.51 mV at tt, 0.15 and 0.84 mV at slow, 2.10 and 3.93 mV
+at fast, for vin 0.30 and 0.38 V. At fast and 0.38 V that is above the pedestal's 3 mV share of
+the held-error budget, on the sampler alone.
 
 ### Model
 
@@ -388,7 +506,7 @@ defaults in the file are the tt figures of the model bench.
 
 The model bench (`model/bench.py`, a signoff command bench on the cells ota and sampler) measures
 every parameter at the corner that signoff gives, from runs of the blocks through signoff's
-header and netlist (the extracted OTA and the sampler's schematic). No parameter is set by a run
+header and netlist (the extracted OTA and sampler). No parameter is set by a run
 that judges it:
 
 | Deck | Circuit | Parameters |
@@ -410,14 +528,14 @@ from the sign-off run:
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Wake-up with track high, transistors / model | 69.4 / 73.0 us | 87.7 / 91.1 us | 56.1 / 59.2 us |
-| Wake-up after 10 us asleep, transistors / model | 71.3 / 73.0 us | 89.4 / 91.1 us | 57.6 / 59.2 us |
-| Wake-up after 100 us asleep, transistors / model | 71.3 / 73.0 us | 89.9 / 91.1 us | 57.6 / 59.2 us |
-| wake_time (sequencer), transistors / model | 68.5 / 74.6 us | 91.4 / 93.6 us | 88.1 / 84.0 us |
-| Held error at 0.30 V, transistors / model | 1.15 / 1.17 mV | 2.93 / 3.08 mV | 2.46 / 2.42 mV |
-| Held error at 0.38 V, transistors / model | 1.23 / 1.30 mV | 1.37 / 1.45 mV | 3.11 / 3.20 mV |
-| Droop over 1 ms at 0.30 V, transistors / model | | | 1.50 / 1.33 mV |
-| Droop over 1 ms at 0.38 V, transistors / model | | | 8.51 / 9.19 mV |
+| Wake-up with track high, transistors / model | 69.3 / 73.0 us | 87.6 / 90.9 us | 56.1 / 59.1 us |
+| Wake-up after 10 us asleep, transistors / model | 71.2 / 73.0 us | 89.2 / 90.9 us | 57.5 / 59.1 us |
+| Wake-up after 100 us asleep, transistors / model | 71.2 / 73.0 us | 89.7 / 90.9 us | 57.6 / 59.1 us |
+| wake_time (sequencer), transistors / model | 68.4 / 74.5 us | 91.8 / 93.4 us | 87.6 / 83.9 us |
+| Held error at 0.30 V, transistors / model | 1.17 / 1.19 mV | 2.92 / 3.09 mV | 2.52 / 2.48 mV |
+| Held error at 0.38 V, transistors / model | 1.19 / 1.25 mV | 1.29 / 1.37 mV | 2.99 / 3.08 mV |
+| Droop over 1 ms at 0.30 V, transistors / model | | | 2.11 / 2.10 mV |
+| Droop over 1 ms at 0.38 V, transistors / model | | | 6.86 / 7.35 mV |
 | BIAS_DECAY_S | 71 ns | 1.0 us | 17 ns |
 
 The circuit's sleep state converges at every corner, so its wake-up runs start from it. The sleep
@@ -439,10 +557,10 @@ of the wake-up.
 bench characterised through a transfer (81 inputs from 0.30 to 0.38 V) and 1,000 conversions with
 seeded random inputs, back to back from the previous held value, each with the input stepped down
 20 % after sampling, into `build/model/record/summary.txt`. The transfer is a straight line within
-the characterised range. At 0.38 V the pedestal takes hn 1.8 mV above VIN_HIGH_V, where the end
+the characterised range. At 0.38 V the pedestal takes hn 1.7 mV above VIN_HIGH_V, where the end
 values hold, so the line bends there by about 0.01 mV. In the
-record at tt (`make model`) the held error is 1.17 to 1.30 mV over the transfer and over the
-1,000 conversions alike, 0.028 mV at most from a straight line, so a conversion keeps nothing
+record at tt (`make model`) the held error is 1.19 to 1.25 mV over the transfer and over the
+1,000 conversions alike, 0.026 mV at most from a straight line, so a conversion keeps nothing
 from the one before.
 
 `logic/model_test.sv` checks the model alone in Icarus, because Verilator is two-state: X and Z on
@@ -508,20 +626,25 @@ the whole die. No other rule fires. The synthesised block has 16 flops in 1417 u
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the design machine, and judges
-itself with it alone: only a last line of SIGNOFF PASS is signed off. `signoff/ota.toml` (the
-drawn core) and `signoff/abide_hold.toml` (every row of the specification and the project's own)
-both end in SIGNOFF PASS. `signoff/pending` keeps the project's one open item with its reason:
-the noise over its share (a stretch row). The benches psrr, supply_step and asleep have no rows,
-because no limit is set for their figures, so `signoff run` notes them as not run; `make corners`
-runs them at the three corners for the README and the datasheet.
+itself with it alone: only a last line of SIGNOFF PASS is signed off. Five configurations end in
+SIGNOFF PASS: `signoff/ota.toml` (the drawn OTA alone, with its locked phase margin),
+`signoff/ota_unmarked.toml` (the same without Activ's no-fill marking, see Hard macro),
+`signoff/sampler.toml` (the drawn sampler alone), `signoff/macro.toml` (the hard macro with its
+LEF) and `signoff/abide_hold.toml` (every row of the specification and the project's own, on the
+two extracted leaves). `signoff/pending` keeps the project's two open items with their reasons:
+the noise over its share (a stretch row), and the extraction that Magic gives under Activ's
+no-fill marking (`no_fill_extraction`, a `tool:` row). The benches psrr, supply_step and asleep
+have no rows, because no limit is set for their figures, so `signoff run` notes them as not run;
+`make corners` runs them at the three corners for the README and the datasheet.
 
 Each configuration plants faults in a copy of the project, and each is caught:
 
 | Fault | Patch | Caught by |
 |---|---|---|
 | M2A/B and MR2 drawn in one shared n-well | `tests/faults/shared_input_well.patch` | LVS of `signoff/ota.toml` (inp and inn shorted) |
-| C_C1 sized 7 x 7 um, a tenth, in schematic and layout alike | `tests/faults/small_compensation.patch` | `phase_margin` of `signoff/abide_hold.toml` (-37.5 degrees at fast) |
-| The dummies beside the reference units M11A and M11B wired as two more reference units, in schematic and layout alike, so every mirrored current is about half | `tests/faults/reference_two_units.patch` | `model_own_wake`: the model, characterised from the faulty blocks, wakes in 155.2 us at slow |
+| C_C1 sized 7 x 7 um, a tenth, in schematic and layout alike | `tests/faults/small_compensation.patch` | `phase_margin` of `signoff/abide_hold.toml` (-37.6 degrees at fast) |
+| The dummies beside the reference units M11A and M11B wired as two more reference units, in schematic and layout alike, so every mirrored current is about half | `tests/faults/reference_two_units.patch` | `model_own_wake`: the model, characterised from the faulty blocks, wakes in 155 us at slow |
+| The hold capacitor drawn with hn on its bottom plate and vss on its top plate | `tests/faults/hold_cap_plates_swapped.patch` | LVS of `signoff/sampler.toml` (hn lacks a cap_cmim top plate) |
 | The sequencer's track count one cycle short | `tests/faults/short_track.patch` | `logic_bench` (2424 failed checks) |
 
 ## Set-up
@@ -552,11 +675,14 @@ make check        # tests, signoff run on each configuration, then signoff/pendi
 
 | Command | What it does |
 |---|---|
-| `make typ` | builds the sequencer and the core layout and runs the whole circuit at typical (`signoff sim` of the hold bench at tt) |
+| `make typ` | builds the sequencer and the leaves' layouts and runs the whole circuit at typical (`signoff sim` of the hold bench at tt) |
 | `make corners` | every bench that a corner bears on, at tt, slow and fast, no mismatch, into `build/corners/` |
 | `make mc` | the held error with 200 samples at tt and 30 at slow and fast, for vin 0.30 and 0.38 V, summed up in `build/mc/summary.md` |
 | `make crossings` | the openloop, cycle and supply benches at the crossing corners (`doc/crossings.rst`) |
-| `make core` | builds the OTA layout and runs `signoff run signoff/ota.toml` |
+| `make core` | builds the OTA layout and runs `signoff run` on `signoff/ota.toml` and `signoff/ota_unmarked.toml` |
+| `make sampler` | builds the sampler's layout and runs `signoff run signoff/sampler.toml` |
+| `make macro_views` | builds both leaves, the hard macro, its log and its LEF into `build/layout/` |
+| `make macro` | builds the hard macro and its LEF and runs `signoff run signoff/macro.toml` |
 | `make model` | the model bench at tt, then the model's transfer and 1,000 conversions into `build/model/record/` |
 | `make logic` | the sequencer's Verilator bench around the model and the Icarus reset test, into `build/logic/` |
 | `make flow` | the sequencer through the ORFS flow and its slack and violations, into `build/flow/` |
@@ -598,6 +724,8 @@ are in `doc/failures.rst`, and the review findings with their tests in `doc/desi
 | supply | `benches/supply.sp` | awake_nw; sleep_na and sleep_forward_mv in the settled sleep state, sleep_after_na 50 us after en falls, sleep_mid_forward_mv; each node's sleep voltage (sleep_NODE_mv), each clamp's current asleep (clamp_NODE_pa) and the input-stage clamps' awake (awake_clamp_NODE_pa); each branch's current (bias_na, input_na, second_na, m7_m8_na, m9_m10_na, sampler_na) |
 | cycle | `benches/cycle.sp` | settle_us, ready_us, ready_margin_us, residue_mv |
 | hold | `benches/hold.sp` | error_mv, forward_mv |
+| macro_hold | `benches/macro_hold.sp` (`signoff/macro.toml`) | error_mv, forward_mv on the whole extracted macro, with the signal wells added; refuses a mid node that does not follow hn while tracking |
+| sampler | `benches/sampler.sp` (`signoff/sampler.toml`) | r_on_mohm of S1 and S2 in series, pedestal_mv of the sampler alone |
 | droop | `benches/droop.sp` | droop_mv |
 | leakage | `benches/leakage.sp` | leakage_pa of MR2's drawn well, from the kit's diode model |
 | noise | `benches/noise.sp` | out_noise_est_3sigma_mv, ktc_noise_3sigma_mv, total_noise_est_3sigma_mv, estimates from .noise |
@@ -613,7 +741,13 @@ The conversion benches (cycle, hold, droop) run the sequencer in ngspice through
 mirror leg that turns off with en, and 10 pF on vout. hn starts at 0 V, the far end from every
 input. `benches/figures.py` reads each bench's output and prints its figures; its tests are in
 `tests/test_figures.py`, `tests/test_noise_figures.py` and `tests/test_psrr_figures.py`, and those of `benches/mc.py` and
-`layout/rules.py` in `tests/test_mc.py` and `tests/test_layout_rules.py`, and the parallel layout builds in `tests/test_layout_builds.py`. The model bench, the
+`layout/rules.py` in `tests/test_mc.py` and `tests/test_layout_rules.py`, and the parallel layout builds in `tests/test_layout_builds.py`.
+The pins of fresh builds of the leaves and the macro are tested in `tests/test_layout_pins.py`,
+`tests/test_sampler_layout.py` and `tests/test_macro_layout.py` (which also holds the well
+capacitances in `abide_hold.spice` and the macro's bench to the scripts' figures, and the drawn
+netlist to the simulated one), `layout/couplings.py` in `tests/test_couplings.py`,
+`layout/unmarked.py` in `tests/test_unmarked.py` and the sampler bench in
+`tests/test_sampler_bench.py`. The model bench, the
 model's equations and `model/record.py` are tested in `tests/test_model_bench.py`, the logic
 bench's count in `tests/test_logic_bench.py`, `flow/figures.py` in `tests/test_flow_figures.py`
 and the datasheet script in `tests/test_datasheet.py`.
