@@ -24,8 +24,10 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
+sys.path.append(str(ROOT / "layout"))
 
 import bench as model_bench  # noqa: E402
+import couplings  # noqa: E402
 import figures  # noqa: E402
 import mc  # noqa: E402
 import record as model_record  # noqa: E402
@@ -38,6 +40,7 @@ SEQUENCER = "rtl/abide_hold_sequencer.sv"
 CORNER_BENCHES = ("psrr", "supply_step", "asleep")
 PLOT_VIN = 0.34
 LAYOUT_PICTURE = "ota_layout.png"
+MACRO_PICTURE = "macro_layout.png"
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 NETLISTS = ("schematic", "configured", "layout")
 DPI = 90
@@ -1034,6 +1037,368 @@ def asleep_rows(runs, corners):
     return rows
 
 
+# macro layout
+
+MACRO = "abide_hold"
+MACRO_CONFIG = "signoff/macro.toml"
+SAMPLER_CONFIG = "signoff/sampler.toml"
+UNMARKED_CONFIG = "signoff/ota_unmarked.toml"
+HOLD_NODE = "hn"
+EDGES = ("left", "right", "top", "bottom")
+DENSITY_LAYERS = ("Activ", "GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5",
+                  "TopMetal1", "TopMetal2")
+LEF_GRID = 1e-3  # um
+
+
+def lef_statement(words, place, count, keyword):
+    """The numbers of a LEF statement such as 'RECT x1 y1 x2 y2 ;', count of them."""
+    if len(words) != count + 2 or words[-1] != ";":
+        raise DatasheetError(f"{place}: {keyword} statement {' '.join(words)!r} does not parse")
+    try:
+        values = [float(word) for word in words[1:-1]]
+    except ValueError:
+        raise DatasheetError(f"{place}: {keyword} statement {' '.join(words)!r} does not parse") \
+            from None
+    if not all(math.isfinite(value) for value in values):
+        raise DatasheetError(f"{place}: {keyword} statement {' '.join(words)!r} is not finite")
+    return values
+
+
+def lef_word(words, place):
+    if len(words) != 3 or words[2] != ";":
+        raise DatasheetError(f"{place}: {' '.join(words)!r} does not parse")
+    return words[1]
+
+
+def read_lef(path, cell=MACRO):
+    """SIZE and every PIN of one macro of a LEF file, each PIN with its PORT rectangles."""
+    path = need_file(path, "LEF of the macro")
+    macro = None
+    count = 0
+    state, other, pin, layer = "library", None, None, None
+    for line_number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        place = f"{relative(path)}:{line_number}"
+        words = line.replace(";", " ; ").split()
+        if not words or words[0].startswith("#"):
+            continue
+        keyword = words[0]
+
+        if state == "library":
+            if keyword == "MACRO" and len(words) == 2:
+                if words[1] == cell:
+                    count += 1
+                    macro = {"path": path, "size": None, "origin": (0.0, 0.0), "pins": []}
+                    state = "macro"
+                else:
+                    state, other = "other", words[1]
+        elif state == "other":
+            if words == ["END", other]:
+                state = "library"
+        elif state == "macro":
+            if keyword == "SIZE":
+                if len(words) != 5 or words[2] != "BY":
+                    raise DatasheetError(f"{place}: SIZE statement {line.strip()!r} does not parse")
+                width, height = lef_statement(words[:2] + words[3:], place, 2, "SIZE")
+                if width <= 0 or height <= 0:
+                    raise DatasheetError(f"{place}: SIZE {width:g} BY {height:g} is empty")
+                macro["size"] = (width, height)
+            elif keyword == "ORIGIN":
+                macro["origin"] = tuple(lef_statement(words, place, 2, "ORIGIN"))
+            elif keyword == "PIN" and len(words) == 2:
+                pin = {"name": words[1], "direction": None, "use": None, "rects": []}
+                state = "pin"
+            elif keyword == "OBS":
+                state = "obs"
+            elif words == ["END", cell]:
+                state = "library"
+            elif keyword == "END":
+                raise DatasheetError(f"{place}: {line.strip()!r} ends no block of MACRO {cell}")
+        elif state == "obs":
+            if words == ["END"]:
+                state = "macro"
+        elif state == "pin":
+            if keyword == "DIRECTION":
+                pin["direction"] = lef_word(words, place).lower()
+            elif keyword == "USE":
+                pin["use"] = lef_word(words, place).lower()
+            elif words == ["PORT"]:
+                state, layer = "port", None
+            elif keyword == "END":
+                if words != ["END", pin["name"]]:
+                    raise DatasheetError(f"{place}: {line.strip()!r} inside PIN {pin['name']}")
+                macro["pins"].append(pin)
+                state = "macro"
+        elif state == "port":
+            if keyword == "LAYER":
+                layer = lef_word(words, place)
+            elif keyword == "RECT":
+                if layer is None:
+                    raise DatasheetError(f"{place}: RECT of PIN {pin['name']} on no LAYER")
+                x1, y1, x2, y2 = lef_statement(words, place, 4, "RECT")
+                pin["rects"].append((layer, min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+            elif words == ["END"]:
+                state = "pin"
+            else:
+                raise DatasheetError(f"{place}: {keyword} in a PORT of PIN {pin['name']} is not "
+                                     "read here, only LAYER and RECT")
+
+    if count != 1:
+        raise DatasheetError(f"{relative(path)}: {count} MACROs named {cell}, expected one")
+    if state != "library":
+        raise DatasheetError(f"{relative(path)}: the file ends inside MACRO {cell}")
+    if macro["size"] is None:
+        raise DatasheetError(f"{relative(path)}: MACRO {cell} has no SIZE")
+    if any(abs(value) > LEF_GRID for value in macro["origin"]):
+        raise DatasheetError(f"{relative(path)}: MACRO {cell} has its ORIGIN at "
+                             f"{macro['origin']}, not at its lower left corner")
+    if not macro["pins"]:
+        raise DatasheetError(f"{relative(path)}: MACRO {cell} has no PIN")
+    for pin in macro["pins"]:
+        for key in ("direction", "use"):
+            if pin[key] is None:
+                raise DatasheetError(f"{relative(path)}: PIN {pin['name']} has no {key.upper()}")
+        if not pin["rects"]:
+            raise DatasheetError(f"{relative(path)}: PIN {pin['name']} has no PORT rectangle")
+    return macro
+
+
+def pin_rows(lef):
+    """One row for each PORT rectangle, with the macro's edges that it touches and its centre."""
+    width, height = lef["size"]
+    rows = []
+    for pin in lef["pins"]:
+        edged = False
+        for layer, x1, y1, x2, y2 in pin["rects"]:
+            if x1 < -LEF_GRID or y1 < -LEF_GRID or x2 > width + LEF_GRID or y2 > height + LEF_GRID:
+                raise DatasheetError(f"{relative(lef['path'])}: PIN {pin['name']} has a rectangle "
+                                     f"({x1:g} {y1:g} {x2:g} {y2:g}) outside SIZE "
+                                     f"{width:g} BY {height:g}")
+            touches = {"left": x1 <= LEF_GRID, "right": x2 >= width - LEF_GRID,
+                       "top": y2 >= height - LEF_GRID, "bottom": y1 <= LEF_GRID}
+            edges = [edge for edge in EDGES if touches[edge]]
+            edged |= bool(edges)
+            rows.append({"name": pin["name"], "direction": pin["direction"], "use": pin["use"],
+                         "layer": layer, "edges": edges,
+                         "x": (x1 + x2) / 2, "y": (y1 + y2) / 2})
+        if not edged:
+            raise DatasheetError(f"{relative(lef['path'])}: PIN {pin['name']} has no PORT "
+                                 "rectangle on the macro's edge")
+    return rows
+
+
+CELL_SIZE = re.compile(r"cell (\w+) (\S+) x (\S+) um, (\S+) um2")
+DENSITY_LINE = re.compile(r"density (\w+) +drawn +(\S+) %, no-fill +(\S+) %, "
+                          r"global (?:(\S+) to (\S+)|at least (\S+)) %")
+
+
+def log_numbers(texts, place, line):
+    try:
+        values = [float(text) for text in texts]
+    except ValueError:
+        raise DatasheetError(f"{place}: {line!r} does not parse") from None
+    if not all(math.isfinite(value) for value in values):
+        raise DatasheetError(f"{place}: {line!r} is not finite")
+    return values
+
+
+def read_macro_log(path, cell=MACRO):
+    """Size and layer densities of the macro, as its build printed them."""
+    path = need_file(path, "build log of the macro")
+    sizes, densities = [], {}
+    for line_number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        place = f"{relative(path)}:{line_number}"
+        line = line.strip()
+        if line.split()[-1:] == ["FAILED"]:
+            raise DatasheetError(f"{place}: the build failed a rule: {line!r}")
+        if line.startswith("cell "):
+            match = CELL_SIZE.fullmatch(line)
+            if not match:
+                raise DatasheetError(f"{place}: {line!r} does not parse")
+            sizes.append((match[1], *log_numbers(match.groups()[1:], place, line)))
+        elif line.startswith("density"):
+            match = DENSITY_LINE.fullmatch(line)
+            if not match:
+                raise DatasheetError(f"{place}: {line!r} does not parse")
+            name = match[1]
+            if name in densities:
+                raise DatasheetError(f"{place}: a second density line of {name}")
+            drawn, marked, *bounds = log_numbers(
+                [text for text in match.groups()[1:] if text is not None], place, line)
+            if not all(0 <= value <= 100 for value in [drawn, marked, *bounds]):
+                raise DatasheetError(f"{place}: {line!r} has a share outside 0 to 100 %")
+            least, most = bounds if len(bounds) == 2 else (bounds[0], None)
+            densities[name] = {"layer": name, "drawn": drawn, "marked": marked,
+                               "least": least, "most": most}
+
+    if len(sizes) != 1:
+        raise DatasheetError(f"{relative(path)}: {len(sizes)} cell lines, expected one")
+    name, width, height, area = sizes[0]
+    if name != cell:
+        raise DatasheetError(f"{relative(path)}: the log is of cell {name}, not {cell}")
+    missing = [layer for layer in DENSITY_LAYERS if layer not in densities]
+    unknown = [layer for layer in densities if layer not in DENSITY_LAYERS]
+    if missing or unknown:
+        raise DatasheetError(f"{relative(path)}: no density line of {', '.join(missing) or 'none'}"
+                             f", lines of unknown layers {', '.join(unknown) or 'none'}")
+    return {"path": path, "size": (width, height), "area": area,
+            "densities": [densities[layer] for layer in DENSITY_LAYERS]}
+
+
+def report_figure(report, name):
+    value = report["figures"].get(name)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise DatasheetError(f"{relative(report['path'])}: no figure {name}")
+    return float(value)
+
+
+def macro_size(lef, report, log):
+    """Width, height and area of the macro from its LEF, checked against the run and the log."""
+    width, height = lef["size"]
+    area = width * height
+    recorded = report_figure(report, f"{MACRO}.area_um2")
+
+    # SIZE is given to 1 nm, so the area may differ by up to 0.3 um2.
+    if abs(recorded - area) > 0.5:
+        raise DatasheetError(f"{relative(lef['path'])}: SIZE {width:g} BY {height:g} is "
+                             f"{area:.2f} um2, {relative(report['path'])} records "
+                             f"{recorded:.2f} um2")
+
+    # The log gives the sides to 10 nm and the area to 1 um2.
+    logged_width, logged_height = log["size"]
+    if abs(logged_width - width) > 0.006 or abs(logged_height - height) > 0.006 \
+            or abs(log["area"] - area) > 1:
+        raise DatasheetError(f"{relative(log['path'])} is of another build: its cell is "
+                             f"{logged_width:g} x {logged_height:g} um, {log['area']:g} um2, and "
+                             f"the LEF's SIZE is {width:g} BY {height:g}")
+    return width, height, area
+
+
+def checked_file(report, path, what):
+    """The file must be the one that the run read, by the digest in the report's inputs."""
+    digests = [digest for name, digest in report["inputs"].items()
+               if Path(name).name == Path(path).name]
+    if not digests:
+        raise DatasheetError(f"{relative(report['path'])} lists no {Path(path).name} among its "
+                             "inputs")
+    if sha256(path) not in digests:
+        raise DatasheetError(f"{relative(path)} is not the {what} that {relative(report['path'])} "
+                             f"checked: rerun signoff run signoff/{report['name']}.toml")
+
+
+def net_couplings(path, net=HOLD_NODE):
+    """[(other net, F)] of a net's wiring capacitance in an extracted netlist, largest first."""
+    path = need_file(path, "extracted netlist of the macro")
+    try:
+        found = couplings.couplings(path, net)
+    except couplings.NetlistError as error:
+        raise DatasheetError(str(error)) from None
+    if not found:
+        raise DatasheetError(f"{relative(path)}: {net} has no capacitance to another net")
+    return sorted(found.items(), key=lambda item: (-item[1], item[0]))
+
+
+def corner_worst(row, entries, corners):
+    """{corner: value} of a row, the worst of its inputs at each corner."""
+    found = {}
+    for entry in nominal(entries):
+        if entry["unit"] != row["unit"]:
+            raise DatasheetError(f"row {row['name']}: unit {entry['unit']!r} in the values, "
+                                 f"{row['unit']!r} in the configuration")
+        found.setdefault(entry["corner"], []).append(entry["value"])
+    missing = [corner for corner in corners if corner not in found]
+    if missing:
+        raise DatasheetError(f"row {row['name']} has no value at {', '.join(missing)}")
+    return {corner: worst(row, found[corner]) for corner in corners}
+
+
+def named_report(folder, name, root=ROOT):
+    report = read_report(folder, root)
+    if report["name"] != name:
+        raise DatasheetError(f"{relative(report['path'])} is the report of {report['name']}, "
+                             f"expected {name}")
+    return report
+
+
+def layout_checks(report, names=("drc", "lvs", "pex")):
+    """(check, status, text) of every item of the report's layout checks."""
+    rows = []
+    for check in names:
+        entry = report["checks"].get(check)
+        if not entry or not entry.get("items"):
+            raise DatasheetError(f"{relative(report['path'])}: no {check} check")
+        for item in entry["items"]:
+            if "status" not in item or "text" not in item:
+                raise DatasheetError(f"{relative(report['path'])}: a {check} item without "
+                                     "status or text")
+            rows.append((check.upper(), item["status"], item["text"]))
+    return rows
+
+
+def spec_rows(config, report, corners, root=ROOT):
+    """(row, {corner: worst}, condition) of every row of a layout configuration's run."""
+    own_corners, rows = read_config(Path(root) / config, root=root)
+    if list(own_corners) != list(corners):
+        raise DatasheetError(f"{config} has the corners {list(own_corners)}, the datasheet "
+                             f"{list(corners)}")
+    values = read_values(Path(report["path"]).parent / "spec" / "values.csv", own_corners)
+    unknown = sorted(set(values) - set(rows))
+    if unknown:
+        raise DatasheetError(f"{relative(report['path'])}: values of rows that {config} lacks: "
+                             + ", ".join(unknown))
+    if not rows:
+        raise DatasheetError(f"{config} has no spec rows")
+    found = []
+    for name, row in rows.items():
+        if name not in values:
+            raise DatasheetError(f"{relative(report['path'])}: no values of row {name}")
+        found.append((row, corner_worst(row, values[name], corners),
+                      condition(values[name], corners)))
+    return found
+
+
+def macro_layout(args, core, signoff, corners):
+    """Everything that the layout section gives, each file checked against its run."""
+    macro = named_report(args.macro, "macro")
+    sampler = named_report(args.sampler, "sampler")
+    unmarked = named_report(args.unmarked, "ota_unmarked")
+    same_circuit(signoff, args.sampler, "the sampler sign-off", part=True)
+
+    lef = read_lef(args.lef)
+    checked_file(macro, lef["path"], "LEF")
+    log = read_macro_log(args.macro_log)
+    width, height, area = macro_size(lef, macro, log)
+    pins = pin_rows(lef)
+    names = list(dict.fromkeys(row["name"] for row in pins))
+    if sorted(names) != sorted(name for name, *_ in PINS):
+        raise DatasheetError(f"{relative(lef['path'])}: PINs {', '.join(names)}, the datasheet "
+                             f"describes {', '.join(name for name, *_ in PINS)}")
+
+    pictures = {}
+    for name, picture in (("macro", MACRO_PICTURE), ("ota", LAYOUT_PICTURE)):
+        path = need_file(ROOT / "doc" / picture, f"{name} layout picture")
+        pictures[name] = os.path.relpath(path, Path(args.out).resolve())
+
+    netlist = Path(args.macro) / "netlists" / f"{MACRO}.spice"
+    return {
+        "macro": macro, "sampler": sampler, "unmarked": unmarked, "core": core,
+        "lef": lef["path"], "log": log["path"], "netlist": netlist,
+        "width": width, "height": height, "area": area, "pins": pins,
+        "couplings": net_couplings(netlist),
+        "densities": log["densities"],
+        "leaf_areas": {"ota": report_figure(core, "ota.area_um2"),
+                       "sampler": report_figure(sampler, "sampler.area_um2")},
+        "checks": {"macro": layout_checks(macro, ("drc", "lvs", "pex", "lef")),
+                   "core": layout_checks(core), "sampler": layout_checks(sampler)},
+        "rows": spec_rows(SAMPLER_CONFIG, sampler, corners)
+        + spec_rows(MACRO_CONFIG, macro, corners),
+        "wiring": {"marked": report_figure(core, "ota.wiring_fF"),
+                   "unmarked": report_figure(unmarked, "ota.wiring_fF")},
+        "phase_margin": {"marked": report_figure(core, "spec.phase_margin"),
+                         "unmarked": report_figure(unmarked, "spec.phase_margin")},
+        "pictures": pictures, "corners": list(corners),
+    }
+
+
 # plots
 
 def new_figure(rows=1):
@@ -1356,6 +1721,101 @@ def rejection_section(data):
     return lines
 
 
+def size_text(value):
+    return f"{round(value, 3):g}"
+
+
+def layout_section(layout):
+    lines = heading("Layout", "-")
+    leaves = layout["leaf_areas"]
+    lines += [f"The IP is delivered as the hard macro {MACRO} of {size_text(layout['width'])} x "
+              f"{size_text(layout['height'])} um ({layout['area']:.0f} um2). "
+              f"``layout/{MACRO}.py`` places and wires its two drawn leaves, the OTA "
+              f"(``layout/ota.py``, {leaves['ota']:.0f} um2) and the sampler with the hold "
+              f"capacitor (``layout/sampler.py``, {leaves['sampler']:.0f} um2). The size is the "
+              f"SIZE of the macro's LEF (``{relative(layout['lef'])}``, written by Magic), and it "
+              "agrees with the area that the macro's LVS recorded and with the cell line of the "
+              f"build log (``{relative(layout['log'])}``).", ""]
+
+    # sign-off of the macro and its leaves
+    runs = [("macro", "macro", MACRO_CONFIG), ("OTA", "core", "signoff/ota.toml"),
+            ("sampler", "sampler", SAMPLER_CONFIG)]
+    lines += ["The macro and each leaf have their own sign-off with DRC, LVS and extraction, and "
+              "the macro's also checks its LEF. ``signoff run`` ends in " + listed(
+                  [f"{layout[key]['verdict']} on ``{config}``" for _, key, config in runs])
+              + ".", ""]
+    cells = [[cell, check, status, text] for cell, key, _ in runs
+             for check, status, text in layout["checks"][key]]
+    lines += table(["Cell", "Check", "Status", "Result"], cells)
+
+    names = layout["corners"]
+    lines += ["The sampler's and the macro's sign-off runs also judge these rows, each in its "
+              "own ``spec/values.csv``. Each corner gives the worst of the row's inputs.", ""]
+    rows = [[f"``{row['name']}``", row["about"], reduced, limit_text(row)]
+            + [number(found[corner]) for corner in names] + [unit_text(row["unit"])]
+            for row, found, reduced in layout["rows"]]
+    lines += table(["Row", "Parameter", "Condition", "Limit", *names, "Unit"], rows)
+
+    # pins
+    lines += ["The pins are those of the LEF. Each rectangle of a pin has its own line, with the "
+              "edges of the macro that it touches and its centre, measured from the macro's "
+              "lower left corner.", ""]
+    pins = [[row["name"], row["direction"], row["use"], row["layer"],
+             ", ".join(row["edges"]) or "inside", f"{row['x']:.2f}", f"{row['y']:.2f}"]
+            for row in layout["pins"]]
+    lines += table(["Pin", "Direction", "Use", "Layer", "Edge", "x (um)", "y (um)"], pins)
+
+    # wiring on the hold node
+    found = layout["couplings"]
+    total = sum(farads for _, farads in found)
+    lines += [f"The hold node {HOLD_NODE} has {total * 1e15:.1f} fF of wiring in the macro's "
+              f"extraction (``{relative(layout['netlist'])}``). This is its capacitance to each "
+              "other net, largest first. The netlist is flat, so an inner net carries the path "
+              "of its instance (``xota_xin_vg2`` is vg2 in the OTA's input stage).", ""]
+    lines += table(["Net", "Capacitance (fF)"],
+                   [[f"``{net}``", f"{farads * 1e15:.3f}"] for net, farads in found]
+                   + [["total", f"{total * 1e15:.3f}"]])
+    lines += [f"This is wiring alone. C_H (2 pF) and the devices on {HOLD_NODE} come on top of "
+              "it. Magic extracts no well capacitance, so the benches add the junctions of the "
+              "signal wells inp, inn and mid to the substrate (``cells/abide_hold.spice``, "
+              "``benches/macro_hold.sp``).", ""]
+
+    # density and fill
+    densities = layout["densities"]
+    below = [row["layer"] for row in densities if row["drawn"] < row["least"]]
+    lines += ["The macro carries the kit's no-fill marking (Activ and GatPoly on datatype 23, the "
+              "metals on NoMetFiller 160/0) over the matched devices, hn and the capacitors, so "
+              "the kit's fill keeps off them. The densities are shares of the macro's box, as its "
+              "build printed them. The global ranges hold for the whole chip, and the chip's "
+              "fill supplies the density.", ""]
+    lines += table(["Layer", "Drawn (%)", "Marked no-fill (%)", "Global range (%)"],
+                   [[row["layer"], f"{row['drawn']:.1f}", f"{row['marked']:.1f}",
+                     f"{row['least']:g} to {row['most']:g}" if row["most"] is not None
+                     else f"at least {row['least']:g}"] for row in densities])
+    if below:
+        lines += ["The macro's own drawing is below the least global density on "
+                  + ("every layer" if len(below) == len(densities) else listed(below)) + ".", ""]
+
+    wiring, margin = layout["wiring"], layout["phase_margin"]
+    lines += ["Magic reads Activ's no-fill marking as an obstruction and extracts no capacitance "
+              "to the substrate under it (pending row ``no_fill_extraction``). The OTA without "
+              f"that marking extracts {wiring['unmarked']:.1f} fF of wiring against "
+              f"{wiring['marked']:.1f} fF with it, and ``signoff run {UNMARKED_CONFIG}`` judges "
+              "the locked phase margin again on that extraction. It ends in "
+              f"{layout['unmarked']['verdict']}, with {margin['unmarked']:.1f} deg at worst "
+              f"against {margin['marked']:.1f} deg on the marked OTA. Every figure of the extracted OTA "
+              f"or macro, the wiring of {HOLD_NODE} above among them, leaves out the capacitance "
+              "to the substrate under that marking.", ""]
+
+    pictures = layout["pictures"]
+    lines += [f".. figure:: {pictures['macro']}", "",
+              f"   Macro layout, written by ``layout/{MACRO}.py`` "
+              f"(``make build/layout/{MACRO}.gds``).", ""]
+    lines += [f".. figure:: {pictures['ota']}", "",
+              "   OTA layout, written by ``layout/ota.py``.", ""]
+    return lines
+
+
 def document(data):
     report, core = data["report"], data["core"]
     commit, changes = data["tree"]
@@ -1523,24 +1983,21 @@ def document(data):
               f"(``make model``) and the hold runs on {data['sources']['hold']} as points "
               f"(``{signoff_run}``).", ""]
 
-    # layout
-    lines += heading("Layout", "-")
-    area = core["figures"].get("ota.area_um2")
-    if area is None:
-        raise DatasheetError(f"{relative(core['path'])}: no figure ota.area_um2")
-    lines += [f"The OTA is drawn as one flat cell of {area:.0f} um2 by ``layout/ota.py``. "
-              f"``signoff run signoff/ota.toml`` ends in {core['verdict']}: "
-              + ", ".join(data["core_checks"]) + ". The sampler and the hold capacitor are "
-              "not drawn yet.", ""]
-    lines += [f".. figure:: {data['layout']}", "",
-              "   OTA layout, written by ``layout/ota.py``.", ""]
+    lines += layout_section(data["layout"])
 
     # runs
     lines += heading("Runs", "-")
     lines += [f"- ``{signoff_run}``: verdict {report['verdict']}, report "
               f"``{relative(report['path'])}``",
               f"- ``signoff run signoff/ota.toml``: verdict {core['verdict']}, report "
-              f"``{relative(core['path'])}``",
+              f"``{relative(core['path'])}``"]
+    layout = data["layout"]
+    for config, name in ((SAMPLER_CONFIG, "sampler"), (MACRO_CONFIG, "macro"),
+                         (UNMARKED_CONFIG, "unmarked")):
+        lines += [f"- ``signoff run {config}``: verdict {layout[name]['verdict']}, report "
+                  f"``{relative(layout[name]['path'])}``"]
+    lines += [f"- ``make build/layout/{MACRO}.lef``: ``{relative(layout['lef'])}``",
+              f"- ``make build/layout/{MACRO}.gds``: ``{relative(layout['log'])}``",
               f"- ``make mc``: ``{relative(data['mc_path'])}``",
               f"- model bench: {data['model_run']}, ``{relative(model['folder'])}``",
               f"- ``make model``: ``{relative(summary['path'])}``",
@@ -1556,17 +2013,6 @@ def model_run_name(folder, signoff):
     if root == (ROOT / "build" / "model" / "sim").resolve():
         return "``make model``"
     return f"``signoff sim {CONFIG} model`` in ``{relative(root)}``"
-
-
-def core_checks(core):
-    words = []
-    for check in ("drc", "lvs", "pex"):
-        entry = core["checks"].get(check)
-        if not entry or not entry.get("items"):
-            raise DatasheetError(f"{relative(core['path'])}: no {check} check")
-        for item in entry["items"]:
-            words.append(f"{check.upper()} {item['status']} ({item['text']})")
-    return words
 
 
 def sleep_text(values, config_rows, corners):
@@ -1611,9 +2057,7 @@ def gather(args):
     if not held or held["max"] is None:
         raise DatasheetError("the configuration has no held_error row with a limit")
     data["held_limit"] = held["max"]
-    data["core_checks"] = core_checks(core)
-    picture = need_file(ROOT / "doc" / LAYOUT_PICTURE, "layout picture")
-    data["layout"] = os.path.relpath(picture, Path(args.out).resolve())
+    data["layout"] = macro_layout(args, core, signoff, corners)
 
     curves = {}
     for entry in figure_entries(config_rows, values, "openloop.phase_margin_deg"):
@@ -1678,6 +2122,16 @@ def main(argv):
                         help="signoff run of signoff/abide_hold.toml (default %(default)s)")
     parser.add_argument("--core", default=str(ROOT / "build/signoff/ota"),
                         help="signoff run of signoff/ota.toml (default %(default)s)")
+    parser.add_argument("--macro", default=str(ROOT / "build/signoff/macro"),
+                        help="signoff run of signoff/macro.toml (default %(default)s)")
+    parser.add_argument("--sampler", default=str(ROOT / "build/signoff/sampler"),
+                        help="signoff run of signoff/sampler.toml (default %(default)s)")
+    parser.add_argument("--unmarked", default=str(ROOT / "build/signoff/ota_unmarked"),
+                        help="signoff run of signoff/ota_unmarked.toml (default %(default)s)")
+    parser.add_argument("--lef", default=str(ROOT / "build/layout/abide_hold.lef"),
+                        help="LEF of the macro (default %(default)s)")
+    parser.add_argument("--macro-log", default=str(ROOT / "build/layout/abide_hold.log"),
+                        help="build log of the macro's GDS (default %(default)s)")
     parser.add_argument("--mc", default=str(ROOT / "build/mc"),
                         help="make mc runs (default %(default)s)")
     parser.add_argument("--model", help="model bench run folder, the one with model_params.svh "

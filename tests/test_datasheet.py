@@ -362,3 +362,216 @@ def test_sleep_wake_without_data_fails(tmp_path):
     printed = datasheet.read_printed(tmp_path / "command.log", datasheet.sleep_names(), "case")
     with pytest.raises(DatasheetError, match="model_sleep_100us_0.34.dat: no such file"):
         datasheet.sleep_wakes(tmp_path, printed)
+
+
+# macro layout
+
+MACRO = CASES / "macro"
+
+
+def edited(tmp_path, source, old, new):
+    text = source.read_text()
+    assert old in text
+    path = tmp_path / source.name
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def test_lef_pins_and_edges():
+    lef = datasheet.read_lef(MACRO / "abide_hold.lef")
+    assert lef["size"] == (20, 10)
+    assert [pin["name"] for pin in lef["pins"]] == ["vss", "en", "vin"]
+    rows = [(row["name"], row["direction"], row["use"], row["layer"], row["edges"],
+             row["x"], row["y"]) for row in datasheet.pin_rows(lef)]
+    assert rows == [
+        ("vss", "inout", "ground", "Metal3", ["left", "bottom"], 0.5, 1.0),
+        ("vss", "inout", "ground", "Metal3", ["right", "bottom"], 19.25, 1.0),
+        ("en", "input", "signal", "Metal3", ["left"], 1.5, pytest.approx(4.8)),
+        ("vin", "input", "analog", "Metal2", [], pytest.approx(7.3), 6.5),
+        ("vin", "input", "analog", "Metal3", ["top"], pytest.approx(5.3), 9.625),
+    ]
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("RECT 5.000 9.250 5.600 10.000", "RECT 5.000 8.250 5.600 9.000",
+     "PIN vin has no PORT rectangle on the macro's edge"),
+    ("RECT 0.000 4.500 3.000 5.100", "RECT 0.000 4.500 3.0x0 5.100",
+     "RECT statement .* does not parse"),
+    ("RECT 18.500 0.000 20.000 2.000", "RECT 18.500 0.000 21.000 2.000", "outside SIZE 20 BY 10"),
+    ("  SIZE 20.000 BY 10.000 ;\n", "", "MACRO abide_hold has no SIZE"),
+    ("ORIGIN 0.000 0.000", "ORIGIN 1.000 0.000", "not at its lower left corner"),
+    ("    DIRECTION INPUT ;\n    USE SIGNAL ;", "    USE SIGNAL ;", "PIN en has no DIRECTION"),
+    ("LAYER Metal2 ;", "POLYGON 7 6 7.6 6 7.6 7 ;", "POLYGON in a PORT of PIN vin"),
+    ("END abide_hold\nEND LIBRARY", "", "ends inside MACRO abide_hold"),
+    ("MACRO abide_hold", "MACRO abide_hold_b", "0 MACROs named abide_hold"),
+])
+def test_garbled_lef_fails(tmp_path, old, new, words):
+    with pytest.raises(DatasheetError, match=words):
+        datasheet.pin_rows(datasheet.read_lef(edited(tmp_path, MACRO / "abide_hold.lef", old, new)))
+
+
+def test_missing_lef_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="abide_hold.lef: no such file"):
+        datasheet.read_lef(tmp_path / "abide_hold.lef")
+
+
+def test_macro_log():
+    log = datasheet.read_macro_log(MACRO / "abide_hold.log")
+    assert (log["size"], log["area"]) == ((20, 10), 200)
+    rows = {row["layer"]: row for row in log["densities"]}
+    assert list(rows) == list(datasheet.DENSITY_LAYERS)
+    assert rows["Activ"] == {"layer": "Activ", "drawn": 10.8, "marked": 27.1, "least": 35,
+                             "most": 55}
+    assert (rows["GatPoly"]["least"], rows["GatPoly"]["most"]) == (15, None)
+    assert (rows["Metal3"]["drawn"], rows["Metal3"]["marked"]) == (40.2, 12.5)
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("density Metal3     drawn  40.2 %, no-fill  12.5 %, global 35 to 60 %\n", "",
+     "no density line of Metal3"),
+    ("drawn   6.7 %", "drawn   6.x %", "Metal4 .* does not parse"),
+    ("global at least 15 %", "global at least", "GatPoly .* does not parse"),
+    ("no-fill  27.1 %", "no-fill 127.1 %", "outside 0 to 100"),
+    ("limit 20 um      met", "limit 20 um      FAILED", "failed a rule"),
+    ("cell abide_hold 20.00", "cell ota 20.00", "the log is of cell ota"),
+    ("cell abide_hold 20.00 x 10.00 um, 200 um2", "", "0 cell lines"),
+    ("density TopMetal2", "density TopMetal1", "a second density line of TopMetal1"),
+])
+def test_garbled_macro_log_fails(tmp_path, old, new, words):
+    with pytest.raises(DatasheetError, match=words):
+        datasheet.read_macro_log(edited(tmp_path, MACRO / "abide_hold.log", old, new))
+
+
+def test_missing_macro_log_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="abide_hold.log: no such file"):
+        datasheet.read_macro_log(tmp_path / "abide_hold.log")
+
+
+def macro_report(area=200.0):
+    return {"name": "macro", "path": MACRO / "run" / "report.json",
+            "figures": {"abide_hold.area_um2": area}}
+
+
+def test_macro_size_is_checked_three_ways(tmp_path):
+    lef = datasheet.read_lef(MACRO / "abide_hold.lef")
+    log = datasheet.read_macro_log(MACRO / "abide_hold.log")
+    assert datasheet.macro_size(lef, macro_report(), log) == (20, 10, 200)
+    with pytest.raises(DatasheetError, match="records 210.00 um2"):
+        datasheet.macro_size(lef, macro_report(210), log)
+    with pytest.raises(DatasheetError, match="no figure abide_hold.area_um2"):
+        datasheet.macro_size(lef, {**macro_report(), "figures": {}}, log)
+
+    # a log of another build, one side 10 nm longer
+    other = datasheet.read_macro_log(edited(tmp_path, MACRO / "abide_hold.log",
+                                            "20.00 x 10.00 um, 200", "20.00 x 10.01 um, 200"))
+    with pytest.raises(DatasheetError, match="is of another build"):
+        datasheet.macro_size(lef, macro_report(), other)
+
+
+def test_lef_must_be_the_one_the_run_checked(tmp_path):
+    lef = MACRO / "abide_hold.lef"
+    digest = hashlib.sha256(lef.read_bytes()).hexdigest()
+    report = {**macro_report(), "inputs": {"build/layout/abide_hold.lef": digest}}
+    datasheet.checked_file(report, lef, "LEF")
+    changed = edited(tmp_path, lef, "RECT 0.000 4.500", "RECT 0.000 4.600")
+    with pytest.raises(DatasheetError, match="is not the LEF that .* checked"):
+        datasheet.checked_file(report, changed, "LEF")
+    with pytest.raises(DatasheetError, match="lists no abide_hold.lef"):
+        datasheet.checked_file({**report, "inputs": {"build/layout/abide_hold.gds": digest}},
+                               lef, "LEF")
+
+
+def test_hold_node_couplings_largest_first():
+    found = datasheet.net_couplings(MACRO / "abide_hold.spice")
+    assert [net for net, _ in found] == ["xota_xin_vg2", "vss", "vin", "vdd"]
+    assert [farads * 1e15 for _, farads in found] == pytest.approx([4, 3, 1.25, 0.75])
+    assert datasheet.net_couplings(MACRO / "abide_hold.spice", "vout") == \
+        [("vss", pytest.approx(9e-15))]
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("C4 hn vss 0.5f", "C4 hn vss 0.5q", "no value"),
+    ("C0 hn vss 2.5f", "C0 hn 2.5f", "a capacitor needs two nets"),
+    (".ends", ".ends\n.subckt other a b\n.ends", "2 subcircuits"),
+])
+def test_garbled_netlist_fails(tmp_path, old, new, words):
+    with pytest.raises(DatasheetError, match=words):
+        datasheet.net_couplings(edited(tmp_path, MACRO / "abide_hold.spice", old, new))
+
+
+def test_netlist_without_the_net_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="no net hm"):
+        datasheet.net_couplings(MACRO / "abide_hold.spice", "hm")
+    with pytest.raises(DatasheetError, match="abide_hold.spice: no such file"):
+        datasheet.net_couplings(tmp_path / "abide_hold.spice")
+
+
+def test_worst_of_the_inputs_at_each_corner(config):
+    corners = config[0]
+    found = datasheet.spec_rows("layout.toml", macro_report(), corners, root=MACRO)
+    assert [(row["name"], worst) for row, worst, _ in found] == [
+        ("switch_resistance", {"tt": 0.5, "slow": 1.5, "fast": 0.125}),
+        ("held_error", {"tt": -2.5, "slow": -3, "fast": 2}),
+    ]
+    assert found[0][2] == "tt, slow and fast, vin 0.30, 0.38 V"
+
+
+def test_row_missing_a_corner_fails(config, tmp_path):
+    run = tmp_path / "run"
+    (run / "spec").mkdir(parents=True)
+    lines = (MACRO / "run" / "spec" / "values.csv").read_text().splitlines(keepends=True)
+    (run / "spec" / "values.csv").write_text(
+        "".join(line for line in lines if not line.startswith("held_error,slow")))
+    report = {**macro_report(), "path": run / "report.json"}
+    with pytest.raises(DatasheetError, match="held_error has no value at slow"):
+        datasheet.spec_rows("layout.toml", report, config[0], root=MACRO)
+    (run / "spec" / "values.csv").unlink()
+    with pytest.raises(DatasheetError, match="values.csv: no such file"):
+        datasheet.spec_rows("layout.toml", report, config[0], root=MACRO)
+
+
+def test_layout_checks():
+    report = {"path": MACRO / "run" / "report.json", "checks": {
+        "drc": {"items": [{"name": "abide_hold", "status": "pass", "text": "no violation"}]},
+        "lvs": {"items": [{"name": "abide_hold", "status": "fail", "text": "2 nets differ"}]},
+        "pex": {"items": [{"name": "abide_hold", "status": "pass", "text": "30 fF"}]},
+        "lef": {"status": "n/a", "items": []}}}
+    assert datasheet.layout_checks(report) == [
+        ("DRC", "pass", "no violation"), ("LVS", "fail", "2 nets differ"), ("PEX", "pass", "30 fF")]
+    with pytest.raises(DatasheetError, match="no lef check"):
+        datasheet.layout_checks(report, ("drc", "lef"))
+
+
+def test_layout_section(config):
+    lef = datasheet.read_lef(MACRO / "abide_hold.lef")
+    log = datasheet.read_macro_log(MACRO / "abide_hold.log")
+    report = {**macro_report(), "verdict": "PASS"}
+    checks = [("DRC", "pass", "no violation")]
+    layout = {
+        "macro": report, "core": {**report, "verdict": "FAIL"},
+        "sampler": report, "unmarked": report, "lef": lef["path"], "log": log["path"],
+        "netlist": MACRO / "abide_hold.spice", "width": 20.0, "height": 10.0, "area": 200.0,
+        "pins": datasheet.pin_rows(lef),
+        "couplings": datasheet.net_couplings(MACRO / "abide_hold.spice"),
+        "densities": log["densities"], "leaf_areas": {"ota": 90.0, "sampler": 40.0},
+        "checks": {"macro": checks, "core": checks, "sampler": checks},
+        "rows": datasheet.spec_rows("layout.toml", report, config[0], root=MACRO),
+        "wiring": {"marked": 600.0, "unmarked": 650.0},
+        "phase_margin": {"marked": 72.0, "unmarked": 71.5},
+        "pictures": {"macro": "macro_layout.png", "ota": "ota_layout.png"},
+        "corners": list(config[0]),
+    }
+    text = "\n".join(datasheet.layout_section(layout))
+    assert "hard macro abide_hold of 20 x 10 um (200 um2)" in text
+    assert "ends in PASS on ``signoff/macro.toml``, FAIL on ``signoff/ota.toml`` and PASS" \
+        in text
+    assert "hn has 9.0 fF of wiring" in text
+    assert "   * - total\n     - 9.000" in text
+    assert "   * - vss\n     - inout\n     - ground\n     - Metal3\n     - left, bottom\n" \
+           "     - 0.50\n     - 1.00" in text
+    assert "     - Metal2\n     - inside\n" in text
+    assert "below the least global density on Activ, Metal1, Metal2, Metal4, Metal5, " \
+           "TopMetal1 and TopMetal2." in text
+    assert "     - -3\n     - 2\n     - mV" in text
+    assert "650.0 fF of wiring against 600.0 fF" in text
+    assert ".. figure:: macro_layout.png" in text and ".. figure:: ota_layout.png" in text
