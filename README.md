@@ -370,8 +370,9 @@ from the origin at the lower left corner (the script's output and the LEF):
 vdd and vss are 2 um Metal3 rails along the bottom edge, which the chip's power grid reaches from
 the left and the right, and 2 um Metal4 straps up both sides, with vss outside. Each leaf's rails
 run out to the straps of their net. hn leaves the sampler on its Metal3 pin and runs down to the
-OTA's inp on the OTA's own Metal2 track, between two vss shields at 0.6 um that carry on the
-OTA's shields; the only metal over it is the vss line that ties the two shields. vout runs from
+OTA's inp on a Metal2 track that carries on the OTA's inp trunk, between two vss shields 0.6 um
+away that carry on the OTA's shields. The only metal over it is the vss line that ties the two
+shields. vout runs from
 the OTA's out pin along one Metal3 line above the OTA to the OTA's inn, the sampler's vout pin
 and the macro's right edge, to the right of hn's right shield, so it never crosses hn.
 
@@ -690,8 +691,8 @@ make check        # tests, signoff run on each configuration, then signoff/pendi
 | `make check` | the test command of CI: the project's tests, then `signoff run` on each configuration, then prints `signoff/pending` |
 
 `make test` and `make signoff` run the two halves of `make check`. CI (`.ci/run`) installs what
-the project uses and calls `make check`. A run on a clean clone of commit 519065d with 8 cores
-and an empty HOME took 3 min 7 s (342 tests, then both configurations). `make corners` and `make crossings` fail when any row,
+the project uses and calls `make check`. A run on a clean clone of commit 9967adc with 8 cores
+and an empty HOME took 3 min 29 s (425 tests, then the five configurations). `make corners` and `make crossings` fail when any row,
 stretch rows too, is missed, after every corner has run. The datasheet (`doc/datasheet.rst`) is
 written by `make datasheet` from the runs that it names, and is committed with its plots.
 
