@@ -41,21 +41,21 @@ $(SEQUENCER): rtl/abide_hold_sequencer.sv
 	$(IVERILOG) -g2012 -Wall -s abide_hold_sequencer -o $@ $<
 
 # OTA core layout, drawn by script
-$(CORE_GDS): layout/ota.py layout/rules.py
+$(CORE_GDS): layout/ota.py layout/kit.py layout/rules.py
 	@mkdir -p $(@D)
 	$(PYTHON_EXE) layout/ota.py $@ doc/ota_layout.png
 
 # sampler and hold capacitor, drawn by script
-$(SAMPLER_GDS): layout/sampler.py layout/rules.py
+$(SAMPLER_GDS): layout/sampler.py layout/kit.py layout/rules.py
 	@mkdir -p $(@D)
 	$(PYTHON_EXE) layout/sampler.py $@
 
 # the OTA without Activ's no-fill marking, for its extraction
-$(UNMARKED_GDS): layout/unmarked.py $(CORE_GDS)
+$(UNMARKED_GDS): layout/unmarked.py layout/rules.py $(CORE_GDS)
 	$(PYTHON_EXE) layout/unmarked.py $(CORE_GDS) $@
 
 # hard macro: the drawn leaves placed and wired, its figures in a log beside it, picture in doc/
-$(MACRO_GDS): layout/abide_hold.py layout/rules.py $(CORE_GDS) $(SAMPLER_GDS)
+$(MACRO_GDS): layout/abide_hold.py layout/kit.py layout/rules.py $(CORE_GDS) $(SAMPLER_GDS)
 	$(PYTHON_EXE) layout/abide_hold.py $(CORE_GDS) $(SAMPLER_GDS) $@ doc/macro_layout.png \
 		> $(@D)/abide_hold.log 2>&1 || { cat $(@D)/abide_hold.log; exit 1; }
 	@cat $(@D)/abide_hold.log

@@ -565,7 +565,7 @@ def bulk(folder):
 
 
 def noise(path):
-    """Output noise of the follower in hold from a .noise sweep, with the kT/C of C_H.
+    """Output noise of the follower in hold from a .noise sweep, with the kT/C of the hold node's capacitance.
 
     Every noise figure is an estimate from .noise (no periodic noise analysis in ngspice), and
     the names say so. The band is the sweep's own, from its first to its last frequency.

@@ -52,7 +52,7 @@ def vias(name, area, pitch=0.5, size=0.19, margin=0.2):
 def read_leaf(path, name):
     """Read a leaf's GDS into the layout; its cell and its Metal3 pins as {port: [DBox]}."""
     try:
-        leaf, source = rules.read(path)
+        _, source = rules.read(path)
     except rules.LayoutError as error:
         raise SystemExit(str(error)) from None
     if source.name != name:
@@ -93,7 +93,13 @@ inner = 2 * RAIL + SPACE
 ota_frame = ota.dbbox()
 ota_at = db.DVector(inner + MARGIN - ota_frame.left, inner + MARGIN - ota_frame.bottom)
 ota_top = ota_frame.top + ota_at.y
-inp = pin(ota, ota_pins, "inp", "top").moved(ota_at)
+
+
+def ota_pin(port, edge):
+    return pin(ota, ota_pins, port, edge).moved(ota_at)
+
+
+inp = ota_pin("inp", "top")
 sampler_frame = sampler.dbbox()
 sampler_hn = pin(sampler, sampler_pins, "hn", "bottom")
 sampler_at = db.DVector(inp.center().x - sampler_hn.center().x, ota_top + GAP - sampler_frame.bottom)
@@ -105,16 +111,8 @@ macro.insert(db.DCellInstArray(ota.cell_index(), db.DTrans(ota_at)))
 macro.insert(db.DCellInstArray(sampler.cell_index(), db.DTrans(sampler_at)))
 
 
-def leaf_pin(cell, pins, at, port, edge):
-    return pin(cell, pins, port, edge).moved(at)
-
-
-def ota_pin(port, edge):
-    return leaf_pin(ota, ota_pins, ota_at, port, edge)
-
-
 def sampler_pin(port, edge):
-    return leaf_pin(sampler, sampler_pins, sampler_at, port, edge)
+    return pin(sampler, sampler_pins, port, edge).moved(sampler_at)
 
 
 # rails along the bottom and straps up both sides: vss outside, vdd inside
@@ -195,7 +193,8 @@ hn_track = db.DBox(hn_x - SHIELD - 1.0, ota_top, hn_x + SHIELD + 1.0, sampler_bo
 
 macro.flatten(True)
 
-# The leaves' pins are inner nets here. Their shapes go, and hn and vout keep their names as text.
+# The leaves' pins are inner nets here, so their shapes and labels go; hn keeps its name by its
+# Metal2 text, and every port of the IP gets its own pin.
 for index in layout.layer_indexes():
     if layout.get_info(index).datatype == PIN:
         macro.shapes(index).clear()
@@ -222,9 +221,6 @@ if abs(frame.left) > 1e-3 or abs(frame.bottom) > 1e-3:
 
 out_path = Path(sys.argv[3])
 out_path.parent.mkdir(parents=True, exist_ok=True)
-for index in list(layout.each_cell()):
-    if index.cell_index() != macro.cell_index():
-        layout.delete_cell(index.cell_index())
 rules.write(layout, out_path)
 
 # picture of the GDS just written, when one is asked for

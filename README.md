@@ -293,8 +293,10 @@ tracking residue is -0.18 mV at worst (cycle bench, slow, vin 0.30 V). The whole
 | Sum | 25 mV | 18.9 mV with the noise added in full |
 
 The output noise is twice its share. It is the follower's noise over 1 Hz to 10 MHz in hold with
-10 pF, an estimate from `.noise` (ngspice has no periodic noise analysis), plus the kT/C of C_H
-(0.14 mV at 3 sigma). Most of it is a floor of about 2.5 uV per root hertz up to 30 kHz from the
+10 pF, an estimate from `.noise` (ngspice has no periodic noise analysis), plus the kT/C of the
+hold node, whose capacitance in hold the bench reads at 1 kHz: C_H with the devices and wiring on
+hn, 2.12 pF at tt and 1.94 to 2.31 pF over the corners, so 0.12 to 0.15 mV at 3 sigma (sign-off
+run). Most of it is a floor of about 2.5 uV per root hertz up to 30 kHz from the
 input stage and bias, since the bulk-driven pair's transconductance is only eta times a gate's and
 the replicas add their noise at the pair's gates (1.75 to 2.10 mV over the corners, sign-off
 run). Four times the input-stage current, with C_C1 four times larger to keep the loop, brings it
@@ -376,9 +378,9 @@ shields. vout runs from
 the OTA's out pin along one Metal3 line above the OTA to the OTA's inn, the sampler's vout pin
 and the macro's right edge, to the right of hn's right shield, so it never crosses hn.
 
-The macro's extraction (`build/signoff/macro/netlists/abide_hold.spice`, read with
-`layout/couplings.py`) gives hn 29.4 fF of wiring: 23.8 fF to vss, 2.70 fF to the M2 gates vg2,
-1.19 fF to mid, 0.80 fF to sp, 0.29 fF to trackd, 0.28 fF to trackb, 0.26 fF to vout and 0.06 fF
+The macro's extraction in the sign-off run (`build/signoff/macro/netlists/abide_hold.spice`,
+read with `layout/couplings.py`) gives hn 29.4 fF of wiring: 23.8 fF to vss, 2.70 fF to the M2
+gates vg2, 1.19 fF to mid, 0.80 fF to sp, 0.29 fF to trackd, 0.28 fF to trackb, 0.26 fF to vout and 0.06 fF
 to vdd. C_H (2 pF) and the devices on hn come on top of that. Magic gives no well capacitance,
 so the macro's bench adds the junctions of the three signal wells (20.2 fF on hn, 44.4 fF on vout,
 31.9 fF on mid), as `abide_hold.spice` adds them above the leaves in every other bench.
