@@ -9,7 +9,8 @@ Ven en 0 {vdd_dig}
 Vpmu vpmu 0 {vdd}
 Xpmu vpmu en ibias pmu_leg
 Vinp inp 0 {vin}
-Xdut vdd 0 ibias en inp vout vout ota
+* trim[5:0] low: the untrimmed OTA
+Xdut vdd 0 ibias en 0 0 0 0 0 0 inp vout vout ota
 CL vout 0 10p
 
 * copy of M2A, the bulk-driven input device, driven to its gate, drain, source and well voltages

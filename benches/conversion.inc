@@ -20,9 +20,19 @@ Vrst rst_n 0 PWL(0 {vdd_dig} 0.1u {vdd_dig} 0.105u 0 1u 0 1.005u {vdd_dig})
 Vstart start 0 PWL(0 0 10u 0 10.005u {vdd_dig})
 Xseq clk rst_n start en track hold ready sequencer
 
+* trim[5:0], static levels from the PMU's register: all low (the default) is the untrimmed IP,
+* on which every row is judged. The trim bench sets trim5 to trim0 to 0 or 1.
+.param trim5=0 trim4=0 trim3=0 trim2=0 trim1=0 trim0=0
+Vtrim5 trim[5] 0 {trim5*vdd_dig}
+Vtrim4 trim[4] 0 {trim4*vdd_dig}
+Vtrim3 trim[3] 0 {trim3*vdd_dig}
+Vtrim2 trim[2] 0 {trim2*vdd_dig}
+Vtrim1 trim[1] 0 {trim1*vdd_dig}
+Vtrim0 trim[0] 0 {trim0*vdd_dig}
+
 * IP, input resistance and load
 Rs vs vin 1meg
-Xdut vdd 0 ibias vin en track hold vout abide_hold
+Xdut vdd 0 ibias vin en track hold trim[5] trim[4] trim[3] trim[2] trim[1] trim[0] vout abide_hold
 CL vout 0 10p
 
 * Start state

@@ -357,9 +357,12 @@ def openloop(path):
 
 
 # nodes of the OTA whose sleep voltage the supply bench writes, and its sleep clamps
-SLEEP_NODES = ("ibias", "vbn", "vbp", "s12", "vg1", "vg2", "nd", "ns", "n1", "n2", "n7", "s8", "s10")
+SLEEP_NODES = ("ibias", "vbn", "vbp", "s12", "vg1", "vg2", "nd", "ns", "n1", "n2", "n7", "s8", "s10",
+               "dac_m1", "dac_m2", "dac_m3", "dac_m4", "dac_b0", "dac_b1", "dac_b2", "dac_b3",
+               "dac_b4", "dac_x0", "dac_x1", "dac_x2", "dac_x3", "dac_x4", "dac_tsum", "dac_ts",
+               "dac_dmp", "dac_t5b")
 SLEEP_CLAMPS = ("vbn", "ibias", "vbp", "s12", "sp", "vg1", "vg2", "ns", "nd", "n1", "n2", "n7",
-                "s8", "s10", "park")
+                "s8", "s10", "park", "dac_tsum", "dac_dmp")
 # clamps that sit on the first stage, whose awake leakage acts on the offset
 INPUT_CLAMPS = ("sp", "vg1", "vg2", "ns", "nd", "n1")
 SETTLED = 0.02  # largest drift of the sleep current across its window, relative
@@ -436,7 +439,7 @@ def supply(path):
 
     # branch currents of the block-built copy, in the same awake window
     branches = {name: mean(t, w.real(f"i_{name}"), off - 40e-6, off, name)
-                for name in ("bias", "input", "second", "output", "m7_m8", "sampler")}
+                for name in ("bias", "input", "second", "output", "m7_m8", "sampler", "trim")}
     branches["m9_m10"] = branches["output"] - branches["m7_m8"]
     del branches["output"]
     for name, value in branches.items():

@@ -23,7 +23,8 @@ Vhold hold 0 {vdd_dig}
 * input, follower, sampler and load
 Vs vs 0 {vin}
 Rs vs vin 1meg
-Xota vdd 0 ibias en hn vout vout ota
+* trim[5:0] low: the untrimmed OTA
+Xota vdd 0 ibias en 0 0 0 0 0 0 hn vout vout ota
 Xsampler vdd 0 vin hn vout track hold sampler
 CL vout 0 10p
 

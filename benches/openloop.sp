@@ -10,7 +10,8 @@ Ven en 0 {vdd_dig}
 Vpmu1 vpmu1 0 {vdd}
 Xpmu1 vpmu1 en ibias1 pmu_leg
 Vinp inp1 0 dc {vin} ac 1
-Xol vdd 0 ibias1 en inp1 inn1 out1 ota
+* trim[5:0] low: the untrimmed OTA
+Xol vdd 0 ibias1 en 0 0 0 0 0 0 inp1 inn1 out1 ota
 Lloop out1 inn1 1G
 Cground inn1 0 1
 CL1 out1 0 10p
@@ -19,7 +20,7 @@ CL1 out1 0 10p
 Vpmu2 vpmu2 0 {vdd}
 Xpmu2 vpmu2 en ibias2 pmu_leg
 Vin2 inp2 0 {vin}
-Xcl vdd 0 ibias2 en inp2 inn2 out2 ota
+Xcl vdd 0 ibias2 en 0 0 0 0 0 0 inp2 inn2 out2 ota
 Vprobe out2 inn2 dc 0 ac {pv}
 Iprobe 0 out2 dc 0 ac {pi}
 CL2 out2 0 10p

@@ -23,19 +23,20 @@ Xseq clk rst_n start en track hold ready sequencer
 Xpmulow vdd en ibiaslow pmu_leg
 Vslow vslow 0 {vlow}
 Rslow vslow vinlow 1meg
-Xlow vdd 0 ibiaslow vinlow en track hold voutlow abide_hold
+* trim[5:0] low: the untrimmed IP
+Xlow vdd 0 ibiaslow vinlow en track hold 0 0 0 0 0 0 voutlow abide_hold
 CLlow voutlow 0 10p
 
 Xpmumid vdd en ibiasmid pmu_leg
 Vsmid vsmid 0 {vmid}
 Rsmid vsmid vinmid 1meg
-Xmid vdd 0 ibiasmid vinmid en track hold voutmid abide_hold
+Xmid vdd 0 ibiasmid vinmid en track hold 0 0 0 0 0 0 voutmid abide_hold
 CLmid voutmid 0 10p
 
 Xpmuhigh vdd en ibiashigh pmu_leg
 Vshigh vshigh 0 {vhigh}
 Rshigh vshigh vinhigh 1meg
-Xhigh vdd 0 ibiashigh vinhigh en track hold vouthigh abide_hold
+Xhigh vdd 0 ibiashigh vinhigh en track hold 0 0 0 0 0 0 vouthigh abide_hold
 CLhigh vouthigh 0 10p
 
 * hold nodes start discharged, as in the conversion benches

@@ -3,7 +3,7 @@
 .include ota.spice
 .include sampler.spice
 
-.subckt abide_hold vdd vss ibias vin en track hold vout
-Xota vdd vss ibias en hn vout vout ota
+.subckt abide_hold vdd vss ibias vin en track hold trim[5] trim[4] trim[3] trim[2] trim[1] trim[0] vout
+Xota vdd vss ibias en trim[5] trim[4] trim[3] trim[2] trim[1] trim[0] hn vout vout ota
 Xsampler vdd vss vin hn vout track hold sampler
 .ends abide_hold

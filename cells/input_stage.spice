@@ -1,5 +1,5 @@
 * abide-hold input stage: non-tailed bulk-driven pMOS pair
-.subckt input_stage vdd vss inp inn vbn vbp en n1
+.subckt input_stage vdd vss inp inn vbn vbp en n1 nd
 
 * en into the 0.5 V domain
 XMi1n enb en vss vss sg13_lv_nmos w=0.5u l=0.13u

@@ -3,10 +3,12 @@
 .include input_stage.spice
 .include second_stage.spice
 .include output_stage.spice
+.include trim_dac.spice
 
-.subckt ota vdd vss ibias en inp inn out
+.subckt ota vdd vss ibias en trim[5] trim[4] trim[3] trim[2] trim[1] trim[0] inp inn out
 Xbias vdd vss ibias en vbn vbp bias
-Xin vdd vss inp inn vbn vbp en n1 input_stage
+Xin vdd vss inp inn vbn vbp en n1 nd input_stage
+Xtrim vdd vss vbp en trim[5] trim[4] trim[3] trim[2] trim[1] trim[0] nd n1 trim_dac
 Xsecond vdd vss n1 vbp en n2 second_stage
 Xout vdd vss n1 n2 vbp en out output_stage
 

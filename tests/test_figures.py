@@ -174,16 +174,20 @@ def openloop_case(ol=OL, probe=None):
 
 SUPPLY_ON, SUPPLY_FALL = 20e-6, 260e-6
 SUPPLY_BRANCHES = {"bias": 20e-9, "input": 80e-9, "second": 60e-9, "output": 300e-9,
-                   "m7_m8": 35e-9, "sampler": 0.1e-9}
+                   "m7_m8": 35e-9, "sampler": 0.1e-9, "trim": 4.9e-9}
 SUPPLY_NODES = {"ibias": 0.001, "vbn": 0.002, "vbp": 0.5, "s12": 0.499, "vg1": 0.498, "vg2": 0.44,
                 "nd": 0.003, "ns": 0.497, "n1": 0.004, "n2": 0.005, "n7": 0.496, "s8": 0.495,
-                "s10": 0.494}
+                "s10": 0.494, "dac_m1": 0.4931, "dac_m2": 0.4932, "dac_m3": 0.4933, "dac_m4": 0.4934,
+                "dac_b0": 0.4935, "dac_b1": 0.4936, "dac_b2": 0.4937, "dac_b3": 0.4938,
+                "dac_b4": 0.4939, "dac_x0": 0.4941, "dac_x1": 0.4942, "dac_x2": 0.4943,
+                "dac_x3": 0.4944, "dac_x4": 0.4945, "dac_tsum": 0.4946, "dac_ts": 0.006,
+                "dac_dmp": 0.4947, "dac_t5b": 0.4948}
 # sleep and awake currents of each clamp; signs as the device reads them, drain to source
 SUPPLY_CLAMPS = {"vbn": (1e-12, 0), "ibias": (17e-12, 0), "vbp": (-4e-12, 0), "s12": (-14e-12, 0),
                  "sp": (-6e-12, 1e-17), "vg1": (-3e-12, 2e-17), "vg2": (-2e-12, 3e-17),
                  "ns": (-15e-12, 4e-17), "nd": (3e-12, 3.5e-12), "n1": (8e-12, 3.8e-12),
                  "n2": (15e-12, 0), "n7": (-0.2e-12, 0), "s8": (-13e-12, 0), "s10": (-33e-12, 0),
-                 "park": (-16e-12, 0)}
+                 "park": (-16e-12, 0), "dac_tsum": (-7e-12, 0), "dac_dmp": (-9e-12, 0)}
 
 
 def supply_case(hn_peak=0.12, vout_peak=0.08, vg2_peak=0.06, settled=True):
@@ -533,6 +537,7 @@ def test_supply_branches(tmp_path):
     assert got["m7_m8_na"] == pytest.approx(35, rel=1e-4)
     assert got["m9_m10_na"] == pytest.approx(265, rel=1e-4)
     assert got["sampler_na"] == pytest.approx(0.1, rel=1e-4)
+    assert got["trim_na"] == pytest.approx(4.9, rel=1e-4)
 
 
 def test_supply_refuses_unsettled_sleep(tmp_path):

@@ -18,7 +18,8 @@ Vtrack track 0 PWL(0 {vdd_dig} 80u {vdd_dig} 80.005u 0)
 Vhold hold 0 PWL(0 0 90u 0 90.005u {vdd_dig})
 Vs vs 0 PWL(0 {vin-10m} 10u {vin-10m} 10.005u {vin} 100u {vin} 101u {0.8*vin})
 Rs vs vin 1meg
-Xdut vdd 0 ibias vin en track hold vout abide_hold
+* trim[5:0] low: the untrimmed IP
+Xdut vdd 0 ibias vin en track hold 0 0 0 0 0 0 vout abide_hold
 CL vout 0 10p
 
 .tran 0.1u 320u 0 0.2u

@@ -19,7 +19,8 @@ Vtrack track 0 PWL(0 0 10u 0 10.005u {vdd_dig} 260u {vdd_dig} 260.005u 0
 Vhold hold 0 0
 Vs vs 0 {vin}
 Rs vs vin 1meg
-Xdut vdd 0 ibias vin en track hold vout abide_hold
+* trim[5:0] low: the untrimmed IP
+Xdut vdd 0 ibias vin en track hold 0 0 0 0 0 0 vout abide_hold
 CL vout 0 10p
 
 * cold start as in ip_wake.sp

@@ -12,7 +12,8 @@ Vib legout ibias 0
 * en rises at 10 us, the input steps down 5 mV at 260 us, en falls at 340 us
 Ven en 0 PWL(0 0 10u 0 10.005u {vdd_dig} 340u {vdd_dig} 340.005u 0)
 Vinp inp 0 PWL(0 {vin} 260u {vin} 260.005u {vin-5m})
-Xota vdd 0 ibias en inp out out ota
+* trim[5:0] low: the untrimmed OTA
+Xota vdd 0 ibias en 0 0 0 0 0 0 inp out out ota
 CL out 0 10p
 
 .tran 0.1u 350u 0 0.2u
