@@ -19,7 +19,8 @@ UNMARKED_GDS := build/layout/unmarked/ota.gds
 MACRO_GDS := build/layout/abide_hold.gds
 MACRO_LEF := build/layout/abide_hold.lef
 MACRO_PORTS := vdd inout power vss inout ground ibias input analog vin input analog en input signal \
-	track input signal hold input signal vout output analog
+	track input signal hold input signal trim[5] input signal trim[4] input signal trim[3] input signal \
+	trim[2] input signal trim[1] input signal trim[0] input signal vout output analog
 
 .PHONY: all rtl gds views macro_views typ corners core sampler macro test signoff check clean
 
@@ -73,7 +74,7 @@ typ: views
 
 # every bench at the three corners, nominal devices
 CORNERS := tt slow fast
-BENCHES := openloop bulk supply cycle hold droop leakage noise psrr supply_step asleep model
+BENCHES := openloop bulk supply cycle hold droop leakage noise psrr supply_step asleep model trim
 
 # A missed row, stretch rows too, makes the target fail after every corner has run.
 corners: views
@@ -122,6 +123,7 @@ clean:
 SIM_CORES ?= 3
 
 MC_DIR := build/mc
+MC_TRIM_DIR := $(MC_DIR)/trim
 MC_VIN := 0.3,0.38
 MC_PLANS := tt:200 slow:30 fast:30
 
@@ -132,7 +134,7 @@ CROSSING_CORNERS := ss_cold_high ff_hot_low sf fs tt_wcs tt_bcs
 .PHONY: mc crossings model logic flow datasheet
 
 mc: views
-	@rm -rf $(MC_DIR) && mkdir -p $(MC_DIR)
+	@rm -rf $(MC_DIR) && mkdir -p $(MC_DIR) $(MC_TRIM_DIR)
 	@status=0; \
 	for plan in $(MC_PLANS); do \
 		corner=$${plan%%:*}; samples=$${plan##*:}; \
@@ -140,8 +142,12 @@ mc: views
 		$(SIGNOFF) sim $(CONFIG) hold --corner $$corner --samples $$samples --at vin=$(MC_VIN) \
 			-j $(SIM_CORES) --out $(MC_DIR)/$$corner > $(MC_DIR)/$$corner.log 2>&1 || status=1; \
 		cat $(MC_DIR)/$$corner.log; \
+		echo "trim at $$corner, $$samples samples"; \
+		$(SIGNOFF) sim $(CONFIG) trim --corner $$corner --samples $$samples \
+			-j $(SIM_CORES) --out $(MC_TRIM_DIR)/$$corner > $(MC_TRIM_DIR)/$$corner.log 2>&1 || status=1; \
+		cat $(MC_TRIM_DIR)/$$corner.log; \
 	done; \
-	$(PYTHON) benches/mc.py $(MC_DIR) $(MC_DIR)/summary.md --vin $(MC_VIN) $(MC_PLANS) || status=1; \
+	$(PYTHON) benches/mc.py $(MC_DIR) $(MC_DIR)/summary.md --vin $(MC_VIN) --trim $(MC_TRIM_DIR) $(MC_PLANS) || status=1; \
 	exit $$status
 
 # The supply rows keep their own input (0.34 V), so supply and openloop run apart from cycle.

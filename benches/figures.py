@@ -444,6 +444,7 @@ def supply(path):
     del branches["output"]
     for name, value in branches.items():
         figures[f"{name}_na"] = value * 1e9
+    figures["trim_nw"] = mean(t, vdd * w.real("i_trim"), off - 40e-6, off, "trim") * 1e9
     return figures
 
 
@@ -777,7 +778,60 @@ def asleep(path):
     return figures
 
 
+TRIM_CODES = 32          # magnitudes of each sign, trim[4:0]
+TRIM_COLUMNS = ["sign", "magnitude", "offset"]
+
+
+def trim_sweep(path):
+    """Step and range of the follower's offset over the trim codes.
+
+    The deck appends one operating point a code, each under its own header. Codes run from -31
+    through -0 and +0 to +31; a positive code must raise the output, so a step that is not
+    positive breaks monotonicity. The step between -0 and +0 changes no magnitude and is
+    reported on its own. Both ranges are distances from +0, down to -31 and up to +31.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise FigureError(f"{path}: no such file")
+    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if len(lines) != 4 * TRIM_CODES:
+        raise FigureError(f"{path}: {len(lines)} lines, expected a header and a row for each of "
+                          f"{2 * TRIM_CODES} codes")
+    offsets = {}
+    for header, row in zip(lines[::2], lines[1::2]):
+        if header[1:] != TRIM_COLUMNS or len(row) != len(header):
+            raise FigureError(f"{path}: header {' '.join(header)} or its row is not "
+                              f"scale, {', '.join(TRIM_COLUMNS)}")
+        try:
+            sign, magnitude, offset = (float(word) for word in row[1:])
+        except ValueError:
+            raise FigureError(f"{path}: row {' '.join(row)} does not parse") from None
+        if sign not in (0, 1) or magnitude != int(magnitude) or not 0 <= magnitude < TRIM_CODES:
+            raise FigureError(f"{path}: sign {sign:g} and magnitude {magnitude:g} are no code")
+        if (sign, magnitude) in offsets:
+            raise FigureError(f"{path}: code of sign {sign:g} and magnitude {magnitude:g} twice")
+        if not math.isfinite(offset):
+            raise FigureError(f"{path}: offset {offset} is not finite")
+        offsets[sign, magnitude] = offset
+
+    # -31 .. -1, -0, then +0 .. +31
+    negative = [offsets[1, m] for m in range(TRIM_CODES - 1, -1, -1)]
+    positive = [offsets[0, m] for m in range(TRIM_CODES)]
+    steps = np.diff(negative).tolist() + np.diff(positive).tolist()
+    top = TRIM_CODES - 1
+    return {
+        "step_min_mv": min(steps) * 1e3,
+        "step_max_mv": max(steps) * 1e3,
+        "step_mean_mv": (positive[-1] - negative[0]) / (2 * top) * 1e3,
+        "range_down_mv": (positive[0] - negative[0]) * 1e3,
+        "range_up_mv": (positive[-1] - positive[0]) * 1e3,
+        "zero_sign_step_mv": (positive[0] - negative[-1]) * 1e3,
+        "code0_offset_mv": positive[0] * 1e3,
+    }
+
+
 BENCHES = {
+    "trim_sweep": trim_sweep,
     "openloop": openloop,
     "supply": supply,
     "cycle": cycle,

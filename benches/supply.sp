@@ -79,7 +79,7 @@ let node_vbp = v(xdut.xota.vbp)
 let node_s12 = v(xdut.xota.xbias_s12)
 let node_vg1 = v(xdut.xota.xin_vg1)
 let node_vg2 = v(xdut.xota.xin_vg2)
-let node_nd = v(xdut.xota.xin_nd)
+let node_nd = v(xdut.xota.nd)
 let node_ns = v(xdut.xota.xin_ns)
 let node_n1 = v(xdut.xota.n1)
 let node_n2 = v(xdut.xota.n2)

@@ -546,6 +546,7 @@ PARAMETERS = {
     "TAU_FOLLOWER_S": ("settling time constant of the follower", 1e6, "us"),
     "OFFSET_LOW_V": ("follower offset at the low input", 1e3, "mV"),
     "OFFSET_HIGH_V": ("follower offset at the high input", 1e3, "mV"),
+    "TRIM_STEP_V": ("offset step of one trim code", 1e3, "mV"),
     "R_SOURCE_OHM": ("source resistance", 1e-3, "kOhm"),
     "R_SWITCH_OHM": ("sampling switch resistance", 1e-3, "kOhm"),
     "C_HOLD_F": ("hold capacitance", 1e12, "pF"),

@@ -256,3 +256,22 @@ Each failure met while the schematic was brought up, with its cause and its fix.
     pads. The kit's deck flagged Pin.f_M3 (pin not enclosed by Metal3) three times and signoff's
     LEF check found vin, track and hold off their nets' metal. Fix: the macro takes the sampler's
     own pin shapes at the top edge.
+
+32. Trim DAC's nd switch that did not conduct at the slow corner
+    The sign's switch into nd takes the 0.5 V level of trim[5]'s inverter, so at the slow corner
+    it has 0.3 V of drive from nd. Drawn 1/0.13 um, it passed nothing there, and the positive
+    half of the range stopped at +0.7 mV. A 0.3/0.5 um one stopped at +13 mV. Fix: 1/0.5 um,
+    whose threshold at that length is low enough, and which reaches +27.7 mV at slow. Found in
+    study decks outside the project's benches, an operating point of the follower at each code;
+    the code sweep (``benches/trim_sweep.sp``) reads the same figures.
+
+33. Trim DAC's leaks at the fast corner
+    The first steering had one nMOS from each bit's branch to the sum. A branch that is dumped
+    sits near 0.03 V at ff and 70 C, so the nMOS of a bit that is off had almost no negative gate
+    drive and leaked 47 pA out of the sum: the steps at fast ran from 0.03 to 1.7 mV. A long nd
+    switch (2/4 um) drew 70 pA more into nd through its gate oxide, and a 2 um dump pMOS with
+    1.2 V on its gate about 19 pA into each bit that was on. Fix: two 0.15 um nMOS in series for
+    each bit with a pMOS pull-up on their middle, so the upper one is 0.13 V under its source
+    (4.5 pA), the kit's smallest switches everywhere on the 1.2 V levels, a 0.5 um dump pMOS and
+    a 1/0.5 um nd switch. The steps at fast are now 0.76 to 1.38 mV, and code 0 moves the offset
+    by 0.2 mV there. Found in the same study decks.

@@ -21,6 +21,7 @@ LINE = 0.6  # width of those two lines
 SHIELD = 0.6  # hn's centre to each shield's centre, as in the OTA
 WIRE = 0.3  # hn and its shields, as the OTA's trunks
 PIN_DEPTH = 1.0  # a pin shape at the macro's edge
+LEFT_PORTS = ["en", "ibias", *(f"trim[{bit}]" for bit in range(5, -1, -1))]  # the OTA's, out to the left edge
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -177,7 +178,7 @@ ports = []  # (port, edge, DBox)
 for net in ("vss", "vdd"):
     low, high = rails[net]
     ports += [(net, "left", db.DBox(0, low, PIN_DEPTH, high)), (net, "right", db.DBox(width - PIN_DEPTH, low, width, high))]
-for port in ("en", "ibias"):
+for port in LEFT_PORTS:
     area = ota_pin(port, "left")
     box("Metal3", 0, area.bottom, area.right, area.top)
     ports.append((port, "left", db.DBox(0, area.bottom, PIN_DEPTH, area.top)))
@@ -209,9 +210,9 @@ for rule, figure, limit, passed in rules.check(layout, macro):
     print(f"{rule:<8} {figure:<50} limit {limit:<10} {'met' if passed else 'FAILED'}")
     failed |= not passed
 print("\n".join(rules.density_lines(layout, macro)))
-print(f"{'pin':<6} {'layer':<6} {'edge':<6} {'x um':>8} {'y um':>8}")
+print(f"{'pin':<8} {'layer':<6} {'edge':<6} {'x um':>8} {'y um':>8}")
 for port, edge, area in ports:
-    print(f"{port:<6} {'30/2':<6} {edge:<6} {area.center().x:8.2f} {area.center().y:8.2f}")
+    print(f"{port:<8} {'30/2':<6} {edge:<6} {area.center().x:8.2f} {area.center().y:8.2f}")
 frame = macro.dbbox()
 print(f"ota at ({ota_at.x:.2f}, {ota_at.y:.2f}), sampler at ({sampler_at.x:.2f}, {sampler_at.y:.2f})")
 print(f"cell abide_hold {frame.width():.2f} x {frame.height():.2f} um, {frame.area():.0f} um2")

@@ -4,7 +4,7 @@
 # rest of the cell becomes obstruction. On any fault no LEF is written.
 gds readonly true
 gds read $env(LEF_GDS)
-if {[lsearch [cellname list allcells] $env(LEF_CELL)] < 0} {
+if {[lsearch -exact [cellname list allcells] $env(LEF_CELL)] < 0} {
     puts stderr "lef.tcl: no cell $env(LEF_CELL) in $env(LEF_GDS)"
     quit -noprompt
 }
@@ -21,7 +21,7 @@ foreach {name class use} $env(LEF_PORTS) {
     lappend named $name
 }
 for {set index [port first]} {$index >= 0} {set index [port $index next]} {
-    if {[lsearch $named [port $index name]] < 0} {
+    if {[lsearch -exact $named [port $index name]] < 0} {
         puts stderr "lef.tcl: port [port $index name] has no direction in LEF_PORTS"
         quit -noprompt
     }

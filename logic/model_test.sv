@@ -53,6 +53,7 @@ module model_test;
         .en   (en),
         .track(track),
         .hold (hold),
+        .trim (6'b0),
         .vout (vout)
     );
 

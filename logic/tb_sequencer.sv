@@ -69,6 +69,7 @@ module tb_sequencer;
         .en   (en),
         .track(track),
         .hold (hold),
+        .trim (6'b0),
         .vout (vout)
     );
 

@@ -5,7 +5,8 @@
 // falls and moves at the droop rate in hold. The output sits at vdd until the bias, charged at
 // a constant rate while en is high and drained through the sleep clamps while it is low, is
 // full, and then follows the hold node plus its offset at first order and at most the slew rate.
-// Defaults are the model bench's figures at tt on the extracted OTA.
+// The trim code, sign and magnitude as on the IP's pins, moves the offset in equal steps.
+// Defaults are the model bench's figures at tt on the extracted OTA, TRIM_STEP_V on its schematic.
 module abide_hold_model #(
     parameter real VDD_V              = 0.5,      // V, vout while asleep
     parameter real WAKE_DELAY_S       = 46.1e-6,  // s, en rising to the start of the output's slew, from a drained bias
@@ -17,8 +18,9 @@ module abide_hold_model #(
     parameter real C_HOLD_F           = 2.34e-12, // F, all that tracking charges: C_H, hn and mid
     parameter real VIN_LOW_V          = 0.30,     // V, held input of the low characterisation point
     parameter real VIN_HIGH_V         = 0.38,     // V, held input of the high characterisation point
-    parameter real OFFSET_LOW_V       = 1.10e-3,  // V, vout minus hold node when settled, at VIN_LOW_V
+    parameter real OFFSET_LOW_V       = 1.10e-3,  // V, vout minus hold node when settled, at VIN_LOW_V, trim code 0
     parameter real OFFSET_HIGH_V      = -0.24e-3, // V, the same at VIN_HIGH_V
+    parameter real TRIM_STEP_V        = 0.927e-3, // V, offset change per step of the signed trim code
     parameter real PEDESTAL_LOW_V     = 0.16e-3,  // V, hold node step from track falling, at VIN_LOW_V
     parameter real PEDESTAL_HIGH_V    = 1.84e-3,  // V, the same at VIN_HIGH_V
     parameter real DROOP_LOW_V_PER_S  = -0.46,    // V/s, hold node slope in hold, at VIN_LOW_V
@@ -30,6 +32,7 @@ module abide_hold_model #(
     input  logic en,
     input  logic track,
     input  logic hold,
+    input  logic [5:0] trim,
     output real  vout
 );
 
@@ -47,7 +50,12 @@ module abide_hold_model #(
     real  hold_node;
     real  bias;
     real  change;
+    real  offset;
     logic tracking;
+    int   trim_code;
+
+    // signed trim code: trim[5] high lowers vout, trim[4:0] is the magnitude
+    assign trim_code = trim[5] ? -int'(trim[4:0]) : int'(trim[4:0]);
 
     initial begin
         hold_node = HOLD_START_V;
@@ -109,7 +117,7 @@ module abide_hold_model #(
             bias = bias * DRAIN_GAIN;
 
         // follower
-        if ($isunknown(en) || $isunknown(track) || $isunknown(hold)) begin
+        if ($isunknown(en) || $isunknown(track) || $isunknown(hold) || $isunknown(trim)) begin
             vout = NOT_A_NUMBER;
         end else if (!en || bias < 1.0) begin
             vout = VDD_V;
@@ -119,8 +127,8 @@ module abide_hold_model #(
             // an output left unknown restarts from vdd, as after a wake-up
             if (unknown_value(vout))
                 vout = VDD_V;
-            change = (hold_node + at_input(OFFSET_LOW_V, OFFSET_HIGH_V, hold_node) - vout)
-                     * FOLLOWER_GAIN;
+            offset = at_input(OFFSET_LOW_V, OFFSET_HIGH_V, hold_node) + trim_code * TRIM_STEP_V;
+            change = (hold_node + offset - vout) * FOLLOWER_GAIN;
             if (change > SLEW_STEP_V)
                 change = SLEW_STEP_V;
             else if (change < -SLEW_STEP_V)

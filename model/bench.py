@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Model bench: characterise the blocks, run the model with what was measured, compare."""
 
+import argparse
 import math
 import os
 import re
@@ -36,6 +37,8 @@ CONVERSION_RUN_US = 1160
 # bias lines of the OTA, drained to their rails by the sleep clamps
 BIAS_LINES = ("vbn", "vbp", "vg1", "vg2")
 DRAINED = 0.1           # share of its swing that a bias line keeps when it counts as drained
+TRIM_PROBES = (-16, 0, 16)  # signed codes at which the follower's offset is read
+TRIM_LARGEST = 31
 
 
 # measures of the block runs
@@ -200,6 +203,53 @@ def worst(cycles):
             min(cycle["ready_margin_us"] for cycle in cycles))
 
 
+# trim
+
+def trim_pins(code):
+    """Deck parameters trim5 to trim0 of a signed code, sign and magnitude."""
+    if not isinstance(code, int) or abs(code) > TRIM_LARGEST:
+        raise FigureError(f"trim code {code!r} is not a whole number from -{TRIM_LARGEST} to {TRIM_LARGEST}")
+    pins = {"trim5": int(code < 0)}
+    for bit in range(4, -1, -1):
+        pins[f"trim{bit}"] = (abs(code) >> bit) & 1
+    return pins
+
+
+def trim_step(offsets):
+    """Offset change per step of signed code, between the outermost codes read.
+
+    offsets maps signed codes to the follower's offset, and must hold code 0 and codes of both
+    signs. The offset must rise with the code, as the DAC's sign says.
+    """
+    codes = sorted(offsets)
+    if 0 not in offsets or codes[0] >= 0 or codes[-1] <= 0:
+        raise FigureError(f"offsets at codes {codes}, expected 0 and codes of both signs")
+    values = [offsets[code] for code in codes]
+    if not all(math.isfinite(value) for value in values):
+        raise FigureError(f"offsets {values} are not all finite")
+    if any(after <= before for before, after in zip(values, values[1:])):
+        readings = ", ".join(f"{code:+d}: {value * 1e3:.4g} mV" for code, value in offsets.items())
+        raise FigureError(f"the offset does not rise with the trim code ({readings})")
+    return (values[-1] - values[0]) / (codes[-1] - codes[0])
+
+
+def cancelling_code(error, step):
+    """Signed code nearest to cancelling a held error, with the offset's step per code."""
+    if not (math.isfinite(error) and math.isfinite(step) and step > 0):
+        raise FigureError(f"no trim code for an error of {error} V at a step of {step} V")
+    steps = -error / step
+    code = int(math.copysign(math.floor(abs(steps) + 0.5), steps))
+    if abs(code) > TRIM_LARGEST:
+        raise FigureError(f"{error * 1e3:.4g} mV needs {code} steps of {step * 1e3:.4g} mV, "
+                          f"beyond the trim's {TRIM_LARGEST}")
+    return code
+
+
+def larger(first, second):
+    """The one of two signed values with the larger magnitude."""
+    return first if abs(first) >= abs(second) else second
+
+
 # runs
 
 def environment(name):
@@ -232,6 +282,20 @@ def prepare(folder):
             shutil.copy(given, folder / name)
 
 
+def flat_ota(netlist):
+    """Whether the netlist's ota is the extracted flat cell, without its schematic's Xin."""
+    body = re.search(r"^\.subckt ota\b.*?^\.ends", netlist, flags=re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if body is None:
+        raise FigureError("the netlist has no .subckt ota")
+    return re.search(r"^xin\s", body.group(0), flags=re.MULTILINE | re.IGNORECASE) is None
+
+
+def inner_names(text, flat):
+    """The decks' inner nets of the OTA by the extracted cell's flat names (xota.xin_vg1), or by
+    the schematic's (xota.xin.vg1)."""
+    return text if flat else re.sub(r"\bxota\.xin_(\w+)", r"xota.xin.\1", text)
+
+
 def deck_text(deck, name, values):
     """A deck with its .param lines set to values, writing name.dat."""
     text = (DECKS / f"{deck}.sp").read_text()
@@ -246,7 +310,8 @@ def deck_text(deck, name, values):
 def spice(folder, deck, tag=None, **values):
     """Run one deck with its .param lines set to values, as tag.sp when a tag is given."""
     name = tag or deck
-    (folder / f"{name}.sp").write_text(deck_text(deck, name, values))
+    flat = flat_ota((folder / "cells.spice").read_text())
+    (folder / f"{name}.sp").write_text(inner_names(deck_text(deck, name, values), flat))
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
                             text=True, timeout=600)
     log = result.stdout + result.stderr
@@ -256,6 +321,11 @@ def spice(folder, deck, tag=None, **values):
     if "Transient op started" in log:
         print(f"note: {name}.sp took its operating point from ngspice's transient fallback")
     return log
+
+
+def code_name(code):
+    """minus_16, 0 or plus_16, for file and figure names."""
+    return f"{'minus_' if code < 0 else 'plus_' if code > 0 else ''}{abs(code)}"
 
 
 def parameters(folder, vdd):
@@ -269,7 +339,10 @@ def parameters(folder, vdd):
     spice(folder, "ip_hold", "ip_hold_high", vin=VIN_HIGH)
     low = hold_node(folder / "ip_hold_low.dat")
     high = hold_node(folder / "ip_hold_high.dat")
-    return {
+    offsets = {code: figures.printed(spice(folder, "ota_trim", f"ota_trim_{code_name(code)}",
+                                           vin=VIN_WAKE, **trim_pins(code)), "offset_v")
+               for code in TRIM_PROBES}
+    values = {
         "VDD_V": vdd,
         "WAKE_DELAY_S": ota["wake_delay_s"],
         "BIAS_DECAY_S": ota["bias_decay_s"],
@@ -282,12 +355,14 @@ def parameters(folder, vdd):
         "VIN_HIGH_V": high["sampled_v"],
         "OFFSET_LOW_V": low["offset_v"],
         "OFFSET_HIGH_V": high["offset_v"],
+        "TRIM_STEP_V": trim_step(offsets),
         "PEDESTAL_LOW_V": low["pedestal_v"],
         "PEDESTAL_HIGH_V": high["pedestal_v"],
         "DROOP_LOW_V_PER_S": low["droop_v_per_s"],
         "DROOP_HIGH_V_PER_S": high["droop_v_per_s"],
         "HOLD_START_V": 0.0,
     }
+    return values, offsets
 
 
 def write_parameters(folder, values):
@@ -306,23 +381,37 @@ def compile_model(folder, image=None):
     return image
 
 
-def run_model(image, mode, vin, run_us, sleep_us=None):
+def run_model(image, mode, vin, run_us, sleep_us=None, trim_code=0):
     folder = image.parent
     extra = [] if sleep_us is None else [f"+sleep_us={sleep_us}"]
     tag = mode if sleep_us is None else f"{mode}_{sleep_us}us"
+    if trim_code:
+        tag += f"_trim{trim_code:+d}"
     path = folder / f"model_{tag}_{vin}.dat"
     subprocess.run(["vvp", "-n", str(image), f"+mode={mode}", f"+vin={vin}",
-                    f"+run_us={run_us}", f"+out={path}"] + extra,
+                    f"+run_us={run_us}", f"+out={path}", f"+trim_code={trim_code}"] + extra,
                    check=True, timeout=600, cwd=folder, stdout=subprocess.DEVNULL)
     return path
 
 
-def main():
+def held_error(path):
+    return figures.held_error(figures.Waves(path, scale="time"))
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--trim-code", type=int, default=None,
+                        help="signed trim code of the trimmed runs; by default the code nearest to "
+                             "cancelling the model's untrimmed held error at 0.34 V")
+    args = parser.parse_args(argv)
+    if args.trim_code is not None:
+        trim_pins(args.trim_code)
+
     folder = Path(environment("SIGNOFF_DIR")).resolve()
     vdd = float(environment("SIGNOFF_VDD"))
     prepare(folder)
 
-    values = parameters(folder, vdd)
+    values, offsets = parameters(folder, vdd)
     write_parameters(folder, values)
     image = compile_model(folder)
 
@@ -344,6 +433,22 @@ def main():
     high = run_model(image, "conversion", VIN_HIGH, CONVERSION_RUN_US)
     settle, margin = worst([figures.cycle(path) for path in (low, high)])
 
+    # trimmed, the model against the circuit at the same code
+    untrimmed_mid = held_error(run_model(image, "conversion", VIN_WAKE, CONVERSION_RUN_US))
+    if args.trim_code is None:
+        code = cancelling_code(untrimmed_mid * 1e-3, values["TRIM_STEP_V"])
+        print(f"note: trim code {code:+d} is the nearest to cancelling the model's held error of "
+              f"{untrimmed_mid:.4g} mV at {VIN_WAKE} V")
+    else:
+        code = args.trim_code
+        print(f"note: trim code {code:+d} is given by --trim-code")
+    trimmed = {}
+    for side, vin in (("low", VIN_LOW), ("high", VIN_HIGH)):
+        tag = f"ip_hold_{side}_trim_{code_name(code)}"
+        spice(folder, "ip_hold", tag, vin=vin, **trim_pins(code))
+        model = run_model(image, "conversion", vin, CONVERSION_RUN_US, trim_code=code)
+        trimmed[side] = (held_error(model), held_error(folder / f"{tag}.dat"))
+
     print(f"wake_error_pct = {(model_wake - circuit_wake) / circuit_wake * 100:.4g}")
     print(f"circuit_wake_us = {circuit_wake:.4g}")
     print(f"model_wake_us = {model_wake:.4g}")
@@ -359,6 +464,21 @@ def main():
     print(f"model_droop_mv = {max(droops):.4g}")
     print(f"model_droop_low_mv = {droops[0]:.4g}")
     print(f"model_droop_high_mv = {droops[1]:.4g}")
+    print(f"circuit_error_low_mv = {held_error(folder / 'ip_hold_low.dat'):.4g}")
+    print(f"circuit_error_high_mv = {held_error(folder / 'ip_hold_high.dat'):.4g}")
+
+    # trim
+    print(f"trim_step_mv = {values['TRIM_STEP_V'] * 1e3:.4g}")
+    for probe, offset in offsets.items():
+        print(f"trim_offset_{code_name(probe)}_mv = {offset * 1e3:.4g}")
+    print(f"model_error_mid_mv = {untrimmed_mid:.4g}")
+    print(f"model_trim_code = {code}")
+    for side, (model, circuit) in trimmed.items():
+        print(f"model_trimmed_error_{side}_mv = {model:.4g}")
+        print(f"circuit_trimmed_error_{side}_mv = {circuit:.4g}")
+        print(f"trimmed_error_difference_{side}_mv = {model - circuit:.4g}")
+    differences = [model - circuit for model, circuit in trimmed.values()]
+    print(f"trimmed_error_difference_mv = {larger(*differences):.4g}")
 
     # parameters, for the record
     print(f"wake_delay_us = {values['WAKE_DELAY_S'] * 1e6:.4g}")
@@ -377,7 +497,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except (FigureError, subprocess.CalledProcessError, subprocess.TimeoutExpired, OSError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -6,8 +6,8 @@
 // together at 260 us and rise again after +sleep_us, and in "conversion" start rises at 10 us and
 // the input steps down 20 % 5 us after hold rises, as in the hold bench. "transfer" and "random"
 // run conversions back to back, the input stepped evenly from 0.30 to 0.38 V or drawn from a
-// seeded generator, and write one line for each. MODEL_PARAMS comes from model_params.svh, which
-// the model bench writes into its run folder.
+// seeded generator, and write one line for each. +trim_code sets the signed trim code, 0 unless
+// given. MODEL_PARAMS comes from model_params.svh, which the model bench writes into its run folder.
 `include "model_params.svh"
 
 module tb_model;
@@ -30,6 +30,7 @@ module tb_model;
     integer count;
     integer seed;
     integer file;
+    integer trim_code;
 
     logic clk;
     logic rst_n;
@@ -42,6 +43,7 @@ module tb_model;
     logic wake_mode;
     logic seq_en;
     logic seq_track;
+    logic [5:0] trim;
 
     abide_hold_sequencer sequencer (
         .clk  (clk),
@@ -58,6 +60,7 @@ module tb_model;
         .en   (en),
         .track(track),
         .hold (hold),
+        .trim (trim),
         .vout (vout)
     );
 
@@ -92,6 +95,11 @@ module tb_model;
         if (!$value$plusargs("mode=%s", mode) || !$value$plusargs("out=%s", path))
             give_up("give +mode=wake|sleep|conversion|transfer|random and +out=FILE");
         wake_mode = (mode == "wake" || mode == "sleep");
+        if (!$value$plusargs("trim_code=%d", trim_code))
+            trim_code = 0;
+        if (trim_code < -31 || trim_code > 31)
+            give_up("give +trim_code=N from -31 to 31");
+        trim = (trim_code < 0) ? {1'b1, 5'(-trim_code)} : {1'b0, 5'(trim_code)};
         // Nonblocking, so that rst_n steps from X to 0 after the sequencer waits on its edge.
         rst_n    <= 1'b0;
         start     = 1'b0;

@@ -538,6 +538,7 @@ def test_supply_branches(tmp_path):
     assert got["m9_m10_na"] == pytest.approx(265, rel=1e-4)
     assert got["sampler_na"] == pytest.approx(0.1, rel=1e-4)
     assert got["trim_na"] == pytest.approx(4.9, rel=1e-4)
+    assert got["trim_nw"] == pytest.approx(0.5 * 4.9, rel=1e-4)
 
 
 def test_supply_refuses_unsettled_sleep(tmp_path):
@@ -820,3 +821,85 @@ def test_refuses_unknown_bench(tmp_path):
     result = run("nonesuch", tmp_path)
     assert result.returncode != 0
     assert result.stdout == ""
+
+
+# trim sweep
+
+def write_sweep(folder, offset, codes=None, header="vdd sign magnitude offset"):
+    """A trim_sweep.dat in the deck's order, offset(sign, magnitude) in volts."""
+    if codes is None:
+        codes = [(sign, magnitude) for sign in (0, 1) for magnitude in range(32)]
+    lines = []
+    for sign, magnitude in codes:
+        lines.append(f" {header}")
+        lines.append(f" 5.0e-01 {sign:.10e} {magnitude:.10e} {offset(sign, magnitude):.10e}")
+    (folder / "trim_sweep.dat").write_text("\n".join(lines) + "\n")
+
+
+def linear(step, zero=0.5e-3):
+    return lambda sign, magnitude: zero + (-1 if sign else 1) * magnitude * step
+
+
+def test_trim_sweep_linear(tmp_path):
+    write_sweep(tmp_path, linear(0.9e-3))
+    got = figures("trim_sweep", tmp_path)
+    assert got["step_min_mv"] == pytest.approx(0.9, abs=1e-6)
+    assert got["step_max_mv"] == pytest.approx(0.9, abs=1e-6)
+    assert got["step_mean_mv"] == pytest.approx(0.9, abs=1e-6)
+    assert got["range_down_mv"] == pytest.approx(27.9, abs=1e-6)
+    assert got["range_up_mv"] == pytest.approx(27.9, abs=1e-6)
+    assert got["zero_sign_step_mv"] == pytest.approx(0, abs=1e-9)
+    assert got["code0_offset_mv"] == pytest.approx(0.5, abs=1e-9)
+
+
+def test_trim_sweep_swapped_sign(tmp_path):
+    # a code that lowers vout where it should raise it reads as negative steps
+    write_sweep(tmp_path, linear(-0.9e-3))
+    got = figures("trim_sweep", tmp_path)
+    assert got["step_min_mv"] == pytest.approx(-0.9, abs=1e-6)
+    assert got["range_up_mv"] == pytest.approx(-27.9, abs=1e-6)
+
+
+@pytest.mark.parametrize("sign", [0, 1])
+def test_trim_sweep_finds_odd_step_on_either_side(tmp_path, sign):
+    # the step into magnitude 16 is 1.5 mV on one side only, and the step into 8 is 0.2 mV
+    def offset(s, magnitude):
+        value = magnitude * 0.9e-3 + (0.6e-3 if s == sign and magnitude >= 16 else 0)
+        value -= 0.7e-3 if s == sign and magnitude >= 8 else 0
+        return 0.5e-3 + (-1 if s else 1) * value
+    write_sweep(tmp_path, offset)
+    got = figures("trim_sweep", tmp_path)
+    assert got["step_max_mv"] == pytest.approx(1.5, abs=1e-6)
+    assert got["step_min_mv"] == pytest.approx(0.2, abs=1e-6)
+    assert got["range_down_mv" if sign else "range_up_mv"] == pytest.approx(27.8, abs=1e-6)
+    assert got["range_up_mv" if sign else "range_down_mv"] == pytest.approx(27.9, abs=1e-6)
+
+
+def test_trim_sweep_zero_sign_step(tmp_path):
+    # -0 sits 0.05 mV under +0, and the ranges are counted from +0
+    write_sweep(tmp_path, lambda sign, magnitude: linear(0.9e-3)(sign, magnitude) - 5e-5 * sign)
+    got = figures("trim_sweep", tmp_path)
+    assert got["zero_sign_step_mv"] == pytest.approx(0.05, abs=1e-6)
+    assert got["range_down_mv"] == pytest.approx(27.95, abs=1e-6)
+
+
+def test_trim_sweep_refuses_missing_code(tmp_path):
+    codes = [(sign, magnitude) for sign in (0, 1) for magnitude in range(32)][:-1]
+    write_sweep(tmp_path, linear(0.9e-3), codes)
+    assert "lines" in refuses("trim_sweep", tmp_path)
+
+
+def test_trim_sweep_refuses_repeated_code(tmp_path):
+    codes = [(sign, magnitude) for sign in (0, 1) for magnitude in range(32)]
+    codes[5] = codes[4]
+    write_sweep(tmp_path, linear(0.9e-3), codes)
+    assert "twice" in refuses("trim_sweep", tmp_path)
+
+
+def test_trim_sweep_refuses_garbled_header(tmp_path):
+    write_sweep(tmp_path, linear(0.9e-3), header="vdd sign offset magnitude")
+    assert "header" in refuses("trim_sweep", tmp_path)
+
+
+def test_trim_sweep_refuses_missing_file(tmp_path):
+    assert "no such file" in refuses("trim_sweep", tmp_path)

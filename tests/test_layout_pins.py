@@ -1,4 +1,4 @@
-"""Pins of the drawn OTA: a fresh build of layout/ota.py, and small layouts drawn here."""
+"""Pins and the trim ladder of the drawn OTA: a fresh build of layout/ota.py, and small layouts drawn here."""
 
 import sys
 from pathlib import Path
@@ -11,8 +11,9 @@ sys.path.insert(0, str(ROOT / "layout"))
 import rules  # noqa: E402
 
 METAL3, PIN, LABEL = 30, 2, 25
+TRIM = [f"trim[{bit}]" for bit in range(5, -1, -1)]
 EDGES = {"vdd": ("left", "right"), "vss": ("left", "right"), "ibias": ("left",), "en": ("left",),
-         "inp": ("top",), "inn": ("top",), "out": ("top",)}
+         **{name: ("left",) for name in TRIM}, "inp": ("top",), "inn": ("top",), "out": ("top",)}
 SMALLEST = 0.5  # um, each side of a pin shape
 
 
@@ -87,6 +88,11 @@ def test_built_pins(built):
     assert len({area.top for area in tops}) == 1
     assert tops[2].center().x >= 65
 
+    # the trim pins below en, each on a height of its own
+    heights = sorted(found[(name, "left")].center().y for name in TRIM)
+    assert heights[-1] < found[("en", "left")].bottom
+    assert min(upper - lower for lower, upper in zip(heights, heights[1:])) >= 1.0
+
 
 def test_built_rails(built):
     # a rail at least 1 um wide joins each rail's two pins across the cell
@@ -107,6 +113,52 @@ def test_built_prints_pins_and_densities(built):
     for name in EDGES:
         assert any(line.split()[:2] == [name, "30/2"] for line in output.splitlines()), f"no {name} in the pin table"
     assert sum(line.startswith("density ") for line in output.splitlines()) == len(rules.DENSITY)
+    checks = {line.split()[0]: line.split()[-1] for line in output.splitlines() if line.startswith(("input ", "ladder "))}
+    assert checks == {"input": "met", "ladder": "met"}
+
+
+# the trim ladder: 0.8/5 um gates, fourteen units and two dummies
+
+def ladder_gates(layout, cell):
+    """Boxes of every gate 5 um long and 0.8 um wide, bottom to top."""
+    gates = rules.shapes(layout, cell, (5, 0)) & rules.shapes(layout, cell, (1, 0))
+    found = [polygon.bbox().to_dtype(layout.dbu) for polygon in gates.each()]
+    return sorted((area for area in found if abs(area.width() - 5.0) < 1e-3 and abs(area.height() - 0.8) < 1e-3),
+                  key=lambda area: area.bottom)
+
+
+def test_built_ladder(built):
+    path, _ = built
+    layout, cell = rules.read(path)
+    gates = ladder_gates(layout, cell)
+    assert len(gates) == 16
+
+    # one column at one pitch, in one n-well, all of it marked against fill
+    assert len({area.left for area in gates}) == 1
+    assert {round(upper.bottom - lower.bottom, 3) for lower, upper in zip(gates, gates[1:])} == {1.8}
+    column = db.DBox()
+    for area in gates:
+        column += area
+    column_region = db.Region(column.to_itype(layout.dbu))
+    wells = [polygon for polygon in rules.shapes(layout, cell, (31, 0)).each()
+             if (db.Region(polygon) & column_region).area() > 0]
+    assert len(wells) == 1 and (column_region - db.Region(wells[0])).is_empty()
+    gate_region = db.Region()
+    for area in gates:
+        gate_region.insert(area.to_itype(layout.dbu))
+    assert (gate_region - rules.shapes(layout, cell, (1, 23))).is_empty()
+    assert (column_region - rules.shapes(layout, cell, (5, 23))).is_empty()
+
+    # nothing above Metal1 over the column or a micron beside it
+    around = db.Region(column.enlarged(1.0, 1.0).to_itype(layout.dbu))
+    for layer in [(10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (134, 0)]:
+        assert (rules.shapes(layout, cell, layer) & around).is_empty(), f"{layer} runs over the ladder"
+
+    # more than 20 um left of the input column
+    inputs = [area for area in (polygon.bbox().to_dtype(layout.dbu) for polygon in
+                                (rules.shapes(layout, cell, (5, 0)) & rules.shapes(layout, cell, (1, 0))).each())
+              if abs(area.width() - 10.0) < 1e-3]
+    assert inputs and column.right < min(area.left for area in inputs) - 20
 
 
 # small layouts with every pin drawn, then one broken
@@ -116,6 +168,8 @@ def plan(broken=None):
     pins = {("vdd", "left"): (0, 4, 1, 5), ("vdd", "right"): (19, 4, 20, 5), ("vss", "left"): (0, 2, 1, 3),
             ("vss", "right"): (19, 2, 20, 3), ("ibias", "left"): (0, 6, 0.6, 6.6), ("en", "left"): (0, 0, 0.6, 0.6),
             ("inp", "top"): (5, 9.4, 5.6, 10), ("inn", "top"): (7, 9.4, 7.6, 10), ("out", "top"): (15, 9.4, 15.6, 10)}
+    for name, bottom in zip(TRIM, (0.8, 3.2, 5.2, 7.0, 7.8, 8.6)):
+        pins[(name, "left")] = (0, bottom, 0.6, bottom + 0.6)
     if broken:
         name, edge, change = broken
         if change is None:
@@ -161,6 +215,15 @@ def test_pin_off_its_edge_fails(tmp_path):
     # ibias 0.1 um in from the left edge
     problems, _ = pin_problems(write(tmp_path / "off.gds", plan(("ibias", "left", (0.1, 6, 0.7, 6.6)))))
     assert problems == ["0 pins of ibias at the left edge"]
+
+
+def test_trim_pin_missing_fails(tmp_path):
+    # trim[3] dropped, and trim[4] labelled without its brackets
+    pins = plan(("trim[3]", "left", None))
+    pins[("trim4", "left")] = pins.pop(("trim[4]", "left"))
+    problems, found = pin_problems(write(tmp_path / "trim.gds", pins))
+    assert sorted(problems) == ["0 pins of trim[3] at the left edge", "0 pins of trim[4] at the left edge"]
+    assert ("trim[5]", "left") in found
 
 
 def test_pin_on_the_wrong_edge_fails(tmp_path):

@@ -8,8 +8,9 @@ import pytest
 
 from conftest import ROOT, build
 
+TRIM = [f"trim[{bit}]" for bit in range(5, -1, -1)]
 PORTS = {("vdd", "left"), ("vdd", "right"), ("vss", "left"), ("vss", "right"), ("ibias", "left"), ("en", "left"),
-         ("vin", "top"), ("track", "top"), ("hold", "top"), ("vout", "right")}
+         *((name, "left") for name in TRIM), ("vin", "top"), ("track", "top"), ("hold", "top"), ("vout", "right")}
 SIGNALS = [(10, 0), (30, 0), (50, 0), (67, 0), (126, 0)]  # Metal2 to TopMetal1
 
 
@@ -46,6 +47,42 @@ def test_every_port_at_its_edge(macro):
     assert {port for port, _ in found} == {port for port, _ in PORTS}
     assert shapes == len(PORTS), "pin shapes besides the ports' are left"
     assert cell.dbbox().left == 0 and cell.dbbox().bottom == 0
+
+
+def macro_ports(path):
+    """{port: (direction, use)} from the Makefile's MACRO_PORTS, continuation lines joined."""
+    text = Path(path).read_text().replace("\\\n", " ")
+    line = next((line for line in text.splitlines() if line.startswith("MACRO_PORTS :=")), None)
+    if line is None:
+        raise ValueError(f"{path}: no MACRO_PORTS")
+    words = line.split(":=", 1)[1].split()
+    if not words or len(words) % 3:
+        raise ValueError(f"{path}: MACRO_PORTS is not in threes: {words}")
+    return {name: (direction, use) for name, direction, use in zip(words[::3], words[1::3], words[2::3])}
+
+
+def test_macro_ports_read(tmp_path):
+    path = tmp_path / "Makefile"
+    path.write_text("X := 1\nMACRO_PORTS := vdd inout power trim[5] \\\n\tinput signal\nY := 2\n")
+    assert macro_ports(path) == {"vdd": ("inout", "power"), "trim[5]": ("input", "signal")}
+    path.write_text("MACRO_PORTS := vdd inout power trim[5] input\n")
+    with pytest.raises(ValueError, match="threes"):
+        macro_ports(path)
+    path.write_text("X := 1\n")
+    with pytest.raises(ValueError, match="no MACRO_PORTS"):
+        macro_ports(path)
+
+
+def test_ports_of_the_netlist_and_the_lef():
+    # The drawn netlist, and the Makefile's list from which the LEF takes each pin's direction,
+    # name exactly the macro's ports.
+    names = {port for port, _ in PORTS}
+    subckt = next(line for line in (ROOT / "cells" / "abide_hold_drawn.spice").read_text().splitlines()
+                  if line.startswith(".subckt abide_hold "))
+    assert set(subckt.split()[2:]) == names
+    listed = macro_ports(ROOT / "Makefile")
+    assert set(listed) == names
+    assert all(listed[name] == ("input", "signal") for name in TRIM)
 
 
 def test_no_signal_over_hn_between_the_leaves(macro):

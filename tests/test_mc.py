@@ -1,6 +1,7 @@
 """Tests of benches/mc.py on run folders laid out as signoff sim leaves them."""
 
 import math
+import shutil
 import statistics
 import subprocess
 import sys
@@ -149,3 +150,151 @@ def test_refuses_garbled_plan(tmp_path, plan):
 def test_refuses_corner_given_twice(tmp_path):
     write_run(tmp_path, "tt", {0.3: [1, 2], 0.38: [1, 2]})
     assert "twice" in refuses(tmp_path, "tt:2", "tt:2")
+
+
+# trimmed held error, from the trim bench
+
+def write_trim_run(runs, corner, samples):
+    """samples: [(error_low_mv, error_high_mv, error_mv, code_abs), ...], numbered from 1."""
+    bench = runs / "trim" / corner / "spec" / "trim"
+    for number, (low, high, worse, code) in enumerate(samples, start=1):
+        folder = bench / f"{corner}_sample_{number}"
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(
+            f"code = {-code}\ncode_abs = {code}\nsign = 1\nerror_low_mv = {low}\nerror_high_mv = {high}\n"
+            f"error_mv = {worse}\nuntrimmed_mv = 4.2\n")
+
+
+def run_trim(runs, *plans):
+    summary = runs / "summary.md"
+    result = subprocess.run([sys.executable, str(SCRIPT), str(runs), str(summary), *plans, "--vin", "0.3,0.38",
+                             "--trim", str(runs / "trim")], capture_output=True, text=True, timeout=60)
+    return result, summary
+
+
+def trim_rows(text):
+    """({(corner, vin): (samples, mean, sigma, bound)}, {corner: (samples, largest code)}) of the trim tables."""
+    errors, codes = {}, {}
+    for line in text.splitlines():
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) == 6 and cells[1] in ("0.30 V", "0.38 V", "worse of the two"):
+            errors[cells[0], cells[1]] = (int(cells[2]), *map(float, cells[3:]))
+        elif len(cells) == 3 and cells[1].isdigit():
+            codes[cells[0]] = (int(cells[1]), int(cells[2]))
+    return errors, codes
+
+
+def trim_case(runs, corner="tt"):
+    write_run(runs, corner, {0.3: [1, 2, 3, 4], 0.38: [1, 2, 3, 4]})
+    write_trim_run(runs, corner, [(0.5, -1.0, -1.0, 3), (1.5, 2.0, 2.0, 29), (-0.5, 0.0, -0.5, 5), (0.5, 1.0, 1.0, 0)])
+
+
+def test_trimmed_statistics_beside_the_untrimmed(tmp_path):
+    trim_case(tmp_path)
+    result, summary = run_trim(tmp_path, "tt:4")
+    assert result.returncode == 0, result.stderr
+    assert summary.read_text().endswith(result.stdout)
+    assert rows(result.stdout.split("\n\n")[0])["tt", 0.3] == pytest.approx((4, 2.5, 1.291, 6.373), abs=1e-3)
+    errors, codes = trim_rows(result.stdout)
+    low = statistics.stdev([0.5, 1.5, -0.5, 0.5])
+    assert errors["tt", "0.30 V"] == pytest.approx((4, 0.5, low, 0.5 + 3 * low), abs=1e-3)
+    high = statistics.stdev([-1.0, 2.0, 0.0, 1.0])
+    assert errors["tt", "0.38 V"] == pytest.approx((4, 0.5, high, 0.5 + 3 * high), abs=1e-3)
+    worse = statistics.stdev([-1.0, 2.0, -0.5, 1.0])
+    assert errors["tt", "worse of the two"] == pytest.approx((4, 0.375, worse, 0.375 + 3 * worse), abs=1e-3)
+    assert codes == {"tt": (4, 29)}
+
+
+def test_trimmed_negative_mean_counts_by_magnitude(tmp_path):
+    write_run(tmp_path, "tt", {0.3: [1, 2], 0.38: [1, 2]})
+    write_trim_run(tmp_path, "tt", [(-1.0, -3.0, -3.0, 4), (-2.0, -4.0, -4.0, 6)])
+    result, _ = run_trim(tmp_path, "tt:2")
+    assert result.returncode == 0, result.stderr
+    errors, _ = trim_rows(result.stdout)
+    assert errors["tt", "0.30 V"][1:] == pytest.approx((-1.5, 0.7071, 1.5 + 3 * 0.7071), abs=1e-3)
+    assert errors["tt", "0.38 V"][3] == pytest.approx(3.5 + 3 * 0.7071, abs=1e-3)
+
+
+@pytest.mark.parametrize("codes", [(3, 29, 5), (29, 3, 5), (5, 3, 29)])
+def test_largest_code_in_any_order(tmp_path, codes):
+    write_run(tmp_path, "slow", {0.3: [1, 2, 3], 0.38: [1, 2, 3]})
+    write_trim_run(tmp_path, "slow", [(1.0, 1.0, 1.0, code) for code in codes])
+    result, _ = run_trim(tmp_path, "slow:3")
+    assert result.returncode == 0, result.stderr
+    assert trim_rows(result.stdout)[1] == {"slow": (3, 29)}
+
+
+def test_trimmed_corners_in_given_order(tmp_path):
+    trim_case(tmp_path, "tt")
+    trim_case(tmp_path, "fast")
+    result, _ = run_trim(tmp_path, "tt:4", "fast:4")
+    assert result.returncode == 0, result.stderr
+    assert [corner for corner, _ in trim_rows(result.stdout)[0]] == ["tt"] * 3 + ["fast"] * 3
+    assert list(trim_rows(result.stdout)[1]) == ["tt", "fast"]
+
+
+def test_no_trim_table_without_trim_runs(tmp_path):
+    trim_case(tmp_path)
+    result, _ = run(tmp_path, "tt:4")
+    assert result.returncode == 0, result.stderr
+    assert trim_rows(result.stdout) == ({}, {})
+
+
+def test_plain_trim_run_is_not_a_sample(tmp_path):
+    trim_case(tmp_path)
+    plain = tmp_path / "trim" / "tt" / "spec" / "trim" / "tt"
+    plain.mkdir()
+    (plain / "command.log").write_text("error_mv = 99\n")
+    result, _ = run_trim(tmp_path, "tt:4")
+    assert result.returncode == 0, result.stderr
+    assert trim_rows(result.stdout)[0]["tt", "worse of the two"][1] == pytest.approx(0.375)
+
+
+def refuses_trim(runs, *plans):
+    result, summary = run_trim(runs, *plans)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert not summary.exists()
+    return result.stderr
+
+
+def test_trim_refuses_missing_sample(tmp_path):
+    trim_case(tmp_path)
+    shutil.rmtree(tmp_path / "trim" / "tt" / "spec" / "trim" / "tt_sample_3")
+    assert "missing" in refuses_trim(tmp_path, "tt:4")
+
+
+def test_trim_refuses_extra_sample(tmp_path):
+    write_run(tmp_path, "tt", {0.3: [1, 2, 3], 0.38: [1, 2, 3]})
+    write_trim_run(tmp_path, "tt", [(1.0, 1.0, 1.0, 1)] * 4)
+    assert "not one of" in refuses_trim(tmp_path, "tt:3")
+
+
+def test_trim_refuses_missing_corner(tmp_path):
+    trim_case(tmp_path, "tt")
+    write_run(tmp_path, "fast", {0.3: [1, 2, 3, 4], 0.38: [1, 2, 3, 4]})
+    assert "no such folder" in refuses_trim(tmp_path, "tt:4", "fast:4")
+
+
+def test_trim_refuses_missing_log(tmp_path):
+    trim_case(tmp_path)
+    (tmp_path / "trim" / "tt" / "spec" / "trim" / "tt_sample_2" / "command.log").unlink()
+    assert "no such file" in refuses_trim(tmp_path, "tt:4")
+
+
+@pytest.mark.parametrize("old, new, name", [
+    ("error_mv = 2.0\n", "", "error_mv"),
+    ("error_low_mv = 1.5\n", "error_low_mv = nan\n", "error_low_mv"),
+    ("error_high_mv = 2.0\n", "error_high_mv = 2.0\nerror_high_mv = 2.0\n", "error_high_mv"),
+    ("code_abs = 29\n", "code_abs = 2x\n", "code_abs"),
+    ("code_abs = 29\n", "code_abs = 32\n", "code_abs"),
+    ("code_abs = 29\n", "code_abs = 2.5\n", "code_abs"),
+    ("code_abs = 29\n", "code_abs = -1\n", "code_abs"),
+])
+def test_trim_refuses_garbled_log(tmp_path, old, new, name):
+    trim_case(tmp_path)
+    log = tmp_path / "trim" / "tt" / "spec" / "trim" / "tt_sample_2" / "command.log"
+    text = log.read_text()
+    assert old in text
+    log.write_text(text.replace(old, new))
+    assert name in refuses_trim(tmp_path, "tt:4")

@@ -85,7 +85,10 @@ def test_step_time_finds_rising_and_falling_steps():
 # hold node
 
 def hold_run(path, c_hold, pedestal, droop, offset):
-    """A tracking, sampling and holding run with known capacitance, pedestal, droop and offset."""
+    """A tracking, sampling and holding run with known capacitance, pedestal, droop and offset.
+
+    en is high from the start, as in ip_hold.sp.
+    """
     t = np.linspace(0, 320 * US, 32001)
     tau = (bench.R_SOURCE + 50e3) * c_hold
     vs = np.where(t < 10 * US, 0.29, 0.30)
@@ -96,8 +99,9 @@ def hold_run(path, c_hold, pedestal, droop, offset):
     vin = np.where((t >= 10 * US) & (t < 80 * US), hn + (vs - hn) * 50e3 / (bench.R_SOURCE + 50e3), vs)
     track = np.where(t < 80 * US, 1.2, 0.0)
     hold = np.where(t < 90 * US, 0.0, 1.2)
-    return write_table(path, ["time", "v(vout)", "hn", "v(vs)", "v(vin)", "v(track)", "v(hold)"],
-                       [t, hn + offset, hn, vs, vin, track, hold])
+    en = np.full_like(t, 1.2)
+    return write_table(path, ["time", "v(vout)", "hn", "v(vs)", "v(vin)", "v(en)", "v(track)", "v(hold)"],
+                       [t, hn + offset, hn, vs, vin, en, track, hold])
 
 
 def test_hold_node_reads_capacitance_pedestal_droop_and_offset(tmp_path):
@@ -108,6 +112,24 @@ def test_hold_node_reads_capacitance_pedestal_droop_and_offset(tmp_path):
         assert got["pedestal_v"] == pytest.approx(pedestal, abs=0.02e-3)
         assert got["droop_v_per_s"] == pytest.approx(droop, rel=0.01)
         assert got["offset_v"] == pytest.approx(offset, abs=1e-6)
+
+
+def test_held_error_of_a_hold_run_awake_from_the_start(tmp_path):
+    # sampled at 0.30 V, read 200 us after hold rises at 90 us
+    for pedestal, droop, offset in ((1.5e-3, -2.0, 0.7e-3), (-0.5e-3, 4.0, -0.3e-3)):
+        path = hold_run(tmp_path / "hold.dat", 2.4e-12, pedestal, droop, offset)
+        expected = (pedestal + droop * 200 * US + offset) * 1e3
+        assert bench.held_error(path) == pytest.approx(expected, abs=0.01)
+
+
+def test_held_error_fails_without_en(tmp_path):
+    path = hold_run(tmp_path / "hold.dat", 2.4e-12, 1.5e-3, -2.0, 0.7e-3)
+    lines = path.read_text().splitlines()
+    column = lines[0].split().index("v(en)")
+    path.write_text("\n".join(" ".join(field for i, field in enumerate(line.split()) if i != column)
+                              for line in lines) + "\n")
+    with pytest.raises(FigureError):
+        bench.held_error(path)
 
 
 def test_hold_node_fails_on_a_missing_column(tmp_path):
@@ -230,6 +252,99 @@ def test_deck_text_sets_each_parameter_and_names_the_data_file():
         bench.deck_text("ip_wake", "ip_wake", {"sleep": "10u"})
 
 
+# trim
+
+def test_trim_pins_are_sign_and_magnitude():
+    assert bench.trim_pins(5) == {"trim5": 0, "trim4": 0, "trim3": 0, "trim2": 1, "trim1": 0, "trim0": 1}
+    assert bench.trim_pins(-5) == {"trim5": 1, "trim4": 0, "trim3": 0, "trim2": 1, "trim1": 0, "trim0": 1}
+    assert bench.trim_pins(-16) == {"trim5": 1, "trim4": 1, "trim3": 0, "trim2": 0, "trim1": 0, "trim0": 0}
+    assert bench.trim_pins(31) == {"trim5": 0, "trim4": 1, "trim3": 1, "trim2": 1, "trim1": 1, "trim0": 1}
+    assert set(bench.trim_pins(0).values()) == {0}
+    for code in (32, -32, 1.5, "3"):
+        with pytest.raises(FigureError):
+            bench.trim_pins(code)
+
+
+def test_trim_step_averages_between_the_outermost_codes():
+    # steps of 0.8 mV below code 0 and 1.2 mV above, in either order of reading
+    offsets = {-16: 0.5e-3 - 16 * 0.8e-3, 0: 0.5e-3, 16: 0.5e-3 + 16 * 1.2e-3}
+    assert bench.trim_step(offsets) == pytest.approx(1.0e-3, rel=1e-9)
+    assert bench.trim_step(dict(reversed(list(offsets.items())))) == pytest.approx(1.0e-3, rel=1e-9)
+    # larger below than above
+    assert bench.trim_step({-8: -12e-3, 0: -2e-3, 24: 10e-3}) == pytest.approx(22e-3 / 32, rel=1e-9)
+
+
+@pytest.mark.parametrize("offsets", [
+    {-16: 14e-3, 0: 0.5e-3, 16: -13e-3},
+    {-16: -13e-3, 0: 16e-3, 16: 15e-3},
+    {-16: -13e-3, 16: 15e-3},
+    {0: 0.5e-3, 16: 15e-3, 8: 7e-3},
+    {-16: -13e-3, 0: math.nan, 16: 15e-3},
+    {},
+], ids=["falling", "not monotonic", "no code 0", "one sign", "nan", "empty"])
+def test_trim_step_refuses_a_garbled_reading(offsets):
+    with pytest.raises(FigureError):
+        bench.trim_step(offsets)
+
+
+def test_cancelling_code_takes_the_nearest_code_of_either_sign():
+    assert bench.cancelling_code(1.44e-3, 0.927e-3) == -2
+    assert bench.cancelling_code(-1.44e-3, 0.927e-3) == 2
+    assert bench.cancelling_code(0.4e-3, 0.927e-3) == 0
+    assert bench.cancelling_code(-5.1e-3, 1.0e-3) == 5
+    # a half step goes away from zero
+    assert bench.cancelling_code(1.5e-3, 1.0e-3) == -2
+    assert bench.cancelling_code(-1.5e-3, 1.0e-3) == 2
+    assert bench.cancelling_code(31.4e-3, 1.0e-3) == -31
+
+
+@pytest.mark.parametrize("error, step", [
+    (1e-3, 0.0), (1e-3, -0.9e-3), (math.nan, 0.9e-3), (1e-3, math.inf), (32e-3, 1e-3), (-40e-3, 1e-3),
+], ids=["no step", "negative step", "nan error", "infinite step", "beyond 31", "beyond -31"])
+def test_cancelling_code_fails_without_a_code(error, step):
+    with pytest.raises(FigureError):
+        bench.cancelling_code(error, step)
+
+
+def test_larger_keeps_the_sign_in_either_order():
+    assert bench.larger(0.1, -0.3) == -0.3
+    assert bench.larger(-0.3, 0.1) == -0.3
+    assert bench.larger(0.2, -0.05) == 0.2
+    assert bench.larger(-0.05, 0.2) == 0.2
+
+
+SCHEMATIC_OTA = """.subckt ota vdd vss ibias en inp inn out
+Xbias vdd vss ibias en vbn vbp bias
+Xin vdd vss inp inn vbn vbp en n1 nd input_stage
+.ends ota
+"""
+FLAT_OTA = """* ota, extracted by Magic
+.subckt ota vdd vss ibias en inp inn out
+X0 xin_nd xin_vg2 xin_sp inn sg13_lv_pmos w=4u l=10u
+.ends
+"""
+
+
+def test_inner_names_follow_the_netlist():
+    assert not bench.flat_ota(".subckt input_stage a b\nXm a b c d sg13_lv_nmos\n.ends\n" + SCHEMATIC_OTA)
+    assert bench.flat_ota(FLAT_OTA)
+    probes = "let vg1 = v(xota.xin_vg1)\nlet sp = v(xdut.xota.xin_sp)\nlet hn = v(xdut.hn)\n"
+    assert bench.inner_names(probes, flat=True) == probes
+    assert bench.inner_names(probes, flat=False) == \
+        "let vg1 = v(xota.xin.vg1)\nlet sp = v(xdut.xota.xin.sp)\nlet hn = v(xdut.hn)\n"
+    with pytest.raises(FigureError):
+        bench.flat_ota(".subckt sampler vdd vss\n.ends\n")
+
+
+def test_trim_deck_takes_every_pin():
+    text = bench.deck_text("ota_trim", "ota_trim_minus_5", {"vin": 0.34, **bench.trim_pins(-5)})
+    for pin, level in (("trim5", 1), ("trim4", 0), ("trim3", 0), ("trim2", 1), ("trim1", 0), ("trim0", 1)):
+        assert f".param {pin}={level}\n" in text
+    text = bench.deck_text("ip_hold", "ip_hold_low_trim_plus_5", {"vin": 0.3, **bench.trim_pins(5)})
+    assert ".param trim5=0\n" in text and ".param trim2=1\n" in text
+    assert "wrdata ip_hold_low_trim_plus_5.dat" in text
+
+
 # printed figures
 
 def test_printed_reads_one_value_and_refuses_the_rest():
@@ -262,7 +377,7 @@ def model_image(tmp_path_factory):
     bench.write_parameters(folder, {
         "VDD_V": 0.5, "WAKE_DELAY_S": 30e-6, "BIAS_DECAY_S": 10e-6, "SLEW_V_PER_S": 20e3,
         "TAU_FOLLOWER_S": 5e-6,
-        "OFFSET_LOW_V": 1e-3, "OFFSET_HIGH_V": 1e-3, "R_SOURCE_OHM": 1e6, "R_SWITCH_OHM": 0.0, "C_HOLD_F": 2e-12,
+        "OFFSET_LOW_V": 1e-3, "OFFSET_HIGH_V": 1e-3, "TRIM_STEP_V": 1e-3, "R_SOURCE_OHM": 1e6, "R_SWITCH_OHM": 0.0, "C_HOLD_F": 2e-12,
         "PEDESTAL_LOW_V": 2e-3, "PEDESTAL_HIGH_V": 4e-3, "DROOP_LOW_V_PER_S": -5.0,
         "DROOP_HIGH_V_PER_S": -5.0, "HOLD_START_V": 0.34})
     return folder, bench.compile_model(folder)
@@ -300,6 +415,20 @@ def test_model_holds_with_its_offset_pedestal_and_droop(model_image):
     # pedestal 2 mV at 0.30 V, offset 1 mV, droop -5 V/s over 200 us of hold
     assert figures.held_error(figures.Waves(path, scale="time")) == pytest.approx(2 + 1 - 5 * 200e-3, abs=0.1)
     assert figures.droop(path)["droop_mv"] == pytest.approx(5.0, rel=0.02)
+
+
+def test_model_trim_moves_the_offset_by_its_step_in_either_sign(model_image):
+    _, image = model_image
+    # 2 mV untrimmed at 0.30 V, and 1 mV a step
+    for code, expected in ((3, 5.0), (-3, -1.0), (-31, -29.0), (0, 2.0)):
+        path = bench.run_model(image, "conversion", 0.30, bench.CONVERSION_RUN_US, trim_code=code)
+        assert figures.held_error(figures.Waves(path, scale="time")) == pytest.approx(expected, abs=0.1)
+
+
+def test_model_testbench_refuses_a_code_out_of_range(model_image):
+    _, image = model_image
+    with pytest.raises(subprocess.CalledProcessError):
+        bench.run_model(image, "conversion", 0.30, 100, trim_code=32)
 
 
 # record

@@ -31,7 +31,8 @@ CL vout 0 10p
 set wr_singlescale
 set wr_vecnames
 run
-* Inner nets of the OTA go by the extracted cell's flat names (xin_vg1 for xin.vg1).
+* Inner nets of the OTA go by the extracted cell's flat names (xin_vg1 for xin.vg1), which
+* model/bench.py turns back into the schematic's when the netlist is the schematic.
 let hn = v(xdut.hn)
 let vbn = v(xdut.xota.vbn)
 let vbp = v(xdut.xota.vbp)

@@ -21,7 +21,8 @@ CL out 0 10p
 set wr_singlescale
 set wr_vecnames
 run
-* Inner nets of the OTA go by the extracted cell's flat names (xin_vg1 for xin.vg1).
+* Inner nets of the OTA go by the extracted cell's flat names (xin_vg1 for xin.vg1), which
+* model/bench.py turns back into the schematic's when the netlist is the schematic.
 let vbn = v(xota.vbn)
 let vbp = v(xota.vbp)
 let vg1 = v(xota.xin_vg1)
