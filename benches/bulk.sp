@@ -27,7 +27,8 @@ op
 let junction_as_um2 = @n.xmt.nsg13_lv_pmos[as] * 1e12
 print junction_as_um2
 let vgop = v(xdut.xin.vg2)
-let vdop = v(xdut.xin.nd)
+* nd is a net of the OTA itself, shared with the trim DAC
+let vdop = v(xdut.nd)
 let vbop = v(vout)
 let vsop = v(xdut.xin.sp)
 alter vgt dc = vgop

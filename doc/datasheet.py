@@ -31,6 +31,7 @@ import couplings  # noqa: E402
 import figures  # noqa: E402
 import mc  # noqa: E402
 import record as model_record  # noqa: E402
+import trim as trim_bench  # noqa: E402
 
 SCRIPT = "doc/datasheet.py"
 CONFIG = "signoff/abide_hold.toml"
@@ -462,25 +463,102 @@ def characteristics(config_rows, values, corners, signoff):
 
 # mismatch
 
+NUMBER = r"-?\d+(?:\.\d+)?"
+UNTRIMMED_HEADER = "| Corner | vin (V) | Samples | Mean (mV) | Sigma (mV) | abs(mean) + 3 sigma (mV) |"
+TRIMMED_HEADER = "| Corner | vin | Samples | Mean (mV) | Sigma (mV) | abs(mean) + 3 sigma (mV) |"
+CODE_HEADER = "| Corner | Samples | Largest abs(code) |"
 SUMMARY_LINE = re.compile(
-    r"\| (\w+) \| ([0-9.]+) \| (\d+) \| (-?[0-9.]+) \| ([0-9.]+) \| ([0-9.]+) \|")
+    rf"\| (\w+) \| ({NUMBER}) \| (\d+) \| ({NUMBER}) \| ({NUMBER}) \| ({NUMBER}) \|")
+TRIMMED_LINE = re.compile(
+    rf"\| (\w+) \| ({'|'.join(re.escape(label) for _, label in mc.TRIM_FIGURES)}) \| (\d+) \| "
+    rf"({NUMBER}) \| ({NUMBER}) \| ({NUMBER}) \|")
+CODE_LINE = re.compile(r"\| (\w+) \| (\d+) \| (\d+) \|")
+
+
+def summary_tables(path):
+    """{header: body lines} of every table in summary.md, each header known and given once."""
+    path = need_file(path, "make mc summary")
+    tables, current = {}, None
+    for line in path.read_text().splitlines():
+        line = line.strip()
+        if not line.startswith("|"):
+            current = None
+            continue
+        if current is None:
+            if line not in (UNTRIMMED_HEADER, TRIMMED_HEADER, CODE_HEADER):
+                raise DatasheetError(f"{relative(path)}: a table headed {line!r} is not read here")
+            if line in tables:
+                raise DatasheetError(f"{relative(path)}: a second table headed {line!r}")
+            current = tables[line] = []
+        else:
+            current.append(line)
+    for header, body in tables.items():
+        if not body or not re.fullmatch(r"\|(?:---\|)+", body[0]) \
+                or body[0].count("|") != header.count("|"):
+            raise DatasheetError(f"{relative(path)}: the table headed {header!r} has no separator "
+                                 "line")
+        if len(body) < 2:
+            raise DatasheetError(f"{relative(path)}: the table headed {header!r} is empty")
+        tables[header] = body[1:]
+    return path, tables
+
+
+def table_lines(path, tables, header, pattern, what):
+    if header not in tables:
+        raise DatasheetError(f"{relative(path)}: no table of {what}")
+    found = []
+    for line in tables[header]:
+        match = pattern.fullmatch(line)
+        if not match:
+            raise DatasheetError(f"{relative(path)}: line {line!r} does not parse")
+        found.append(match.groups())
+    return found
 
 
 def read_mc_summary(path):
-    path = need_file(path, "make mc summary")
+    """Rows of the untrimmed table of make mc's summary.md."""
+    path, tables = summary_tables(path)
     rows = []
-    lines = path.read_text().splitlines()
-    table = [line for line in lines if line.startswith("|")]
-    if len(table) < 3:
-        raise DatasheetError(f"{relative(path)}: no table")
-    for line in table[2:]:
-        match = SUMMARY_LINE.fullmatch(line.strip())
-        if not match:
-            raise DatasheetError(f"{relative(path)}: line {line!r} does not parse")
-        corner, vin, count, mean, sigma, bound = match.groups()
+    for corner, vin, count, mean, sigma, bound in table_lines(
+            path, tables, UNTRIMMED_HEADER, SUMMARY_LINE, "the untrimmed held error"):
         rows.append({"corner": corner, "vin": float(vin), "count": int(count),
                      "mean": float(mean), "sigma": float(sigma), "bound": float(bound)})
     return rows
+
+
+def read_mc_trim(path):
+    """Rows of the trimmed table of summary.md, and {corner: (samples, largest abs(code))}."""
+    path, tables = summary_tables(path)
+    names_by_label = {label: name for name, label in mc.TRIM_FIGURES}
+    rows = []
+    for corner, label, count, mean, sigma, bound in table_lines(
+            path, tables, TRIMMED_HEADER, TRIMMED_LINE, "the trimmed held error"):
+        rows.append({"corner": corner, "figure": names_by_label[label], "label": label,
+                     "count": int(count), "mean": float(mean), "sigma": float(sigma),
+                     "bound": float(bound)})
+    codes = {}
+    for corner, count, largest in table_lines(path, tables, CODE_HEADER, CODE_LINE,
+                                              "the trim codes"):
+        if corner in codes:
+            raise DatasheetError(f"{relative(path)}: {corner} has two lines of trim codes")
+        codes[corner] = (int(count), int(largest))
+
+    # every figure once at each corner, over the samples of that corner's codes
+    for corner in dict.fromkeys(row["corner"] for row in rows):
+        found = [row for row in rows if row["corner"] == corner]
+        names = sorted(row["figure"] for row in found)
+        if names != sorted(name for name, _ in mc.TRIM_FIGURES):
+            raise DatasheetError(f"{relative(path)}: trimmed figures at {corner} are "
+                                 f"{', '.join(names)}")
+        counts = {row["count"] for row in found}
+        if corner not in codes or counts != {codes[corner][0]}:
+            raise DatasheetError(f"{relative(path)}: {corner} has trimmed samples "
+                                 f"{sorted(counts)} and codes of {codes.get(corner, ('none',))[0]}")
+    unknown = sorted(set(codes) - {row["corner"] for row in rows})
+    if unknown:
+        raise DatasheetError(f"{relative(path)}: trim codes at {', '.join(unknown)} without "
+                             "their held error")
+    return rows, codes
 
 
 def mismatch(runs, signoff):
@@ -533,6 +611,242 @@ def mismatch(runs, signoff):
                     f"is {row[key]}, the runs give {statistics[key]:.4f}")
         table.append({**row, **statistics})
     return table, samples
+
+
+# offset trim
+
+CORE_CONFIG = "signoff/ota.toml"
+SEED = re.compile(r"^\.option\b.*\bseed=(\d+)\b", re.MULTILINE | re.IGNORECASE)
+TRIM_PRINTED = ["code", "code_abs", "sign"] + [name for name, _ in mc.TRIM_FIGURES]
+
+# figure of each trim table line, with the input it reads; None is the worse of the two
+TRIM_READS = {"error_low_mv": 0.30, "error_high_mv": 0.38, "error_mv": None}
+
+
+def run_seed(path):
+    """The mismatch seed of a run, from the one .option line of its deck or header that sets it."""
+    found = SEED.findall(need_file(path, "deck or header of a mismatch sample").read_text(
+        errors="replace"))
+    if len(found) != 1:
+        raise DatasheetError(f"{relative(path)}: {len(found)} seeds, expected one")
+    return int(found[0])
+
+
+def trim_sweeps(core, corners, config=ROOT / CORE_CONFIG, root=ROOT):
+    """Each corner's trim_sweep figures of the OTA's sign-off, read again from the run's data.
+
+    Also gives, for each figure that a row of the OTA's configuration judges, that row and the
+    corners at which the run judged it.
+    """
+    folder = Path(core["path"]).parent
+    own_corners, rows = read_config(config, root=root)
+    if list(own_corners) != list(corners):
+        raise DatasheetError(f"{relative(config)} has the corners {list(own_corners)}, the datasheet "
+                             f"{list(corners)}")
+    values = read_values(folder / "spec" / "values.csv", own_corners)
+
+    sweeps = {}
+    for corner in corners:
+        run = folder / "spec" / "trim_sweep" / corner
+        data = need_file(run / "trim_sweep.dat", f"trim_sweep run at {corner}")
+        try:
+            computed = figures.trim_sweep(data)
+        except figures.FigureError as error:
+            raise DatasheetError(str(error)) from None
+        printed = read_printed(run / "post.log", computed, f"figures of the trim_sweep run at {corner}")
+        for name, value in computed.items():
+            if not math.isclose(value, printed[name], rel_tol=1e-5, abs_tol=1e-6):
+                raise DatasheetError(f"{relative(run / 'post.log')}: {name} = {printed[name]:.6g}, "
+                                     f"its data gives {value:.6g}")
+        sweeps[corner] = printed
+
+    judged = {}
+    for name, row in rows.items():
+        if row["bench"] != "trim_sweep":
+            continue
+        figure = row["figure"].split(".", 1)[1]
+        entries = nominal(values.get(name, []))
+        if not entries:
+            raise DatasheetError(f"{relative(folder)}: no values of row {name}")
+        for entry in entries:
+            if not math.isclose(entry["value"], sweeps[entry["corner"]][figure], rel_tol=1e-5):
+                raise DatasheetError(f"{relative(folder)}: {name} at {entry['corner']} is "
+                                     f"{entry['value']:.6g}, its run printed {figure} = "
+                                     f"{sweeps[entry['corner']][figure]:.6g}")
+        judged[figure] = (row, [corner for corner in corners
+                                if any(entry["corner"] == corner for entry in entries)])
+    return {"folder": folder, "sweeps": sweeps, "judged": judged,
+            "runs": [folder / "spec" / "trim_sweep" / corner for corner in corners]}
+
+
+def signoff_trim(config_rows, values, corners):
+    """The sign-off's trim rows: held error statistics, largest code and the DAC's power."""
+    held, codes, power = [], None, None
+    for name, row in config_rows.items():
+        entries = values.get(name, [])
+        if row["figure"] == "trim.error_mv":
+            for corner in corners:
+                found = [entry for entry in entries if entry["corner"] == corner]
+                if not found:
+                    continue
+                statistics = {entry["statistic"] for entry in found}
+                statistic = statistics.pop() if len(statistics) == 1 else None
+                if len(found) != 2 or not statistic or statistic[0] != "3sigma":
+                    raise DatasheetError(f"row {name} at {corner}: expected mean - 3 sigma and "
+                                         f"mean + 3 sigma, values.csv has "
+                                         f"{', '.join(entry['where'] for entry in found)}")
+                low, high = sorted(entry["value"] for entry in found)
+                held.append({"row": row, "corner": corner, "count": statistic[1],
+                             "mean": (low + high) / 2, "sigma": (high - low) / 6,
+                             "bound": max(abs(low), abs(high))})
+        elif row["figure"] == "trim.code_abs":
+            largest = {}
+            for corner in corners:
+                found = [entry["value"] for entry in entries
+                         if entry["corner"] == corner and entry["sample"] is not None]
+                if found:
+                    largest[corner] = (len(found), max(found))
+            codes = {"row": row, "corners": largest}
+        elif row["figure"] == "supply.trim_nw":
+            power = {"row": row, "corners": {entry["corner"]: entry["value"]
+                                             for entry in nominal(entries)}}
+    if not held:
+        raise DatasheetError("values.csv has no trimmed held error (trim.error_mv)")
+    if not codes or not codes["corners"]:
+        raise DatasheetError("values.csv has no trim code of a sample (trim.code_abs)")
+    if not power or TYPICAL not in power["corners"]:
+        raise DatasheetError(f"values.csv has no power of the trim DAC (supply.trim_nw) at "
+                             f"{TYPICAL}")
+    return {"held": held, "codes": codes, "power": power}
+
+
+def trim_corner(runs, corner, count, setting):
+    """Figures of every trim sample at one corner, its held errors read again from its data."""
+    try:
+        mc.read_trim_corner(runs, corner, count)
+    except mc.SampleError as error:
+        raise DatasheetError(str(error)) from None
+
+    found = {name: [] for name in TRIM_PRINTED + ["seed"]}
+    for sample in range(1, count + 1):
+        folder = runs / corner / "spec" / "trim" / f"{corner}_sample_{sample}"
+        printed = read_printed(folder / "command.log", TRIM_PRINTED, "trim bench output")
+        sign, magnitude = printed["sign"], printed["code_abs"]
+        if sign not in (0, 1) or printed["code"] != (-magnitude if sign else magnitude):
+            raise DatasheetError(f"{relative(folder / 'command.log')}: code {printed['code']:g} is "
+                                 f"not sign {sign:g} and magnitude {magnitude:g}")
+        errors = {}
+        for label, vin in trim_bench.READ_INPUTS:
+            data = need_file(folder / f"read_{label}.dat", "trimmed read")
+            log = need_file(folder / f"read_{label}.log", "log of a trimmed read")
+            try:
+                value = trim_bench.read_conversion(data, log.read_text(errors="replace"), setting(
+                    int(sign), int(magnitude), vin))
+            except figures.FigureError as error:
+                raise DatasheetError(str(error)) from None
+            name = f"error_{label}_mv"
+            if not math.isclose(value, printed[name], rel_tol=1e-5, abs_tol=1e-5):
+                raise DatasheetError(f"{relative(data)}: the held error reads {value:.6g} mV, "
+                                     f"command.log printed {name} = {printed[name]:.6g}")
+            errors[name] = value
+        errors["error_mv"] = trim_bench.worse(errors["error_low_mv"], errors["error_high_mv"])
+        if not math.isclose(errors["error_mv"], printed["error_mv"], rel_tol=1e-5, abs_tol=1e-5):
+            raise DatasheetError(f"{relative(folder / 'command.log')}: error_mv = "
+                                 f"{printed['error_mv']:.6g}, the worse of its reads is "
+                                 f"{errors['error_mv']:.6g}")
+        for name in TRIM_PRINTED:
+            found[name].append(errors.get(name, printed[name]))
+        found["seed"].append(run_seed(folder / "header.spice"))
+    return found
+
+
+def trim_reads(untrimmed, trimmed, corner=TYPICAL):
+    """Held errors at one corner, both inputs of every sample: (untrimmed, trimmed)."""
+    before = [values for (name, _), values in sorted(untrimmed.items()) if name == corner]
+    if corner not in trimmed or len(before) != len(trim_bench.READ_INPUTS):
+        raise DatasheetError(f"make mc has no untrimmed and trimmed samples of both inputs at "
+                             f"{corner}")
+    after = [trimmed[corner][f"error_{label}_mv"] for label, _ in trim_bench.READ_INPUTS]
+    return np.concatenate(before), np.concatenate(after)
+
+
+def same_trim_bench(runs, signoff, corner):
+    """Sample 1 of make mc's trim run must have the same decks as the sign-off's sample 1."""
+    ours = Path(signoff) / "spec" / "trim" / f"{corner}_sample_1"
+    theirs = Path(runs) / corner / "spec" / "trim" / f"{corner}_sample_1"
+    names = sorted(path.name for path in theirs.glob("*.sp")) if theirs.is_dir() else []
+    if not names or names != sorted(path.name for path in ours.glob("*.sp")):
+        raise DatasheetError(f"{relative(theirs)} and {relative(ours)} hold different decks")
+    for name in names + ["header.spice"]:
+        if need_file(theirs / name, "make mc trim deck").read_bytes() != \
+                need_file(ours / name, "sign-off trim deck").read_bytes():
+            raise DatasheetError(f"{relative(theirs / name)} differs from {relative(ours / name)}: "
+                                 "make mc ran another trim bench or another sample")
+
+
+def trim_mismatch(runs, signoff, corners, untrimmed):
+    """Trimmed held error of every make mc sample beside the untrimmed error of the same die.
+
+    untrimmed is {(corner, vin): [error_mv]} of the hold runs. Sample k of the hold runs and of
+    the trim runs must carry the same seed, so that the worse of the two inputs can be taken on
+    each die before and after the trim.
+    """
+    runs = Path(runs)
+    summary = runs / "summary.md"
+    rows, codes = read_mc_trim(summary)
+    trim_runs = runs / "trim"
+
+    table, samples = [], {}
+    for corner, (count, largest) in codes.items():
+        if corner not in corners:
+            raise DatasheetError(f"{relative(summary)}: trim codes at {corner}, which is no "
+                                 "corner of the configuration")
+        inputs = {}
+        for label, vin in trim_bench.READ_INPUTS:
+            keys = [key for key in untrimmed if key[0] == corner and math.isclose(key[1], vin)]
+            if len(keys) != 1 or len(untrimmed[keys[0]]) != count:
+                raise DatasheetError(f"{relative(summary)}: {count} trimmed samples at {corner}, "
+                                     f"and the hold runs at vin {vin:.2f} V have "
+                                     f"{len(untrimmed[keys[0]]) if keys else 'none'}")
+            inputs[label] = keys[0]
+
+        same_circuit(signoff, trim_runs / corner, f"the trim runs of make mc at {corner}")
+        same_trim_bench(trim_runs, signoff, corner)
+        level = corners[corner]
+
+        def setting(sign, magnitude, vin):
+            return trim_bench.Setting(sign, magnitude, vin, trim_bench.DROP, level["vdd"],
+                                      level["vdd_dig"], level["temp"])
+
+        found = trim_corner(trim_runs, corner, count, setting)
+        for label, (_, vin) in inputs.items():
+            for sample, seed in enumerate(found["seed"], start=1):
+                hold = runs / corner / "spec" / "hold" / f"{corner}_vin_{vin:g}_sample_{sample}"
+                if run_seed(hold / "run.sp") != seed:
+                    raise DatasheetError(f"{relative(hold / 'run.sp')}: its seed is not that of "
+                                         f"trim sample {sample} ({seed})")
+        if max(found["code_abs"]) != largest:
+            raise DatasheetError(f"{relative(summary)}: largest abs(code) at {corner} is "
+                                 f"{largest}, the runs give {max(found['code_abs']):g}")
+
+        before = {"error_low_mv": untrimmed[inputs["low"]],
+                  "error_high_mv": untrimmed[inputs["high"]]}
+        before["error_mv"] = [trim_bench.worse(low, high) for low, high
+                              in zip(before["error_low_mv"], before["error_high_mv"])]
+        for name, vin in TRIM_READS.items():
+            row = next(row for row in rows if row["corner"] == corner and row["figure"] == name)
+            after = mc.summarise(found[name])
+            for key in ("mean", "sigma", "bound"):
+                if abs(after[key] - row[key]) > 6e-4:
+                    raise DatasheetError(f"{relative(summary)}: trimmed {key} of {name} at "
+                                         f"{corner} is {row[key]}, the runs give {after[key]:.4f}")
+            table.append({"corner": corner, "figure": name, "vin": vin, "label": row["label"],
+                          "count": count, "untrimmed": mc.summarise(before[name]),
+                          "trimmed": after})
+        samples[corner] = found
+    if TYPICAL not in samples:
+        raise DatasheetError(f"{relative(summary)}: no trimmed samples at {TYPICAL}")
+    return table, codes, samples
 
 
 # model
@@ -644,7 +958,50 @@ def model_run(folder, signoff):
                                  f"the bench printed {printed[name]:.4g}")
     return {"folder": folder, "parameters": parameters, "circuit_wake_us": circuit,
             "model_wake_us": model, "wake_error_pct": (model - circuit) / circuit * 100,
-            "sleeps": sleep_wakes(folder, printed)}
+            "sleeps": sleep_wakes(folder, printed), "trim": model_trim(folder, parameters)}
+
+
+TRIM_SIDES = (("low", model_bench.VIN_LOW), ("high", model_bench.VIN_HIGH))
+
+
+def model_trim(folder, parameters):
+    """The model bench's trimmed runs of model and transistors, read again from their data."""
+    folder = Path(folder)
+    names = ["trim_step_mv", "model_trim_code", "trimmed_error_difference_mv"] + [
+        f"{kind}_trimmed_error_{side}_mv" for side, _ in TRIM_SIDES for kind in ("model", "circuit")]
+    printed = read_printed(folder / "command.log", names, "model bench output")
+    step = parameters["TRIM_STEP_V"] * 1e3
+    if not math.isclose(printed["trim_step_mv"], step, rel_tol=1e-3):
+        raise DatasheetError(f"{relative(folder)}: trim_step_mv = {printed['trim_step_mv']:.4g} "
+                             f"printed, TRIM_STEP_V is {step:.4g} mV")
+    code = printed["model_trim_code"]
+    if code != int(code) or abs(code) > model_bench.TRIM_LARGEST:
+        raise DatasheetError(f"{relative(folder)}: model_trim_code = {code:g} is no trim code")
+    code = int(code)
+
+    sides = {}
+    for side, vin in TRIM_SIDES:
+        tag = f"conversion_trim{code:+d}" if code else "conversion"
+        paths = {"model": folder / f"model_{tag}_{vin}.dat",
+                 "circuit": folder / f"ip_hold_{side}_trim_{model_bench.code_name(code)}.dat"}
+        found = {}
+        for kind, path in paths.items():
+            try:
+                found[kind] = model_bench.held_error(need_file(path, f"trimmed {kind} run"))
+            except figures.FigureError as error:
+                raise DatasheetError(str(error)) from None
+            name = f"{kind}_trimmed_error_{side}_mv"
+            if not math.isclose(found[kind], printed[name], rel_tol=1e-3, abs_tol=1e-3):
+                raise DatasheetError(f"{relative(path)}: the held error reads {found[kind]:.4g} mV, "
+                                     f"the bench printed {name} = {printed[name]:.4g}")
+        sides[side] = {"vin": vin, **found, "difference": found["model"] - found["circuit"]}
+    difference = model_bench.larger(sides["low"]["difference"], sides["high"]["difference"])
+    if not math.isclose(difference, printed["trimmed_error_difference_mv"], rel_tol=1e-3,
+                        abs_tol=2e-3):
+        raise DatasheetError(f"{relative(folder)}: trimmed_error_difference_mv = "
+                             f"{printed['trimmed_error_difference_mv']:.4g} printed, the runs give "
+                             f"{difference:.4g}")
+    return {"step_mv": step, "code": code, "sides": sides, "difference": difference}
 
 
 def model_summary(folder, parameters_path):
@@ -1505,6 +1862,23 @@ def plot_mismatch(samples, run):
     return finish(figure, run)
 
 
+def plot_trim(untrimmed, trimmed, run):
+    """Histograms of the held error at tt before and after the trim, on common 0.5 mV bins."""
+    figure, (axis,) = new_figure()
+    every = np.concatenate([untrimmed, trimmed])
+    bins = np.arange(math.floor(every.min() * 2) / 2, math.ceil(every.max() * 2) / 2 + 0.5, 0.5)
+    for values, label in ((untrimmed, "untrimmed, hold bench"),
+                          (trimmed, "trimmed, trim bench")):
+        axis.hist(values, bins=bins, histtype="step", linewidth=1.2,
+                  label=f"{label}, {len(values)} reads")
+    axis.set_xlabel("held error (mV)")
+    axis.set_ylabel("reads")
+    axis.set_title(f"Held error over mismatch at {TYPICAL}, vin 0.30 and 0.38 V", fontsize=9)
+    axis.grid(True, linewidth=0.4)
+    axis.legend(fontsize=7)
+    return finish(figure, run)
+
+
 def plot_model_wake(folder, result, run):
     figure, (axis,) = new_figure()
     for name, label, settle in (("ip_wake.dat", "transistors", result["circuit_wake_us"]),
@@ -1545,6 +1919,12 @@ PINS = [
     ("en", "input", "1.2 V logic, high wakes the buffer"),
     ("track", "input", "1.2 V logic, high closes the sampling switch"),
     ("hold", "input", "1.2 V logic, high ties the switch's middle node to vout while holding"),
+    ("trim[5]", "input", "1.2 V logic, static, sign of the offset trim, high lowers vout"),
+    ("trim[4]", "input", "1.2 V logic, static, offset trim, 16 steps"),
+    ("trim[3]", "input", "1.2 V logic, static, offset trim, 8 steps"),
+    ("trim[2]", "input", "1.2 V logic, static, offset trim, 4 steps"),
+    ("trim[1]", "input", "1.2 V logic, static, offset trim, 2 steps"),
+    ("trim[0]", "input", "1.2 V logic, static, offset trim, 1 step"),
     ("vout", "output", "held voltage into the comparator, 10 pF"),
 ]
 
@@ -1817,6 +2197,163 @@ def layout_section(layout):
     return lines
 
 
+TRIM_COLUMNS = {
+    "step_mean_mv": ("Mean step (mV)", "the mean step"),
+    "step_min_mv": ("Smallest step (mV)", "the smallest step"),
+    "step_max_mv": ("Largest step (mV)", "the largest step"),
+    "range_down_mv": ("Range down (mV)", "the range down"),
+    "range_up_mv": ("Range up (mV)", "the range up"),
+    "code0_offset_mv": ("Offset at code +0 (mV)", "the offset at code +0"),
+}
+TRIM_PINS = [
+    ("trim[5]", "sign", "low steers the DAC's current into nd, which raises vout, and high "
+                        "steers it into n1, which lowers vout"),
+    ("trim[4]", "16 steps", "most significant bit of the magnitude"),
+    ("trim[3]", "8 steps", "magnitude"),
+    ("trim[2]", "4 steps", "magnitude"),
+    ("trim[1]", "2 steps", "magnitude"),
+    ("trim[0]", "1 step", "least significant bit of the magnitude"),
+]
+
+
+def bound_limit(row):
+    if row["min"] is not None and row["max"] is not None and row["min"] == -row["max"]:
+        return f"within {number(row['max'])}"
+    return limit_text(row)
+
+
+def trim_section(data):
+    sweep, signoff, corners = data["trim_sweep"], data["signoff_trim"], list(data["corners"])
+    sweeps = sweep["sweeps"]
+    signoff_run = f"signoff run {CONFIG}"
+    lines = heading("Offset trim", "-")
+    lines += ["The OTA contains a trim DAC that cancels the follower's offset once for each part. "
+              "An M-2M ladder on the bias line vbp makes five binary-weighted currents, and the "
+              "sign bit steers their sum into one side of the input stage's mirror, nd or n1. "
+              "The code is sign and magnitude on six pins of static 1.2 V logic, driven from the "
+              "PMU's one-time-programmable register.", ""]
+    lines += table(["Pin", "Weight", "Function"], [list(pin) for pin in TRIM_PINS])
+    zero = sweeps[TYPICAL]["zero_sign_step_mv"]
+    lines += ["We write a code as a signed number of steps, positive where it raises vout, so "
+              "+5 is trim[5:0] = 000101 and -5 is 100101. With every pin low the whole ladder "
+              "current goes to the DAC's dump and the IP is untrimmed. Every row of the "
+              "specification in this datasheet is judged in that state. Code -0 (trim[5] high, "
+              "trim[4:0] low) is a valid code as well, and at "
+              f"{TYPICAL} it puts vout {abs(zero):.3f} mV {'below' if zero >= 0 else 'above'} "
+              "code +0.", ""]
+
+    # step and range
+    core_run = f"``signoff run {CORE_CONFIG}``, ``{relative(sweep['folder'] / 'spec' / 'trim_sweep')}``"
+    lines += [f"The trim_sweep bench reads the follower's offset at every code from -31 to +31 on "
+              f"{data['sources']['trim_sweep']}, at each corner ({core_run}). The mean step is the "
+              "span from -31 to +31 over its 62 steps, the smallest and largest steps are taken "
+              "between adjacent magnitudes of either sign, and both ranges are measured from "
+              "code +0.", ""]
+    rows = [[corner] + [f"{sweeps[corner][name]:.3f}" for name in TRIM_COLUMNS]
+            for corner in corners]
+    lines += table(["Corner"] + [title for title, _ in TRIM_COLUMNS.values()], rows)
+    clauses = []
+    for name, (row, judged) in sweep["judged"].items():
+        where = "" if judged == corners else f" at {listed(judged)}"
+        label = TRIM_COLUMNS[name][1] if name in TRIM_COLUMNS else name
+        clauses.append(f"``{row['name']}`` holds {label} to {limit_text(row)} "
+                       f"{row['unit']}{where}")
+    lines += [f"In the OTA's sign-off {listed(clauses)}.", ""]
+    if all(found["range_up_mv"] > found["range_down_mv"] for found in sweeps.values()):
+        lines += ["The range up is the longer one at every corner, because the trim current also "
+                  "moves the current of the input pair, whose transconductance sets the offset of "
+                  "each step (``cells/trim_dac.spice``).", ""]
+
+    power = signoff["power"]
+    awake = power["corners"]
+    lines += ["The ladder takes its current from vdd through the bias line, and it is off with "
+              f"the rest of the OTA while en is low. Awake at code +0 the DAC draws "
+              f"{awake[TYPICAL]:.2f} nW at {TYPICAL}"
+              + (f" ({min(awake.values()):.2f} to {max(awake.values()):.2f} nW over the corners)"
+                 if len(awake) > 1 else "")
+              + f", which ``{power['row']['name']}`` holds to {limit_text(power['row'])} nW "
+              f"(supply bench, ``{signoff_run}``).", ""]
+
+    # production search
+    lines += ["Production test searches the code once for each part at 27 C, vdd 0.5 V and "
+              "vdd_dig 1.2 V, with vin held at 0.34 V. Each trial is one whole conversion, after "
+              "which the converter's comparator answers whether vout is above vin. The first "
+              "conversion, at code +0, sets trim[5] to that answer, so that the trim pulls vout "
+              "back toward vin. Five more conversions try trim[4] down to trim[0] in turn, and a "
+              "bit is kept while the comparator still answers as it did at code +0. A part "
+              "whose vout is above vin by less than one step thus ends at -0. The code found is "
+              "written to the PMU's one-time-programmable register, which drives the pins from "
+              "then on.", ""]
+
+    # trimmed held error in the sign-off
+    codes = signoff["codes"]
+    lines += ["The trim bench runs that search on each mismatch sample on the corner's process, "
+              "and then reads the held error at the code found at the corner's own supplies and "
+              "temperature, at vin 0.30 and 0.38 V with the input stepped down 20 % after "
+              "sampling, as the hold bench does. At slow and fast the code found at 27 C and "
+              "0.5 V no longer matches the offset exactly, so those corners have a wider limit. "
+              f"These are the sign-off's rows, each over the worse of the two inputs (trim bench "
+              f"on {data['sources']['trim']}, ``{signoff_run}``).", ""]
+    rows = [[f"``{entry['row']['name']}``", entry["corner"], str(entry["count"]),
+             f"{entry['mean']:.2f}", f"{entry['sigma']:.2f}", f"{entry['bound']:.2f}",
+             bound_limit(entry["row"])] for entry in signoff["held"]]
+    lines += table(["Row", "Corner", "Samples", "Mean (mV)", "Sigma (mV)",
+                    "abs(mean) + 3 sigma (mV)", "Limit (mV)"], rows)
+    largest = [f"{found[1]:.0f} at {corner}" for corner, found in codes["corners"].items()]
+    lines += [f"``{codes['row']['name']}`` holds the magnitude of every sample's code to "
+              f"{limit_text(codes['row'])}, so that none is within two steps of either end of the "
+              f"range. The largest in the sign-off is {listed(largest)}.", ""]
+
+    # make mc
+    counts = {corner: found[0] for corner, found in data["trim_codes"].items()}
+    lines += [f"``make mc`` runs the trim bench on the same samples as its hold runs "
+              f"({listed([f'{count} at {corner}' for corner, count in counts.items()])}, "
+              f"``{relative(data['mc_path'] / 'trim')}``). Sample k of both runs has the same "
+              "seed and so the same mismatch, and the worse of the two inputs is taken on each "
+              "sample, before and after the trim. Every held error is read again from its run's "
+              f"data, and the table is checked against "
+              f"``{relative(data['mc_path'] / 'summary.md')}``.", ""]
+    rows = []
+    for entry in data["trim_table"]:
+        cells = [entry["corner"], entry["label"], str(entry["count"])]
+        for kind in ("untrimmed", "trimmed"):
+            found = entry[kind]
+            cells += [f"{found['mean']:.2f}", f"{found['sigma']:.2f}", f"{found['bound']:.2f}"]
+        rows.append(cells)
+    lines += table(["Corner", "vin", "Samples", "Untrimmed mean (mV)", "Untrimmed sigma (mV)",
+                    "Untrimmed abs(mean) + 3 sigma (mV)", "Trimmed mean (mV)",
+                    "Trimmed sigma (mV)", "Trimmed abs(mean) + 3 sigma (mV)"], rows)
+    largest = [f"{found[1]} at {corner}" for corner, found in data["trim_codes"].items()]
+    lines += [f"The largest code magnitude in ``make mc`` is {listed(largest)}.", ""]
+    count = data["trim_codes"][TYPICAL][0]
+    lines += [f".. figure:: {data['images']['trim']}", "",
+              f"   Held error at {TYPICAL} over {count} mismatch samples, each read at vin 0.30 "
+              "and 0.38 V, untrimmed (hold bench) and at the code of the trim search (trim "
+              f"bench), on {data['sources']['trim_mc']} (``make mc``).", ""]
+    return lines
+
+
+def model_trim_lines(data):
+    trim, model = data["model"]["trim"], data["model"]
+    probes = [f"{code:+d}" for code in model_bench.TRIM_PROBES]
+    mean = data["trim_sweep"]["sweeps"][TYPICAL]["step_mean_mv"]
+    lines = ["The model moves its offset by ``TRIM_STEP_V`` for each step of the signed code. The "
+             "model bench reads that step from the follower's offset on the transistors at codes "
+             f"{listed(probes)} ({trim['step_mv']:.3f} mV at {TYPICAL}, against a mean step of "
+             f"{mean:.3f} mV over the whole range in the trim_sweep bench). It then takes the "
+             "code nearest to cancelling the model's own held error at 0.34 V, "
+             f"{trim['code']:+d} at {TYPICAL}, and runs the model and the transistors at that "
+             f"code ({data['model_run']}, ``{relative(model['folder'] / 'command.log')}``).", ""]
+    rows = [[f"{side['vin']:.2f}", f"{side['model']:+.3f}", f"{side['circuit']:+.3f}",
+             f"{side['difference']:+.3f}"] for side in trim["sides"].values()]
+    lines += table(["vin (V)", "Model (mV)", "Transistors (mV)",
+                    "Model against transistors (mV)"], rows)
+    row = data["model_trim_row"]
+    lines += [f"``{row['name']}`` holds the larger difference, {trim['difference']:+.3f} mV, "
+              f"{bound_limit(row)} {row['unit']}.", ""]
+    return lines
+
+
 def document(data):
     report, core = data["report"], data["core"]
     commit, changes = data["tree"]
@@ -1834,12 +2371,16 @@ def document(data):
               "(0.30 to 0.38 V) onto a 2 pF cap_cmim through a pMOS T-switch, and holds it for "
               "the converter's comparator while the cell is loaded. The buffer is a three-stage "
               "reversed nested Miller OTA with a non-tailed bulk-driven pMOS input pair and a "
-              "class-AB output, connected as a unity-gain follower. A sequencer on the PMU's "
-              "100 kHz clock runs each conversion.", ""]
+              "class-AB output, connected as a unity-gain follower. A six-bit trim, searched once "
+              "in production, cancels the follower's offset. A sequencer on the PMU's 100 kHz "
+              "clock runs each conversion.", ""]
 
     # pins and conditions
     lines += heading("Pins", "-")
     lines += table(["Pin", "Direction", "Function"], [list(pin) for pin in PINS])
+    lines += ["trim[5:0] hold the code of the offset trim. They are static, driven from the PMU's "
+              "one-time-programmable register, and all low leaves the IP untrimmed (see Offset "
+              "trim).", ""]
     lines += heading("Operating conditions", "-")
     corner_rows = []
     for name, corner in data["corners"].items():
@@ -1930,6 +2471,8 @@ def document(data):
               f"   Held error over mismatch at {TYPICAL}, hold bench on "
               f"{data['sources']['mismatch']} (``make mc``).", ""]
 
+    lines += trim_section(data)
+
     # model
     model, summary = data["model"], data["record"]
     lines += heading("Model", "-")
@@ -1983,6 +2526,7 @@ def document(data):
               "   Held error against the input, the real-number model's transfer as a line "
               f"(``make model``) and the hold runs on {data['sources']['hold']} as points "
               f"(``{signoff_run}``).", ""]
+    lines += model_trim_lines(data)
 
     lines += layout_section(data["layout"])
 
@@ -1999,7 +2543,8 @@ def document(data):
                   f"``{relative(layout[name]['path'])}``"]
     lines += [f"- ``make build/layout/{MACRO}.lef``: ``{relative(layout['lef'])}``",
               f"- ``make build/layout/{MACRO}.gds``: ``{relative(layout['log'])}``",
-              f"- ``make mc``: ``{relative(data['mc_path'])}``",
+              f"- ``make mc``: ``{relative(data['mc_path'])}``, its trim runs in "
+              f"``{relative(data['mc_path'] / 'trim')}``",
               f"- model bench: {data['model_run']}, ``{relative(model['folder'])}``",
               f"- ``make model``: ``{relative(summary['path'])}``",
               f"- {data['corners_run']}: ``{relative(data['corners_path'])}``, the "
@@ -2088,6 +2633,15 @@ def gather(args):
     data["mismatch"], data["samples"] = mismatch(args.mc, signoff)
     if not any(corner == TYPICAL for corner, _ in data["samples"]):
         raise DatasheetError(f"make mc has no samples at {TYPICAL}")
+    data["trim_table"], data["trim_codes"], data["trim_samples"] = trim_mismatch(
+        args.mc, signoff, corners, data["samples"])
+    data["trim_sweep"] = trim_sweeps(core, corners)
+    data["signoff_trim"] = signoff_trim(config_rows, values, corners)
+    data["model_trim_row"] = next(
+        (row for row in config_rows.values() if row["figure"] == "model.trimmed_error_difference_mv"),
+        None)
+    if data["model_trim_row"] is None:
+        raise DatasheetError("the configuration has no row on model.trimmed_error_difference_mv")
 
     model_folder = Path(args.model) if args.model else signoff / "spec" / "model" / TYPICAL
     data["model"] = model_run(model_folder, signoff)
@@ -2111,6 +2665,13 @@ def gather(args):
     data["sources"]["mismatch"] = netlist_words(
         bench_runs(Path(args.mc) / TYPICAL, "hold"), f"make mc at {TYPICAL}")
     data["sources"]["model"] = netlist_words([model_folder], "the model bench", logic=False)
+    data["sources"]["trim_sweep"] = netlist_words(data["trim_sweep"]["runs"], "bench trim_sweep")
+
+    # The trim bench writes its own decks, and every one of them runs the sequencer's RTL.
+    data["sources"]["trim"] = netlist_words(bench_runs(signoff, "trim"), "bench trim", logic=True)
+    data["sources"]["trim_mc"] = netlist_words(
+        bench_runs(Path(args.mc) / "trim" / TYPICAL, "trim"), f"make mc's trim runs at {TYPICAL}",
+        logic=True)
     for bench, runs in data["corner_runs"].items():
         data["sources"][bench] = netlist_words([run["folder"] for run in runs.values()],
                                                f"bench {bench}")
@@ -2156,6 +2717,7 @@ def main(argv):
                                         data["corners_run"].replace("``", "")),
             "conversion": plot_conversion(data["waves"], data["start"], signoff_run),
             "mismatch": plot_mismatch(data["samples"], "make mc"),
+            "trim": plot_trim(*trim_reads(data["samples"], data["trim_samples"]), "make mc"),
             "model_wake": plot_model_wake(data["model"]["folder"], data["model"],
                                           data["model_run"].replace("``", "")),
             "held_error": plot_held_error(data["record"]["transfer"], data["points"],

@@ -119,6 +119,278 @@ def test_garbled_mc_summary_fails(tmp_path):
         datasheet.read_mc_summary(path)
 
 
+# make mc summary with its trim tables
+
+TRIM = CASES / "trim"
+SUMMARY = TRIM / "mc" / "summary.md"
+
+
+def test_mc_summary_tables():
+    untrimmed = datasheet.read_mc_summary(SUMMARY)
+    assert [(row["corner"], row["vin"], row["count"], row["mean"], row["sigma"], row["bound"])
+            for row in untrimmed] == [("tt", 0.3, 3, 3.0, 4.583, 16.748),
+                                      ("tt", 0.38, 3, 2.667, 4.933, 17.465)]
+    rows, codes = datasheet.read_mc_trim(SUMMARY)
+    assert [(row["figure"], row["label"], row["count"], row["mean"], row["sigma"], row["bound"])
+            for row in rows] == [("error_low_mv", "0.30 V", 3, 0.333, 1.258, 4.108),
+                                 ("error_high_mv", "0.38 V", 3, -0.25, 1.561, 4.934),
+                                 ("error_mv", "worse of the two", 3, -0.667, 1.528, 5.249)]
+    assert codes == {"tt": (3, 27)}
+
+
+def edited_summary(tmp_path, old, new):
+    return edited(tmp_path, SUMMARY, old, new)
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("| tt | 0.38 V | 3 | -0.250 |", "| tt | 0.38 V | 3 | -0.2.50 |", "does not parse"),
+    ("| tt | 0.38 V |", "| tt | 0.38 |", "does not parse"),
+    ("| tt | 3 | 27 |", "| tt | 3 | 27.5 |", "does not parse"),
+    ("| tt | worse of the two | 3 | -0.667 | 1.528 | 5.249 |\n", "",
+     "trimmed figures at tt are error_high_mv, error_low_mv"),
+    ("| tt | 3 | 27 |", "| tt | 4 | 27 |", "tt has trimmed samples \\[3\\] and codes of 4"),
+    ("| tt | 3 | 27 |", "| tt | 3 | 27 |\n| slow | 3 | 20 |", "trim codes at slow without"),
+    ("| Corner | Samples | Largest abs(code) |", "| Corner | Samples | Largest code |",
+     "a table headed .* is not read here"),
+    ("| Corner | Samples | Largest abs(code) |\n|---|---|---|\n", "", "is not read here"),
+])
+def test_garbled_trim_summary_fails(tmp_path, old, new, words):
+    path = edited_summary(tmp_path, old, new)
+    with pytest.raises(DatasheetError, match=words):
+        datasheet.read_mc_trim(path)
+
+
+def test_untrimmed_and_trimmed_tables_are_read_apart(tmp_path):
+    # a garbled trim line leaves the untrimmed table readable, and the other way round
+    path = edited_summary(tmp_path, "| tt | 0.30 V | 3 | 0.333 |", "| tt | 0.30 V | 3 | O.333 |")
+    assert len(datasheet.read_mc_summary(path)) == 2
+    with pytest.raises(DatasheetError, match="O.333"):
+        datasheet.read_mc_trim(path)
+    path = edited_summary(tmp_path, "| tt | 0.38 | 3 | 2.667 |", "| tt | 0.38 | 3 | 2.66x |")
+    assert len(datasheet.read_mc_trim(path)[0]) == 3
+    with pytest.raises(DatasheetError, match="2.66x"):
+        datasheet.read_mc_summary(path)
+
+
+def test_summary_without_trim_tables_fails(tmp_path):
+    text = SUMMARY.read_text()
+    path = tmp_path / "summary.md"
+    path.write_text(text[:text.index("\nHeld error at the code")])
+    assert len(datasheet.read_mc_summary(path)) == 2
+    with pytest.raises(DatasheetError, match="no table of the trimmed held error"):
+        datasheet.read_mc_trim(path)
+    path.write_text(text.replace("|---|---|---|\n| tt | 3 | 27 |", "| tt | 3 | 27 |"))
+    with pytest.raises(DatasheetError, match="has no separator line"):
+        datasheet.read_mc_trim(path)
+
+
+# offset trim
+
+@pytest.fixture
+def trim_config():
+    return datasheet.read_config(TRIM / "abide_hold.toml", root=TRIM)
+
+
+def trim_sweeps(folder=TRIM / "ota"):
+    corners = datasheet.read_config(TRIM / "ota.toml", root=TRIM)[0]
+    return datasheet.trim_sweeps({"path": folder / "report.json"}, corners,
+                                 config=TRIM / "ota.toml", root=TRIM)
+
+
+def test_trim_sweeps():
+    found = trim_sweeps()
+    tt, slow, fast = (found["sweeps"][corner] for corner in ("tt", "slow", "fast"))
+    assert (tt["step_min_mv"], tt["step_max_mv"], tt["range_down_mv"], tt["range_up_mv"]) == \
+        (0.95, 1.25, 31, 31.25)
+    assert tt["step_mean_mv"] == pytest.approx(62.25 / 62, abs=1e-5)
+    assert (tt["zero_sign_step_mv"], tt["code0_offset_mv"]) == (0.05, 0.5)
+    assert (slow["step_min_mv"], slow["step_max_mv"], slow["code0_offset_mv"]) == (0.8, 0.8, -0.3)
+
+    # the largest step of fast is at the negative end, so the range down is the longer one
+    assert (fast["step_min_mv"], fast["step_max_mv"], fast["range_down_mv"],
+            fast["range_up_mv"]) == (1.2, 1.5, 37.5, 37.2)
+    judged = {figure: (row["name"], corners) for figure, (row, corners) in found["judged"].items()}
+    assert judged == {"step_min_mv": ("trim_monotonic", ["tt", "slow", "fast"]),
+                      "step_max_mv": ("trim_step", ["tt"]),
+                      "range_down_mv": ("trim_range_down", ["tt", "slow", "fast"]),
+                      "range_up_mv": ("trim_range_up", ["tt", "slow", "fast"])}
+
+
+@pytest.mark.parametrize("path, old, new, words", [
+    ("spec/trim_sweep/fast/post.log", "range_down_mv = 37.5", "range_down_mv = 37.2",
+     "range_down_mv = 37.2, its data gives 37.5"),
+    ("spec/trim_sweep/slow/post.log", "step_min_mv = 0.8\n", "", "step_min_mv is printed 0 times"),
+    ("spec/values.csv", "trim_range_up,fast,37.2", "trim_range_up,fast,37.5",
+     "trim_range_up at fast is 37.5, its run printed range_up_mv = 37.2"),
+    ("spec/trim_sweep/tt/trim_sweep.dat", " 5.0000000000e-01  1.0000000000e+00  3.1000000000e+01",
+     " 5.0000000000e-01  1.0000000000e+00  3.0000000000e+01", "magnitude 30 twice"),
+])
+def test_garbled_trim_sweep_fails(tmp_path, path, old, new, words):
+    folder = tmp_path / "ota"
+    shutil.copytree(TRIM / "ota", folder)
+    text = (folder / path).read_text()
+    assert old in text
+    (folder / path).write_text(text.replace(old, new))
+    with pytest.raises(DatasheetError, match=words):
+        trim_sweeps(folder)
+
+
+def test_signoff_trim_rows(trim_config):
+    corners, rows = trim_config
+    values = datasheet.read_values(TRIM / "values.csv", corners)
+    found = datasheet.signoff_trim(rows, values, corners)
+    held = [(entry["row"]["name"], entry["corner"], entry["count"], entry["mean"], entry["sigma"],
+             entry["bound"]) for entry in found["held"]]
+    assert held == [("trimmed_held_error_typ", "tt", 30, 0.5, 1.0, 3.5),
+                    ("trimmed_held_error_corners", "slow", 30, -0.5, 2.0, 6.5),
+                    ("trimmed_held_error_corners", "fast", 30, 1.5, 11 / 6, 7.0)]
+    assert found["codes"]["corners"] == {"tt": (3, 21), "slow": (3, 25), "fast": (3, 26)}
+    assert found["power"]["corners"] == {"tt": 2.5, "slow": 2.25, "fast": 3.125}
+
+
+def test_signoff_trim_without_statistics_fails(trim_config, tmp_path):
+    corners, rows = trim_config
+    path = edited(tmp_path, TRIM / "values.csv", '"trimmed_held_error_corners","fast, 3sigma of 30 '
+                  'samples",7,mV', "trimmed_held_error_corners,fast sample 1,7,mV")
+    with pytest.raises(DatasheetError, match="trimmed_held_error_corners at fast: expected mean"):
+        datasheet.signoff_trim(rows, datasheet.read_values(path, corners), corners)
+    values = datasheet.read_values(TRIM / "values.csv", corners)
+    del values["trim_dac_power"]
+    with pytest.raises(DatasheetError, match="no power of the trim DAC"):
+        datasheet.signoff_trim(rows, values, corners)
+
+
+def trim_mismatch(runs=TRIM / "mc", signoff=TRIM / "signoff"):
+    corners = datasheet.read_config(TRIM / "abide_hold.toml", root=TRIM)[0]
+    _, untrimmed = datasheet.mismatch(runs, signoff)
+    return untrimmed, datasheet.trim_mismatch(runs, signoff, corners, untrimmed)
+
+
+def test_trimmed_beside_untrimmed():
+    untrimmed, (table, codes, samples) = trim_mismatch()
+    assert codes == {"tt": (3, 27)}
+    rows = {row["label"]: row for row in table}
+    assert list(rows) == ["0.30 V", "0.38 V", "worse of the two"]
+    assert rows["0.30 V"]["trimmed"]["mean"] == pytest.approx(1 / 3)
+    assert rows["0.38 V"]["trimmed"]["mean"] == pytest.approx(-0.25)
+    assert rows["0.38 V"]["untrimmed"]["mean"] == pytest.approx(8 / 3)
+
+    # worse of the two on each sample: untrimmed 5, -3, 7 and trimmed 1, -1, -2
+    worse = rows["worse of the two"]
+    assert worse["untrimmed"]["mean"] == pytest.approx(3)
+    assert worse["untrimmed"]["sigma"] == pytest.approx(np.std([5, -3, 7], ddof=1))
+    assert worse["trimmed"]["mean"] == pytest.approx(-2 / 3)
+    assert worse["trimmed"]["bound"] == pytest.approx(2 / 3 + 3 * np.std([1, -1, -2], ddof=1))
+    assert samples["tt"]["code"] == [0, 12, -27]
+    assert samples["tt"]["sign"] == [1, 0, 1]
+
+    before, after = datasheet.trim_reads(untrimmed, samples)
+    assert list(before) == pytest.approx([4, -2, 7, 5, -3, 6])
+    assert list(after) == pytest.approx([0.5, -1, 1.5, 1, 0.25, -2])
+
+
+def copy_mc(tmp_path):
+    shutil.copytree(TRIM / "mc", tmp_path / "mc")
+    shutil.copytree(TRIM / "signoff", tmp_path / "signoff")
+    return tmp_path / "mc", tmp_path / "mc" / "trim" / "tt" / "spec" / "trim"
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda runs, trim: shutil.rmtree(trim / "tt_sample_2"), "1 of 3 samples are missing"),
+    (lambda runs, trim: (trim / "tt_sample_3" / "read_high.dat").unlink(),
+     "read_high.dat: no such file"),
+    (lambda runs, trim: (trim / "tt_sample_2" / "read_low.log").write_text(
+        "Doing analysis at TEMP = 70.000000 and TNOM = 27.000000\n"), "run at 70 C, expected 27 C"),
+    (lambda runs, trim: (trim / "tt_sample_2" / "header.spice").write_text(".option seed=7\n"),
+     "its seed is not that of trim sample 2"),
+    (lambda runs, trim: (runs / "trim" / "tt" / "netlists" / "ota.spice").write_text("* other\n"),
+     "another circuit"),
+    (lambda runs, trim: (trim / "tt_sample_1" / "read_low.sp").write_text("* other read\n"),
+     "make mc ran another trim bench"),
+])
+def test_missing_or_stale_trim_sample_fails(tmp_path, change, words):
+    runs, trim = copy_mc(tmp_path)
+    change(runs, trim)
+    with pytest.raises(DatasheetError, match=words):
+        trim_mismatch(runs, tmp_path / "signoff")
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("error_high_mv = 0.25\n", "error_high_mv = 0.5\n",
+     "the held error reads 0.25 mV, command.log printed error_high_mv = 0.5"),
+    ("code = 12\n", "code = -12\n", "code -12 is not sign 0 and magnitude 12"),
+    ("error_mv = -1\n", "error_mv = 0.25\n", "the worse of its reads is -1"),
+])
+def test_trim_sample_against_its_data_fails(tmp_path, old, new, words):
+    runs, trim = copy_mc(tmp_path)
+    log = trim / "tt_sample_2" / "command.log"
+    text = log.read_text()
+    assert old in text
+    log.write_text(text.replace(old, new))
+    with pytest.raises(DatasheetError, match=words):
+        trim_mismatch(runs, tmp_path / "signoff")
+
+
+def test_summary_against_trim_runs_fails(tmp_path):
+    runs, _ = copy_mc(tmp_path)
+    summary = runs / "summary.md"
+    summary.write_text(summary.read_text().replace("| tt | 3 | 27 |", "| tt | 3 | 21 |"))
+    with pytest.raises(DatasheetError, match="largest abs\\(code\\) at tt is 21, the runs give 27"):
+        trim_mismatch(runs, tmp_path / "signoff")
+    summary.write_text(summary.read_text().replace("| tt | 3 | 21 |", "| tt | 3 | 27 |").replace(
+        "| -0.250 | 1.561 |", "| -0.250 | 1.651 |"))
+    with pytest.raises(DatasheetError, match="trimmed sigma of error_high_mv at tt is 1.651"):
+        trim_mismatch(runs, tmp_path / "signoff")
+
+
+def trim_data(trim_config):
+    corners, rows = trim_config
+    untrimmed, (table, codes, samples) = trim_mismatch()
+    return {
+        "corners": corners, "trim_sweep": trim_sweeps(), "trim_table": table, "trim_codes": codes,
+        "signoff_trim": datasheet.signoff_trim(
+            rows, datasheet.read_values(TRIM / "values.csv", corners), corners),
+        "sources": {"trim_sweep": "the OTA", "trim": "the circuit", "trim_mc": "the macro"},
+        "images": {"trim": "datasheet_trim.png"}, "mc_path": TRIM / "mc",
+    }
+
+
+def test_trim_section(trim_config):
+    text = "\n".join(datasheet.trim_section(trim_data(trim_config)))
+    assert text.startswith("Offset trim\n-----------")
+    assert "   * - trim[5]\n     - sign\n     - low steers the DAC's current into nd, which " \
+           "raises vout" in text
+    assert "   * - trim[0]\n     - 1 step\n" in text
+    assert "at tt it puts vout 0.050 mV below code +0" in text
+
+    # step table: mean, smallest, largest, down, up, offset at +0
+    assert "   * - tt\n     - 1.004\n     - 0.950\n     - 1.250\n     - 31.000\n     - 31.250\n" \
+           "     - 0.500" in text
+    assert "   * - fast\n     - 1.205\n     - 1.200\n     - 1.500\n     - 37.500\n     - 37.200" in text
+    assert "``trim_step`` holds the largest step to at most 1.2 mV at tt" in text
+    assert "``trim_monotonic`` holds the smallest step to at least 0 mV," in text
+    assert "2.50 nW at tt (2.25 to 3.12 nW over the corners), which ``trim_dac_power`` holds " \
+           "to at most 5 nW" in text
+    assert "The range up is the longer one" not in text
+
+    # sign-off rows, then make mc beside the untrimmed
+    assert "   * - ``trimmed_held_error_corners``\n     - fast\n     - 30\n     - 1.50\n     - 1.83\n" \
+           "     - 7.00\n     - within 8" in text
+    assert "The largest in the sign-off is 21 at tt, 25 at slow and 26 at fast." in text
+    assert "   * - tt\n     - worse of the two\n     - 3\n     - 3.00\n     - 5.29\n     - 18.87\n" \
+           "     - -0.67\n     - 1.53\n     - 5.25" in text
+    assert "The largest code magnitude in ``make mc`` is 27 at tt." in text
+    assert ".. figure:: datasheet_trim.png" in text
+    assert "trim bench on the circuit, ``signoff run" in text
+    assert "(trim bench), on the macro (``make mc``)" in text
+
+
+def test_trim_histogram_is_small(trim_config):
+    untrimmed, (_, _, samples) = trim_mismatch()
+    png = datasheet.plot_trim(*datasheet.trim_reads(untrimmed, samples), "make mc")
+    assert png.startswith(b"\x89PNG") and len(png) < 60_000
+
+
 def test_script_exits_non_zero_without_runs(tmp_path):
     result = subprocess.run([sys.executable, str(ROOT / "doc" / "datasheet.py"),
                              "--signoff", str(tmp_path), "--out", str(tmp_path / "out")],
@@ -575,3 +847,43 @@ def test_layout_section(config):
     assert "     - -3\n     - 2\n     - mV" in text
     assert "650.0 fF of wiring against 600.0 fF" in text
     assert ".. figure:: macro_layout.png" in text and ".. figure:: ota_layout.png" in text
+
+
+# model's trim
+
+def test_model_trim():
+    found = datasheet.model_trim(TRIM / "model", {"TRIM_STEP_V": 0.95e-3})
+    assert (found["step_mv"], found["code"]) == (pytest.approx(0.95), -3)
+    assert found["sides"]["low"]["vin"] == 0.3
+    assert found["sides"]["low"]["difference"] == pytest.approx(0.25)
+    assert found["sides"]["high"]["difference"] == pytest.approx(-0.75)
+    assert found["difference"] == pytest.approx(-0.75)
+
+    data = {"model": {"trim": found, "folder": TRIM / "model"}, "model_run": "``make model``",
+            "trim_sweep": {"sweeps": {"tt": {"step_mean_mv": 1.004}}},
+            "model_trim_row": {"name": "model_trim_against_transistors", "min": -1, "max": 1,
+                               "unit": "mV"}}
+    text = "\n".join(datasheet.model_trim_lines(data))
+    assert "codes -16, +0 and +16 (0.950 mV at tt, against a mean step of 1.004 mV" in text
+    assert "-3 at tt" in text
+    assert "   * - 0.38\n     - -0.250\n     - +0.500\n     - -0.750" in text
+    assert "the larger difference, -0.750 mV, within 1 mV" in text
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("model_trim_code = -3", "model_trim_code = 3", "model_conversion_trim\\+3_0.3.dat: no such"),
+    ("circuit_trimmed_error_high_mv = 0.5", "circuit_trimmed_error_high_mv = -0.5",
+     "reads 0.5 mV, the bench printed circuit_trimmed_error_high_mv = -0.5"),
+    ("trimmed_error_difference_mv = -0.75", "trimmed_error_difference_mv = 0.25",
+     "the runs give -0.75"),
+    ("model_trim_code = -3", "model_trim_code = -3.5", "is no trim code"),
+    ("trim_step_mv = 0.95", "trim_step_mv = 1.9", "TRIM_STEP_V is 0.95 mV"),
+])
+def test_garbled_model_trim_fails(tmp_path, old, new, words):
+    folder = tmp_path / "model"
+    shutil.copytree(TRIM / "model", folder)
+    text = (folder / "command.log").read_text()
+    assert old in text
+    (folder / "command.log").write_text(text.replace(old, new))
+    with pytest.raises(DatasheetError, match=words):
+        datasheet.model_trim(folder, {"TRIM_STEP_V": 0.95e-3})
