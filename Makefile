@@ -133,6 +133,9 @@ CROSSING_CORNERS := ss_cold_high ff_hot_low sf fs tt_wcs tt_bcs
 
 .PHONY: mc crossings model logic flow datasheet
 
+# signoff sim judges every row of a bench at the corner that it is given, so the trim run at slow
+# and fast misses the row held at tt alone. Its status is not taken; mc.py reads every sample's
+# figures and fails on a missing or failed sample.
 mc: views
 	@rm -rf $(MC_DIR) && mkdir -p $(MC_DIR) $(MC_TRIM_DIR)
 	@status=0; \
@@ -144,7 +147,7 @@ mc: views
 		cat $(MC_DIR)/$$corner.log; \
 		echo "trim at $$corner, $$samples samples"; \
 		$(SIGNOFF) sim $(CONFIG) trim --corner $$corner --samples $$samples \
-			-j $(SIM_CORES) --out $(MC_TRIM_DIR)/$$corner > $(MC_TRIM_DIR)/$$corner.log 2>&1 || status=1; \
+			-j $(SIM_CORES) --out $(MC_TRIM_DIR)/$$corner > $(MC_TRIM_DIR)/$$corner.log 2>&1 || true; \
 		cat $(MC_TRIM_DIR)/$$corner.log; \
 	done; \
 	$(PYTHON) benches/mc.py $(MC_DIR) $(MC_DIR)/summary.md --vin $(MC_VIN) --trim $(MC_TRIM_DIR) $(MC_PLANS) || status=1; \

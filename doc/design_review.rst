@@ -366,8 +366,9 @@ another run.
      - The n1 and nd clamps are identical and drawn alike, so their leaks cancel through the
        M3/M4 mirror. Every pMOS clamp takes the 1.2 V en and is hard off while awake.
      - Supply bench, awake clamp currents: 3.5 and 3.8 pA on nd and n1 at tt, 148 and 157 pA at
-       fast (9 pA apart, about 0.05 mV); the pMOS clamps pass below 0.001 pA. The trimmed held
-       error at fast follows with the trim.
+       fast (9 pA apart, about 0.05 mV); the pMOS clamps pass below 0.001 pA. Trim bench, row
+       ``trimmed_held_error_corners``: with the code found at 27 C, the held error at fast (70 C)
+       is 6.19 mV at abs(mean) + 3 sigma of 30 samples, within 8 mV (sign-off run).
    * - T2
      - A clamp on the far side of a series switch opens a path around it, for example vdd, the vg2
        clamp, MC2 at zero drive, vss. A 2/50 nMOS at zero drive leaks 81 pA at tt and 0.78 nA at
@@ -381,8 +382,11 @@ another run.
    * - T3
      - The revised plan defined five of the seven floating nodes and left nd and ns.
      - medium
-     - nd and ns are clamped with the others (V2). The trim DAC's branches follow with the trim.
-     - No transient fallback at any corner; the supply bench lists every node's sleep voltage.
+     - nd and ns are clamped with the others (V2). In the trim DAC the sum and dump nodes are
+       clamped to vdd, so the ladder, every branch and every pair sit at vdd above the two short
+       power-down switches, and the node below them follows nd or n1 to vss.
+     - No transient fallback at any corner; the supply bench lists every node's sleep voltage,
+       the DAC's 18 nodes too (at vdd, and ts at vss, sign-off run).
 
 Sequencer, model, flow and datasheet
 ------------------------------------
@@ -474,7 +478,7 @@ revised plan. Figures are from ``make signoff`` unless a row names another run.
        followed by a whole conversion, and a low of exactly three cycles always taking en low.
 
 Hard macro
-----------
+--------------------------
 
 V8 and V9 are answered by the hard macro. Figures are from ``make signoff`` (``signoff run`` on
 ``signoff/ota.toml``, ``signoff/sampler.toml`` and ``signoff/macro.toml``) and from the layout
@@ -515,10 +519,10 @@ scripts' own output.
      - Densities and no-fill shares printed by each script (README, datasheet);
        ``tests/test_layout_rules.py`` on the marking's layers.
 
-Later work
-----------
+Trim DAC in the drawn core
+--------------------------
 
-T5 is answered by the offset trim, which is not built yet, and stays open until then.
+T5 is answered by the offset trim, which draws the DAC in the OTA cell.
 
 .. list-table::
    :header-rows: 1
@@ -533,9 +537,14 @@ T5 is answered by the offset trim, which is not built yet, and stays open until 
      - A trim DAC inside ``ota`` that the core layout does not draw would fail LVS, or leave the
        extracted OTA without a DAC.
      - medium
-     - Open, with the offset trim: the DAC drawn in the OTA cell, its units interleaved between
-       dummies.
-     - LVS of ``ota``; a code sweep on the extracted OTA, monotonic with no step above 1.2 mV.
+     - The DAC is drawn in the OTA cell: its 14 ladder units in one column between two dummies,
+       each series pair placed symmetrically about the middle, every unit with the same Metal1
+       and nothing above it. Its six pins are at the cell's left edge and the macro brings them
+       out.
+     - LVS of ``ota`` (111 devices, 13 ports) and of the macro (122 devices, 14 ports); the code
+       sweep on the extracted OTA: smallest step 0.77, 0.69 and 0.79 mV at tt, slow and fast
+       (``trim_monotonic``), largest 1.12 mV at tt (``trim_step``, sign-off run). The planted
+       fault ``trim_sign_swapped.patch`` is caught by ``trim_monotonic``.
 
 Review of the circuit repairs
 -----------------------------
