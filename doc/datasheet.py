@@ -619,7 +619,7 @@ CORE_CONFIG = "signoff/ota.toml"
 SEED = re.compile(r"^\.option\b.*\bseed=(\d+)\b", re.MULTILINE | re.IGNORECASE)
 TRIM_PRINTED = ["code", "code_abs", "sign"] + [name for name, _ in mc.TRIM_FIGURES]
 
-# figure of each trim table line, with the input it reads; None is the worse of the two
+# input that each trimmed figure reads, None for the worse of the two
 TRIM_READS = {"error_low_mv": 0.30, "error_high_mv": 0.38, "error_mv": None}
 
 
@@ -1870,9 +1870,9 @@ def plot_trim(untrimmed, trimmed, run):
     for values, label in ((untrimmed, "untrimmed, hold bench"),
                           (trimmed, "trimmed, trim bench")):
         axis.hist(values, bins=bins, histtype="step", linewidth=1.2,
-                  label=f"{label}, {len(values)} reads")
+                  label=f"{label}, {len(values) // len(trim_bench.READ_INPUTS)} samples")
     axis.set_xlabel("held error (mV)")
-    axis.set_ylabel("reads")
+    axis.set_ylabel("reads, both inputs")
     axis.set_title(f"Held error over mismatch at {TYPICAL}, vin 0.30 and 0.38 V", fontsize=9)
     axis.grid(True, linewidth=0.4)
     axis.legend(fontsize=7)

@@ -1,0 +1,2 @@
+abide-hold trim: read at 0.30 V
+.end

@@ -1,0 +1,2 @@
+abide-hold trim: search at code +0
+.end

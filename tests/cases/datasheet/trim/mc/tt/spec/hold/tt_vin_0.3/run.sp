@@ -1,0 +1,4 @@
+abide-hold at 0.3 V hold
+.option seed=1
+.tran 0.1u 340u
+.end

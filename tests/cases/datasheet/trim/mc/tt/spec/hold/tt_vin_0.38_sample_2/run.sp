@@ -1,0 +1,3 @@
+abide-hold hold
+.option seed=2 reltol=1e-4
+.end

@@ -1,0 +1,3 @@
+abide-hold hold
+.option seed=3 reltol=1e-4
+.end
