@@ -4,6 +4,7 @@
 import math
 import os
 import re
+import shutil
 import sys
 from pathlib import Path
 
@@ -15,6 +16,44 @@ CHARGE = 1.602176634e-19
 
 class FigureError(Exception):
     pass
+
+
+# command benches
+
+OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
+IP = Path(__file__).resolve().parents[1] / "cells" / "abide_hold.spice"
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise FigureError(f"{name} is not set")
+    return value
+
+
+def command_folder(folder, settings=()):
+    """ngspice's start-up file with the kit's OSDI, signoff's header and netlist, and the IP's level.
+
+    signoff's netlist holds the leaves ota and sampler, so the IP keeps only its own lines.
+    """
+    kit = Path(environment("PDK_ROOT")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", *settings]
+    for name in OSDI:
+        if not (kit / name).is_file():
+            raise FigureError(f"{kit / name}: no such file")
+        lines.append(f"osdi {kit / name}")
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+    for name, variable in (("header.spice", "SIGNOFF_HEADER"), ("cells.spice", "SIGNOFF_NETLIST")):
+        given = Path(environment(variable)).resolve()
+        if not given.is_file():
+            raise FigureError(f"{variable}: {given} is not a file")
+        if given != (folder / name).resolve():
+            shutil.copy(given, folder / name)
+
+    source = IP.read_text().splitlines()
+    (folder / "ip.spice").write_text(
+        "\n".join(line for line in source if not line.lower().startswith(".include")) + "\n")
 
 
 # wrdata files

@@ -2,7 +2,6 @@
 """Trim bench: production's trim search on one sample, then the held error at the code found."""
 
 import math
-import os
 import re
 import shutil
 import subprocess
@@ -18,7 +17,6 @@ from figures import FigureError
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 SEQUENCER = ROOT / "build" / "rtl" / "abide_hold_sequencer.vvp"
-OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
 
 # production test conditions, on the corner's process
 SEARCH_TEMP = 27.0
@@ -172,15 +170,8 @@ def conversion_deck(hold, name, setting):
 
 # runs
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise FigureError(f"{name} is not set")
-    return value
-
-
 def number(name):
-    text = environment(name)
+    text = figures.environment(name)
     try:
         value = float(text)
     except ValueError:
@@ -192,25 +183,7 @@ def number(name):
 
 def prepare(folder):
     """Start-up file, models, cells, the IP and the conversion fixture in folder; hold.sp's text."""
-    kit = Path(environment("PDK_ROOT")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
-    for name in OSDI:
-        if not (kit / name).is_file():
-            raise FigureError(f"{kit / name}: no such file")
-        lines.append(f"osdi {kit / name}")
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-    for name, variable in (("header.spice", "SIGNOFF_HEADER"), ("cells.spice", "SIGNOFF_NETLIST")):
-        given = Path(environment(variable)).resolve()
-        if not given.is_file():
-            raise FigureError(f"{variable}: {given} is not a file")
-        if given != (folder / name).resolve():
-            shutil.copy(given, folder / name)
-
-    # signoff's netlist holds ota and sampler, so the level above keeps only its own lines
-    source = (ROOT / "cells" / "abide_hold.spice").read_text().splitlines()
-    (folder / "ip.spice").write_text(
-        "\n".join(line for line in source if not line.lower().startswith(".include")) + "\n")
+    figures.command_folder(folder, ["set norefvalue", "set numdgt=10"])
     conversion = (BENCHES / "conversion.inc").read_text()
     (folder / "conversion.inc").write_text(
         replace_once(conversion, ".include ../cells/abide_hold.spice", ".include ip.spice", "conversion.inc"))
@@ -257,7 +230,7 @@ def convert(folder, hold, name, setting):
 
 
 def main():
-    folder = Path(environment("SIGNOFF_DIR")).resolve()
+    folder = Path(figures.environment("SIGNOFF_DIR")).resolve()
     vdd, vdd_dig, temp = number("SIGNOFF_VDD"), number("SIGNOFF_VDD_DIG"), number("SIGNOFF_TEMP")
     hold = prepare(folder)
 

@@ -3,7 +3,6 @@
 
 import argparse
 import math
-import os
 import re
 import shutil
 import subprocess
@@ -21,7 +20,6 @@ from figures import FigureError, Waves, edge, value_at, window  # noqa: E402
 DECKS = ROOT / "model" / "decks"
 SOURCES = [ROOT / "model" / "tb_model.sv", ROOT / "model" / "abide_hold_model.sv",
            ROOT / "rtl" / "abide_hold_sequencer.sv"]
-OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
 
 R_SOURCE = 1e6          # source resistance of every bench
 CHARGE_STEP = 10e-3     # input step of ip_hold.sp at 10 us
@@ -252,34 +250,10 @@ def larger(first, second):
 
 # runs
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise FigureError(f"{name} is not set")
-    return value
-
-
 def prepare(folder):
     """Start-up file, the circuit's two blocks wired as the IP, and the fixture."""
-    kit = Path(environment("PDK_ROOT")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck"]
-    for name in OSDI:
-        if not (kit / name).is_file():
-            raise FigureError(f"{kit / name}: no such file")
-        lines.append(f"osdi {kit / name}")
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-    # signoff's netlist holds ota and sampler, so the level above keeps only its own lines
-    source = (ROOT / "cells" / "abide_hold.spice").read_text().splitlines()
-    (folder / "ip.spice").write_text(
-        "\n".join(line for line in source if not line.lower().startswith(".include")) + "\n")
+    figures.command_folder(folder)
     shutil.copy(ROOT / "benches" / "fixture.inc", folder / "fixture.inc")
-    for name, variable in (("header.spice", "SIGNOFF_HEADER"), ("cells.spice", "SIGNOFF_NETLIST")):
-        given = Path(environment(variable)).resolve()
-        if not given.is_file():
-            raise FigureError(f"{variable}: {given} is not a file")
-        if given != (folder / name).resolve():
-            shutil.copy(given, folder / name)
 
 
 def flat_ota(netlist):
@@ -407,8 +381,8 @@ def main(argv):
     if args.trim_code is not None:
         trim_pins(args.trim_code)
 
-    folder = Path(environment("SIGNOFF_DIR")).resolve()
-    vdd = float(environment("SIGNOFF_VDD"))
+    folder = Path(figures.environment("SIGNOFF_DIR")).resolve()
+    vdd = float(figures.environment("SIGNOFF_VDD"))
     prepare(folder)
 
     values, offsets = parameters(folder, vdd)

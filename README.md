@@ -108,7 +108,7 @@ Rows of the project's own configuration, from the design review:
 | trim_dac_power, code 0 | at most 5 nW | 2.46 nW | 1.93 nW | 3.27 nW | sign-off |
 | trimmed_held_error_typ, abs(mean) + 3 sigma of 30 | within 5 mV | 1.75 mV | | | sign-off |
 | trimmed_held_error_corners, abs(mean) + 3 sigma of 30 | within 8 mV | | 5.09 mV | 6.19 mV | sign-off |
-| trim_code_margin, largest abs(code) of 30 | at most 29 | TT_CODE | SLOW_CODE | FAST_CODE | sign-off |
+| trim_code_margin, largest abs(code) of 30 | at most 29 | 8 | 10 | 8 | sign-off |
 | model_trimmed_held_error_low, vin 0.30 V | within 5 mV | 0.27 mV | | | sign-off |
 | model_trimmed_held_error_high, vin 0.38 V | within 5 mV | 0.32 mV | | | sign-off |
 | model_trim_against_transistors | within 1 mV | 0.08 mV | | | sign-off |
@@ -406,7 +406,8 @@ the input down, and at the fast corner the offset moves between 27 C, where the 
 and 70 C. The sign-off's rows over 30 samples read 1.75 mV at tt (row `trimmed_held_error_typ`,
 within 5 mV) and 5.09 and 6.19 mV at slow and fast (row `trimmed_held_error_corners`, within
 8 mV), at abs(mean) + 3 sigma of the worse of the two inputs. The largest code magnitude over
-TRIM_CODE_TEXT.
+30 samples of the sign-off is 8 at tt, 10 at slow and 8 at fast (row `trim_code_margin`, at most
+29).
 
 The DAC is off while asleep with every node defined (Power-down), and awake its leaks are held
 below a tenth of a step: a bit that is off leaves its nMOS pair's upper device 0.13 V under its
