@@ -259,9 +259,9 @@ Each failure met while the schematic was brought up, with its cause and its fix.
 
 32. Trim DAC's nd switch that did not conduct at the slow corner
     The sign's switch into nd takes the 0.5 V level of trim[5]'s inverter, so at the slow corner
-    it has 0.3 V of drive from nd. Drawn 1/0.13 um, it passed nothing there, and the positive
-    half of the range stopped at +0.7 mV. A 0.3/0.5 um one stopped at +13 mV. Fix: 1/0.5 um,
-    whose threshold at that length is low enough, and which reaches +27.7 mV at slow. Found in
+    it has 0.3 V of drive from nd. Drawn 1/0.13 um, it passed almost nothing there: code +31 moved
+    the offset 0.75 mV above code 0. A 0.3/0.5 um one reached 11.2 mV. Fix: 1/0.5 um, whose
+    threshold at that length is low enough, and which reaches 27.7 mV above code 0 at slow. Found in
     study decks outside the project's benches, an operating point of the follower at each code;
     the code sweep (``benches/trim_sweep.sp``) reads the same figures.
 
@@ -275,3 +275,22 @@ Each failure met while the schematic was brought up, with its cause and its fix.
     (4.5 pA), the kit's smallest switches everywhere on the 1.2 V levels, a 0.5 um dump pMOS and
     a 1/0.5 um nd switch. The steps at fast are now 0.76 to 1.38 mV, and code 0 moves the offset
     by 0.2 mV there. Found in the same study decks.
+
+34. No LEF for the bracketed trim pins
+    ``layout/lef.tcl`` finds each port of the list in Magic's labels with Tcl's ``lsearch``, which
+    matches a pattern by default, so ``trim[5]`` read as a character class never matched itself
+    and no LEF was written. Fix: ``lsearch -exact``.
+
+35. A trim search in one ngspice run
+    The search was first one ngspice run per sample, with ``alterparam`` and ``reset`` between
+    conversions. After a reset the co-simulated sequencer (d_cosim with Icarus) does not run
+    again ("This VVP simulation has already run and can not be reused"), so en never rose. Fix:
+    each conversion is its own run with the same header, netlist and instance order, which draws
+    the same mismatch: the trim bench's read at code 0 equalled the hold bench's for the same
+    seed, two seeds at each corner, in a study run on the schematic.
+
+36. The bulk bench read nd inside the input stage
+    With the trim DAC on nd, nd became a net of the OTA itself, and the extracted OTA names it
+    ``nd`` rather than ``xin_nd``. The bulk bench read ``xdut.xin.nd`` and the sign-off's rows
+    ``eta_measured`` and ``junction_areas`` had no value. Fix: the bench reads ``xdut.nd``, and the
+    supply bench ``xdut.xota.nd``.

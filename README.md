@@ -401,18 +401,19 @@ The worse of the two inputs, which the rows judge, reads 2.10, 5.09 and 6.19 mV 
 fast (at slow its sign changes between the two inputs, so its sigma is twice theirs). The largest
 code magnitude is 12 of 200 samples at tt, 10 at slow and 8 at fast, far from the ends.
 
-The trimmed error is not centred on zero: the search runs at a constant 0.34 V and the read steps
-the input down, and at the fast corner the offset moves between 27 C, where the code is found,
+The trimmed error is not centred on zero: the search leaves up to one step of the first error's
+sign, it runs at a constant 0.34 V while the read steps the input down, and at the fast corner the offset moves between 27 C, where the code is found,
 and 70 C. The sign-off's rows over 30 samples read 1.75 mV at tt (row `trimmed_held_error_typ`,
 within 5 mV) and 5.09 and 6.19 mV at slow and fast (row `trimmed_held_error_corners`, within
 8 mV), at abs(mean) + 3 sigma of the worse of the two inputs. The largest code magnitude over
 30 samples of the sign-off is 8 at tt, 10 at slow and 8 at fast (row `trim_code_margin`, at most
 29).
 
-The DAC is off while asleep with every node defined (Power-down), and awake its leaks are held
-below a tenth of a step: a bit that is off leaves its nMOS pair's upper device 0.13 V under its
-source at the fast corner, and the switches on the 1.2 V levels are the kit's smallest, because
-their gate oxide leaks into the branches (failures 32 and 33). At code 0 the DAC moves the offset
+The DAC is off while asleep with every node defined (Power-down), and awake its leaks stay small
+against a step. A bit that is off leaves its nMOS pair's upper device 0.13 V under its source at
+the fast corner (4.5 pA), and the switches on the 1.2 V levels are the kit's smallest, because
+their gate oxide leaks into the branches: a bit that is on gains about 12 pA at the fast corner,
+6 % of a step (failures 32 and 33, study decks outside the project's benches). At code 0 the DAC moves the offset
 by less than 0.01 mV at tt and 0.2 mV at fast against the OTA without it (an operating point of
 the follower on the schematic, a study deck outside the project's benches). Its capacitance on
 n1 and nd and its noise are in every bench, because the OTA's netlist and layout hold it.
