@@ -157,6 +157,11 @@ def _is_number(text):
     return True
 
 
+def worse(first, second):
+    """The larger of two signed values by magnitude, with its sign; the first on a tie."""
+    return second if abs(second) > abs(first) else first
+
+
 def printed(text, name):
     """The value of the one line 'name = value' that a run printed."""
     found = re.findall(rf"^{re.escape(name)} = (\S+)$", text, flags=re.MULTILINE)

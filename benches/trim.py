@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 import figures
-from figures import FigureError
+from figures import FigureError, worse
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
@@ -73,11 +73,6 @@ def search(convert):
         if (convert(sign, trial) > 0) == above:
             magnitude = trial
     return sign, magnitude, untrimmed
-
-
-def worse(first, second):
-    """The larger of two errors by magnitude, with its sign; the first on a tie."""
-    return second if abs(second) > abs(first) else first
 
 
 # reading a conversion

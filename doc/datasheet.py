@@ -995,7 +995,7 @@ def model_trim(folder, parameters):
                 raise DatasheetError(f"{relative(path)}: the held error reads {found[kind]:.4g} mV, "
                                      f"the bench printed {name} = {printed[name]:.4g}")
         sides[side] = {"vin": vin, **found, "difference": found["model"] - found["circuit"]}
-    difference = model_bench.larger(sides["low"]["difference"], sides["high"]["difference"])
+    difference = figures.worse(sides["low"]["difference"], sides["high"]["difference"])
     if not math.isclose(difference, printed["trimmed_error_difference_mv"], rel_tol=1e-3,
                         abs_tol=2e-3):
         raise DatasheetError(f"{relative(folder)}: trimmed_error_difference_mv = "

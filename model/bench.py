@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import figures  # noqa: E402
-from figures import FigureError, Waves, edge, value_at, window  # noqa: E402
+from figures import FigureError, Waves, edge, value_at, window, worse  # noqa: E402
 
 DECKS = ROOT / "model" / "decks"
 SOURCES = [ROOT / "model" / "tb_model.sv", ROOT / "model" / "abide_hold_model.sv",
@@ -243,11 +243,6 @@ def cancelling_code(error, step):
     return code
 
 
-def larger(first, second):
-    """The one of two signed values with the larger magnitude."""
-    return first if abs(first) >= abs(second) else second
-
-
 # runs
 
 def prepare(folder):
@@ -452,7 +447,7 @@ def main(argv):
         print(f"circuit_trimmed_error_{side}_mv = {circuit:.4g}")
         print(f"trimmed_error_difference_{side}_mv = {model - circuit:.4g}")
     differences = [model - circuit for model, circuit in trimmed.values()]
-    print(f"trimmed_error_difference_mv = {larger(*differences):.4g}")
+    print(f"trimmed_error_difference_mv = {worse(*differences):.4g}")
 
     # parameters, for the record
     print(f"wake_delay_us = {values['WAKE_DELAY_S'] * 1e6:.4g}")

@@ -307,10 +307,10 @@ def test_cancelling_code_fails_without_a_code(error, step):
 
 
 def test_larger_keeps_the_sign_in_either_order():
-    assert bench.larger(0.1, -0.3) == -0.3
-    assert bench.larger(-0.3, 0.1) == -0.3
-    assert bench.larger(0.2, -0.05) == 0.2
-    assert bench.larger(-0.05, 0.2) == 0.2
+    assert bench.worse(0.1, -0.3) == -0.3
+    assert bench.worse(-0.3, 0.1) == -0.3
+    assert bench.worse(0.2, -0.05) == 0.2
+    assert bench.worse(-0.05, 0.2) == 0.2
 
 
 SCHEMATIC_OTA = """.subckt ota vdd vss ibias en inp inn out
