@@ -4,6 +4,7 @@
 import argparse
 import csv
 import hashlib
+import inspect
 import io
 import json
 import math
@@ -46,6 +47,11 @@ VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 NETLISTS = ("schematic", "configured", "layout")
 DPI = 90
 SIZE = (6, 3.5)
+# Lowest ibias at which the gbw row holds at slow (doc/design_review.rst, U3)
+IBIAS_LOW_NA = 9.1
+# What a row's text in the limits leaves to its bench: the cycle bench's final value for wake_time
+FINAL_AFTER_US = inspect.signature(figures.settle_time).parameters["final_after"].default * 1e6
+ABOUT_MORE = {"cycle.settle_us": f"; the final value is vout {FINAL_AFTER_US:g} us after en rises"}
 
 
 class DatasheetError(Exception):
@@ -127,7 +133,7 @@ def read_config(path, root=ROOT):
                 "min": spec.get("min"),
                 "max": spec.get("max"),
                 "unit": spec.get("unit", ""),
-                "about": spec.get("about", name),
+                "about": spec.get("about", name) + ABOUT_MORE.get(figure, ""),
                 "class": "stretch" if spec.get("stretch") else kind,
                 "corners": figure.split(".")[0] not in no_corners,
             }
@@ -1914,7 +1920,8 @@ def heading(text, mark):
 PINS = [
     ("vdd", "supply", "0.5 V always-on rail"),
     ("vss", "ground", "ground"),
-    ("ibias", "input", "10 nA reference current from the PMU, sourced into the pin"),
+    ("ibias", "input", "10 nA reference current from the PMU, sourced into the pin. Asleep the "
+     "pin is clamped to vss, so the PMU must switch the reference off while en is low"),
     ("vin", "input", "divided open-circuit voltage of the harvesting cell, 0.30 to 0.38 V"),
     ("en", "input", "1.2 V logic, high wakes the buffer"),
     ("track", "input", "1.2 V logic, high closes the sampling switch"),
@@ -2389,8 +2396,10 @@ def document(data):
     lines += table(["Corner", "MOS", "R, C and HBT", "vdd", "Temperature", "vdd_dig (logic)"],
                    corner_rows)
     lines += ["The input is 0.30 to 0.38 V from a source of up to 1 MOhm, the load on vout is "
-              "10 pF and ibias is 10 nA. The testbenches use a 1 MOhm source at every corner "
-              "and take ibias from a kit pMOS mirror leg that en turns off.", ""]
+              f"10 pF and ibias is 10 nA, within {IBIAS_LOW_NA:g} to 10 nA: below {IBIAS_LOW_NA:g} nA "
+              "the gbw row misses its limit at slow (U3 in doc/design_review.rst), and no run takes ibias "
+              "above 10 nA. The testbenches use a 1 MOhm source at every corner and take ibias "
+              "from a kit pMOS mirror leg that en turns off.", ""]
 
     # electrical characteristics
     lines += heading("Electrical characteristics", "-")

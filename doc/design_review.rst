@@ -573,7 +573,8 @@ stay open until that work.
      - Asleep the bias clamps ibias to vss, so a PMU leg that stays on while en is low drives
        10 nA into the clamp, and an off leg still leaks into it (826 pA of the 7.37 nA at fast).
      - medium
-     - Open, with the PMU tolerances: ibias held at vdd while asleep.
+     - Open, with the PMU tolerances: ibias held at vdd while asleep. Until then the datasheet's
+       pin table asks the PMU to switch the reference off while en is low.
      - A supply case with the PMU leg left on asleep.
    * - U3
      - GBW and the wake-up scale with ibias, and ready is a count of clock periods, but the
@@ -581,7 +582,7 @@ stay open until that work.
        9.4 % fast raises ready before vout settles.
      - medium
      - Open, with the PMU tolerances: ibias within 20 % and the clock within 10 % stated, and the
-       rows kept there.
+       rows kept there. Until then the datasheet's operating conditions state ibias 9.1 to 10 nA.
      - gbw, wake_time and ready_after_settle at slow with ibias 20 % low and the clock 10 % fast;
        awake power at tt with ibias 20 % high.
    * - U4

@@ -69,6 +69,14 @@ def write_report(folder, inputs):
         "name": "abide_hold", "verdict": "PASS", "figures": {}, "checks": {}, "inputs": inputs}))
 
 
+def test_wake_time_names_its_final_value(config):
+    # The cycle bench's final value is vout 200 us after en; the other rows keep their text.
+    rows = config[1]
+    assert rows["settle"]["about"] == \
+        "enable to settled output; the final value is vout 200 us after en rises"
+    assert rows["leak_fast"]["about"] == "droop over 1 ms at the fast corner alone"
+
+
 def test_stale_report_fails(tmp_path):
     deck = tmp_path / "benches" / "hold.sp"
     deck.parent.mkdir()

@@ -34,6 +34,12 @@ trim[0] vout`, and every bench of a specification row ties the trim pins low, th
 in every state, so the inn wells of M2A/B are vout. The hold node hn is the n-well of the replica
 MR2, which sets the M2 gates, so hn sees no gate leakage and only that well's junctions.
 
+ibias takes the PMU's 10 nA reference, sourced into the pin, within 9.1 to 10 nA: below 9.1 nA the
+gbw row misses its limit at slow (U3 in `doc/design_review.rst`), and no run takes ibias above
+10 nA. Asleep the bias clamps ibias to vss, so the PMU must switch its reference off while en is
+low; a reference left on flows through the clamp into vss and counts in the power-down current
+(sleep_current, at most 1 nA).
+
 ## Results
 
 Both drawn leaves, the OTA and the sampler with its hold capacitor, are simulated from their
@@ -62,7 +68,7 @@ row has several inputs, the worst is given.
 | dc_gain | at least 70 dB | 86.1 dB | 86.0 dB | 79.1 dB | sign-off |
 | phase_margin | at least 45 deg | 78.3 deg | 83.8 deg | 71.2 deg | sign-off |
 | gbw | at least 25 kHz | 31.8 kHz | 27.4 kHz | 34.1 kHz | sign-off |
-| wake_time | at most 120 us | 68.4 us | 92.0 us | 87.7 us | sign-off |
+| wake_time, to within 2 mV of vout 200 us after en rises | at most 120 us | 68.4 us | 92.0 us | 87.7 us | sign-off |
 | held_error, abs(mean) + 3 sigma | within 25 mV | 12.1 mV (30) | | | sign-off |
 | held_error, 200 samples at tt | within 25 mV | 13.7 mV | 13.7 mV (30) | 14.5 mV (30) | mc |
 | function_typ, vin 0.34 V | within 25 mV | 0.85 mV | | | sign-off |
