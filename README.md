@@ -836,8 +836,8 @@ make check        # tests, signoff run on each configuration, then signoff/pendi
 | `make check` | the test command of CI: the project's tests, then `signoff run` on each configuration, then prints `signoff/pending` |
 
 `make test` and `make signoff` run the two halves of `make check`. CI (`.ci/run`) installs what
-the project uses and calls `make check`. A run on a clean clone of commit 4972591 with 8 cores
-and an empty HOME took 15 min 1 s (555 tests, then the five configurations), most of it the trim
+the project uses and calls `make check`. A run on a clean clone of commit 4751994 with 8 cores
+and an empty HOME took 14 min 58 s (556 tests, then the five configurations), most of it the trim
 search's 90 samples in `signoff/abide_hold.toml`. `make corners` and `make crossings` fail when any row,
 stretch rows too, is missed, after every corner has run. The datasheet (`doc/datasheet.rst`) is
 written by `make datasheet` from the runs that it names, and is committed with its plots.
